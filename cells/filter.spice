@@ -1,0 +1,111 @@
+* 500 kHz switched-capacitor low-pass, top level
+.subckt filter vin vout vref clk en done vdd vss
+
+* bias, clock and calibration logic
+xbias en vref ibias1 ibias2 itrim1 itrim2 ok vdd vss bias
+xclock clk run p1 p1b p2 p2b ck vdd vss clockgen
+xlogic ck en ok sign1 sign2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 cal zero run done vdd vss calib_logic
+
+* calibration switch drives
+* calsw is cal and not zero, so the switch to vref opens a gate delay before the zero switch closes
+xzeroinv zerob zero vdd vss sg13g2_inv_2
+xcalsw calsw zero cal vdd vss sg13g2_nor2b_1
+xcalswinv calswb calsw vdd vss sg13g2_inv_2
+
+* op-amps
+xoa1 vref n1 v1 ibias1 itrim1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 vdd vss opamp
+xoa2 vref n2 vout ibias2 itrim2 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 vdd vss opamp
+
+* first integrator, 11 units
+XCca_1 n1 v1 cap_cmim w=10u l=10u
+XCca_2 n1 v1 cap_cmim w=10u l=10u
+XCca_3 n1 v1 cap_cmim w=10u l=10u
+XCca_4 n1 v1 cap_cmim w=10u l=10u
+XCca_5 n1 v1 cap_cmim w=10u l=10u
+XCca_6 n1 v1 cap_cmim w=10u l=10u
+XCca_7 n1 v1 cap_cmim w=10u l=10u
+XCca_8 n1 v1 cap_cmim w=10u l=10u
+XCca_9 n1 v1 cap_cmim w=10u l=10u
+XCca_10 n1 v1 cap_cmim w=10u l=10u
+XCca_11 n1 v1 cap_cmim w=10u l=10u
+
+* input and feedback branches, 2 units each, charge n1 in phase 2
+XCcin_1 b1 a1 cap_cmim w=10u l=10u
+XCcin_2 b1 a1 cap_cmim w=10u l=10u
+XCcfb_1 b1 a2 cap_cmim w=10u l=10u
+XCcfb_2 b1 a2 cap_cmim w=10u l=10u
+xs_in vin a1 p2 p2b vdd vss tgate
+xs_inref a1 vref p1 p1b vdd vss tgate
+xs_fb vout a2 p2 p2b vdd vss tgate
+xs_fbref a2 vref p1 p1b vdd vss tgate
+xs_vg1 b1 n1 p2 p2b vdd vss tgate
+xs_vg1ref b1 vref p1 p1b vdd vss tgate
+
+* second integrator, 9 units
+XCcb_1 n2 vout cap_cmim w=10u l=10u
+XCcb_2 n2 vout cap_cmim w=10u l=10u
+XCcb_3 n2 vout cap_cmim w=10u l=10u
+XCcb_4 n2 vout cap_cmim w=10u l=10u
+XCcb_5 n2 vout cap_cmim w=10u l=10u
+XCcb_6 n2 vout cap_cmim w=10u l=10u
+XCcb_7 n2 vout cap_cmim w=10u l=10u
+XCcb_8 n2 vout cap_cmim w=10u l=10u
+XCcb_9 n2 vout cap_cmim w=10u l=10u
+
+* coupling branch samples v1 in phase 2, damping branch samples vout in phase 1, both charge n2 in phase 1
+XCccp_1 b3 a3 cap_cmim w=10u l=10u
+XCccp_2 b3 a3 cap_cmim w=10u l=10u
+XCccp_3 b3 a3 cap_cmim w=10u l=10u
+XCccp_4 b3 a3 cap_cmim w=10u l=10u
+XCccp_5 b3 a3 cap_cmim w=10u l=10u
+XCccp_6 b3 a3 cap_cmim w=10u l=10u
+XCcdamp_1 b3 a4 cap_cmim w=10u l=10u
+XCcdamp_2 b3 a4 cap_cmim w=10u l=10u
+XCcdamp_3 b3 a4 cap_cmim w=10u l=10u
+XCcdamp_4 b3 a4 cap_cmim w=10u l=10u
+XCcdamp_5 b3 a4 cap_cmim w=10u l=10u
+xs_cp v1 a3 p2 p2b vdd vss tgate
+xs_cpref a3 vref p1 p1b vdd vss tgate
+xs_damp vout a4 p1 p1b vdd vss tgate
+xs_dampref a4 vref p2 p2b vdd vss tgate
+xs_vg2 b3 n2 p1 p1b vdd vss tgate
+xs_vg2ref b3 vref p2 p2b vdd vss tgate
+
+* calibration switches
+* eight gates in parallel keep Rcal CA near 0.3 ns, so the open-loop ramp is not slowed
+xz1 v1 n1 zero zerob vdd vss tgate
+xz2 vout n2 zero zerob vdd vss tgate
+xr1_1 n1 vref calsw calswb vdd vss tgate
+xr1_2 n1 vref calsw calswb vdd vss tgate
+xr1_3 n1 vref calsw calswb vdd vss tgate
+xr1_4 n1 vref calsw calswb vdd vss tgate
+xr1_5 n1 vref calsw calswb vdd vss tgate
+xr1_6 n1 vref calsw calswb vdd vss tgate
+xr1_7 n1 vref calsw calswb vdd vss tgate
+xr1_8 n1 vref calsw calswb vdd vss tgate
+xr2_1 n2 vref calsw calswb vdd vss tgate
+xr2_2 n2 vref calsw calswb vdd vss tgate
+xr2_3 n2 vref calsw calswb vdd vss tgate
+xr2_4 n2 vref calsw calswb vdd vss tgate
+xr2_5 n2 vref calsw calswb vdd vss tgate
+xr2_6 n2 vref calsw calswb vdd vss tgate
+xr2_7 n2 vref calsw calswb vdd vss tgate
+xr2_8 n2 vref calsw calswb vdd vss tgate
+
+* sign buffers
+xsign1 v1 zero cal sign1 vdd vss signbuf
+xsign2 vout zero cal sign2 vdd vss signbuf
+
+* estimated wire loads
+XCw_n1 n1 vss cparasitic c=15f
+XCw_n2 n2 vss cparasitic c=15f
+XCw_v1 v1 vss cparasitic c=25f
+XCw_vout vout vss cparasitic c=25f
+XCw_a1 a1 vss cparasitic c=10f
+XCw_a2 a2 vss cparasitic c=10f
+XCw_b1 b1 vss cparasitic c=10f
+XCw_a3 a3 vss cparasitic c=10f
+XCw_a4 a4 vss cparasitic c=10f
+XCw_b3 b3 vss cparasitic c=10f
+.ends filter

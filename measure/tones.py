@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Tone gains of the sampled filter output."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TONES_HZ = (50e3, 400e3, 450e3, 500e3, 550e3, 600e3, 2.5e6)
+PASSBAND_HZ = 50e3
+STOPBAND_HZ = 2.5e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+def load_waveform(path):
+    """Columns of an ngspice wrdata file: time, value[, time, value ...]."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such waveform file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a row of numbers: {line[:60]!r}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    widths = {len(row) for row in rows}
+    if len(widths) != 1 or widths.pop() < 2:
+        raise MeasureError(f"{path}: rows of unequal or too small width")
+    data = np.array(rows)
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return time, data[:, 1]
+
+
+def sample(time, value, first, period, count):
+    """Values at first + k period, k = 0 .. count-1, by linear interpolation."""
+    instants = first + period * np.arange(count)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
+        raise MeasureError(
+            f"sampling window {instants[0]:.3e} to {instants[-1]:.3e} s lies outside the waveform "
+            f"({time[0]:.3e} to {time[-1]:.3e} s)")
+    return np.interp(instants, time, value)
+
+
+def tone_amplitudes(samples, rate, tones):
+    """Peak amplitude of each tone, which must fall on a bin of the record."""
+    count = len(samples)
+    resolution = rate / count
+    index = np.arange(count)
+    amplitudes = {}
+    for tone in tones:
+        bin_number = tone / resolution
+        if abs(bin_number - round(bin_number)) > 1e-6 or not 0 < round(bin_number) < count / 2:
+            raise MeasureError(f"{tone:g} Hz is not a bin of a {count}-sample record at {rate:g} Hz")
+        phasor = np.exp(-2j * np.pi * round(bin_number) * index / count)
+        amplitudes[tone] = 2 * abs(np.dot(samples - samples.mean(), phasor)) / count
+    return amplitudes
+
+
+def corner(gains_db, reference_db):
+    """Frequency where the gain falls 3.01 dB below reference_db, from a quadratic through three tones."""
+    frequencies = np.array(sorted(gains_db))
+    relative = np.array([gains_db[f] for f in frequencies]) - reference_db + 10 * np.log10(2)
+    crossing = np.nonzero((relative[:-1] > 0) & (relative[1:] <= 0))[0]
+    if len(crossing) == 0:
+        raise MeasureError("the gain does not cross -3 dB between the tones")
+    i = int(crossing[0])
+    lo = max(0, min(i - 1, len(frequencies) - 3))
+    pick = slice(lo, lo + 3)
+    coefficients = np.polyfit(frequencies[pick], relative[pick], 2)
+    roots = [r.real for r in np.roots(coefficients) if abs(r.imag) < 1e-9]
+    inside = [r for r in roots if frequencies[i] <= r <= frequencies[i + 1]]
+    if not inside:
+        # straight line between the bracketing tones
+        f0, f1 = frequencies[i], frequencies[i + 1]
+        return f0 + (f1 - f0) * relative[i] / (relative[i] - relative[i + 1])
+    return inside[0]
+
+
+def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ):
+    samples = sample(time, vout, first, period, count)
+    amplitudes = tone_amplitudes(samples, 1.0 / period, tones)
+    gains_db = {tone: 20 * np.log10(amplitudes[tone] / amplitude) for tone in tones}
+    if not all(np.isfinite(list(gains_db.values()))):
+        raise MeasureError("a tone is missing from the output")
+    reference = gains_db[PASSBAND_HZ]
+    near_corner = {tone: gain for tone, gain in gains_db.items() if 400e3 <= tone <= 600e3}
+    return {
+        "gain_50k_db": reference,
+        "rejection_db": reference - gains_db[STOPBAND_HZ],
+        "corner_khz": corner(near_corner, reference) / 1e3,
+        **{f"gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains_db.items() if tone != PASSBAND_HZ},
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform", nargs="?", help="wrdata file of vout (default: $SIGNOFF_DIR/vout.txt)")
+    parser.add_argument("--amplitude", type=float, default=0.03, help="peak amplitude of each input tone (V)")
+    parser.add_argument("--first", type=float, default=21.048e-6, help="first sampling instant (s)")
+    parser.add_argument("--period", type=float, default=100e-9, help="sampling period (s)")
+    parser.add_argument("--count", type=int, default=200, help="number of samples")
+    args = parser.parse_args(argv)
+
+    path = args.waveform
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = Path(folder) / "vout.txt"
+    try:
+        time, vout = load_waveform(path)
+        results = figures(time, vout, args.amplitude, args.first, args.period, args.count)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

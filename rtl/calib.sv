@@ -1,0 +1,106 @@
+// Start-up offset calibration of the two filter op-amps.
+// After reset leaves through two flip-flops on ck, the logic waits 30 cycles for the bias and op-amps,
+// then runs one successive-approximation search for both trim codes at once, MSB first. Each decision
+// is 2 cycles of auto-zero (zero high) and 14 cycles of open loop, and the sign read at the last edge
+// keeps or clears the trial bit. A last 2-cycle zero step empties the integrating capacitors before run.
+
+`timescale 1ns / 1ps
+
+module calib (
+    input  logic       clk,
+    input  logic       en,
+    input  logic       ok,
+    input  logic       sign1,
+    input  logic       sign2,
+    output logic [5:0] trim1,
+    output logic [5:0] trim2,
+    output logic       cal,
+    output logic       zero,
+    output logic       run,
+    output logic       done
+);
+
+    localparam int WAIT_CYCLES = 30;
+    localparam int ZERO_CYCLES = 2;
+    localparam int DECISION_CYCLES = 16;
+    localparam logic [5:0] MID_CODE = 6'd32;
+
+    typedef enum logic [1:0] {WAIT, DECIDE, FINAL, RUN} state_t;
+
+    // Reset synchroniser
+    // Both flip-flops clear at once while en or ok is low, so a short en glitch restarts the search.
+    logic       release_n;
+    logic [1:0] sync;
+
+    assign release_n = en & ok;
+
+    always_ff @(posedge clk or negedge release_n)
+        if (!release_n) sync <= 2'b00;
+        else            sync <= {sync[0], 1'b1};
+
+    logic reset_n;
+    assign reset_n = sync[1];
+
+    // Sequencer
+    state_t     state;
+    logic [4:0] count;
+    logic [5:0] trial;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= WAIT;
+            count <= '0;
+            trial <= 6'b100000;
+            trim1 <= MID_CODE;
+            trim2 <= MID_CODE;
+            cal   <= 1'b0;
+            zero  <= 1'b0;
+            run   <= 1'b0;
+            done  <= 1'b0;
+        end else begin
+            case (state)
+                WAIT: begin
+                    if (count == WAIT_CYCLES - 1) begin
+                        state <= DECIDE;
+                        count <= '0;
+                        cal   <= 1'b1;
+                        zero  <= 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                DECIDE: begin
+                    if (count == ZERO_CYCLES - 1) zero <= 1'b0;
+
+                    if (count == DECISION_CYCLES - 1) begin
+                        // keep the trial bit where the output rose, set the next one
+                        trim1 <= (sign1 ? trim1 : trim1 & ~trial) | (trial >> 1);
+                        trim2 <= (sign2 ? trim2 : trim2 & ~trial) | (trial >> 1);
+                        trial <= trial >> 1;
+                        count <= '0;
+                        zero  <= 1'b1;
+                        if (trial[0]) state <= FINAL;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                FINAL: begin
+                    if (count == ZERO_CYCLES - 1) begin
+                        state <= RUN;
+                        cal   <= 1'b0;
+                        zero  <= 1'b0;
+                        run   <= 1'b1;
+                        done  <= 1'b1;
+                    end else begin
+                        count <= count + 1'b1;
+                    end
+                end
+
+                RUN: ;
+            endcase
+        end
+    end
+
+endmodule

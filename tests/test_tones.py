@@ -1,0 +1,131 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from filter import coefficients
+from measure import tones
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 100e-9
+FIRST = 21.048e-6
+CORNER_KHZ = 499.132
+UNITS = {"cin": 2, "cfb": 2, "ca": 11, "ccp": 6, "cb": 9, "cdamp": 5}
+
+
+def held_output(gains, phases=None, amplitude=0.03, level=0.65, stop=41.2e-6, step=1e-9):
+    """A sampled-and-held output whose value changes once a clock period, as vout does."""
+    time = np.arange(0, stop, step)
+    held = np.floor(time / PERIOD) * PERIOD
+    vout = np.full_like(time, level)
+    for tone, gain in gains.items():
+        phase = 0.0 if phases is None else phases[tone]
+        vout += amplitude * gain * np.sin(2 * np.pi * tone * held + phase)
+    return time, vout
+
+
+def ideal_gains():
+    k1 = UNITS["cin"] / UNITS["ca"]
+    k4 = UNITS["cfb"] / UNITS["ca"]
+    k5 = UNITS["ccp"] / UNITS["cb"]
+    k6 = UNITS["cdamp"] / UNITS["cb"]
+    return {tone: abs(coefficients.response(k1, k4, k5, k6, tone)) for tone in tones.TONES_HZ}
+
+
+def test_known_filter_is_measured():
+    gains = ideal_gains()
+    time, vout = held_output(gains)
+    result = tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+    assert result["gain_50k_db"] == pytest.approx(20 * np.log10(gains[50e3]), abs=0.005)
+    assert result["rejection_db"] == pytest.approx(20 * np.log10(gains[50e3] / gains[2.5e6]), abs=0.01)
+    # 3 dB below its 50 kHz gain, the ideal set crosses at 499.132 kHz
+    assert result["corner_khz"] == pytest.approx(CORNER_KHZ, abs=0.1)
+
+
+def test_factor_of_two_in_amplitude_is_seen():
+    gains = ideal_gains()
+    time, vout = held_output(gains, amplitude=0.06)
+    result = tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+    assert result["gain_50k_db"] == pytest.approx(20 * np.log10(2 * gains[50e3]), abs=0.01)
+
+
+def test_flat_response_has_no_corner():
+    gains = {tone: 1.0 for tone in tones.TONES_HZ}
+    time, vout = held_output(gains)
+    with pytest.raises(tones.MeasureError):
+        tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+
+
+def test_swapped_tones_change_the_figures():
+    gains = ideal_gains()
+    swapped = dict(gains)
+    swapped[50e3], swapped[2.5e6] = gains[2.5e6], gains[50e3]
+    time, vout = held_output(swapped)
+    with pytest.raises(tones.MeasureError):
+        # the passband tone is now the smallest, so no -3 dB crossing follows it
+        tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+    swapped = dict(gains)
+    swapped[450e3], swapped[550e3] = gains[550e3], gains[450e3]
+    time, vout = held_output(swapped)
+    result = tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+    assert abs(result["corner_khz"] - CORNER_KHZ) > 10
+
+
+def test_phase_does_not_move_gain():
+    gains = ideal_gains()
+    rng = np.random.default_rng(7)
+    phases = {tone: rng.uniform(0, 2 * np.pi) for tone in tones.TONES_HZ}
+    time, vout = held_output(gains, phases)
+    result = tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+    assert result["gain_50k_db"] == pytest.approx(20 * np.log10(gains[50e3]), abs=0.005)
+
+
+def test_off_bin_tone_fails():
+    with pytest.raises(tones.MeasureError):
+        tones.tone_amplitudes(np.zeros(200), 10e6, [123e3])
+
+
+def test_window_outside_waveform_fails():
+    time, vout = held_output(ideal_gains(), stop=30e-6)
+    with pytest.raises(tones.MeasureError):
+        tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def run_cli(*args, env=None):
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "tones.py"), *args],
+                          capture_output=True, text=True, env=env)
+
+
+def test_cli_prints_figures(tmp_path):
+    time, vout = held_output(ideal_gains())
+    np.savetxt(tmp_path / "vout.txt", np.column_stack([time, vout]))
+    result = run_cli(str(tmp_path / "vout.txt"))
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
+    assert {"corner_khz", "gain_50k_db", "rejection_db"} <= set(names)
+
+
+@pytest.mark.parametrize("content", ["", "0 0.65\n", "0 0.65\n1e-9 abc\n", "0 0.65 1\n1e-9 0.65\n"])
+def test_cli_fails_on_bad_file(tmp_path, content):
+    result = run_cli(str(write(tmp_path / "vout.txt", content)))
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_cli_fails_on_missing_file(tmp_path):
+    result = run_cli(str(tmp_path / "absent.txt"))
+    assert result.returncode != 0
+    assert "no such waveform" in result.stderr
+
+
+def test_cli_needs_a_folder():
+    env = {key: value for key, value in __import__("os").environ.items() if key != "SIGNOFF_DIR"}
+    result = run_cli(env=env)
+    assert result.returncode != 0

@@ -4,36 +4,41 @@
 .subckt bias_core en enb vn vp run ibias1 ibias2 vdd vss
 
 * NMOS pair, 4:1
-* unit device at 5 uA sets the current density that the op-amp input pair copies
+* 2u/1u unit at 4.9 uA (tt) runs at gm/ID near 14 /V, the density that the op-amp input pair copies
+* four separate units on the degenerated side, so mismatch is drawn for each
 XM1 vn vn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2A vp vn ns vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2B vp vn ns vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2C vp vn ns vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2D vp vn ns vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XRB1 ns rb vss rppd w=0.5u l=12.2u
-XRB2 rb rb2 vss rppd w=0.5u l=12.2u
-XRB3 rb2 vss vss rppd w=0.5u l=12.2u
+* RB of two 8.7 kOhm units sets 4.9 uA a branch at tt
+* RT and the Miller zero resistor are drawn from the same unit, so RB/RT tracks
+XRB1 ns rb vss rppd w=0.5u l=16.5u
+XRB2 rb vss vss rppd w=0.5u l=16.5u
 
 * PMOS mirror
-* L of 2u keeps the output error from drain voltage below a few percent
+* 8u/2u unit: long enough that the outputs' drain voltage moves the current by under 2 percent,
+* wide enough to stay below 0.65 V of gate drive at 1.14 V and -40 C
 XM3 vp vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM4 vn vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
-* outputs, two units each
+* outputs, two units each for 10 uA
 XM5A ibias1 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM5B ibias1 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM6A ibias2 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XM6B ibias2 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * start-up
-* a quarter-size copy of the reference outvotes the weak pull-down once the loop runs
-XMK kick vp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMW kick en vss vss sg13_lv_nmos w=0.15u l=10u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MK is a half-size copy of the reference and outvotes the long, weak MW once the loop runs,
+* which lifts kick to within 30 mV of vdd and turns MS off
+XMK kick vp vdd vdd sg13_lv_pmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMW kick en vss vss sg13_lv_nmos w=0.15u l=40u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* MS injects into vn while kick is low
 XMS vn kick vdd vdd sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIK1 kick kickb vdd vss bias_inv
 XIK2 kickb run vdd vss bias_inv
 
-* off state
+* off state, small switches
 XMOP vp en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOK kick en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMON vn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -44,6 +49,8 @@ XMON vn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 .subckt bias_trimref en vref nbias sense force itrim1 itrim2 vdd vss
 
 * amplifier
+* tail of 1 uA (a fifth of the reference) and a weakly inverted pair leave 0.24 V on the tail
+* with vref at 0.55 V and the slow corner
 XMT tail nbias vss vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMA amid sense tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB gate vref tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
@@ -51,32 +58,36 @@ XMC amid amid vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD gate amid vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * force device and RT
+* same unit as the output mirror, so itrim1 and itrim2 copy the RT current 1:1
 XMF force gate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XRT1 force rt1 vss rppd w=0.5u l=12.2u
-XRT2 rt1 rt2 vss rppd w=0.5u l=12.2u
-XRT3 rt2 rt3 vss rppd w=0.5u l=12.2u
-XRT4 rt3 rt4 vss rppd w=0.5u l=12.2u
-XRT5 rt4 rt5 vss rppd w=0.5u l=12.2u
-XRT6 rt5 rt6 vss rppd w=0.5u l=12.2u
-XRT7 rt6 rt7 vss rppd w=0.5u l=12.2u
-XRT8 rt7 rt8 vss rppd w=0.5u l=12.2u
-XRT9 rt8 rt9 vss rppd w=0.5u l=12.2u
-XRT10 rt9 rt10 vss rppd w=0.5u l=12.2u
-XRT11 rt10 rt11 vss rppd w=0.5u l=12.2u
-XRT12 rt11 rt12 vss rppd w=0.5u l=12.2u
-XRT13 rt12 rt13 vss rppd w=0.5u l=12.2u
-XRT14 rt13 rt14 vss rppd w=0.5u l=12.2u
-XRT15 rt14 rt15 vss rppd w=0.5u l=12.2u
-XRT16 rt15 rt16 vss rppd w=0.5u l=12.2u
-XRT17 rt16 rt17 vss rppd w=0.5u l=12.2u
-XRT18 rt17 rt18 vss rppd w=0.5u l=12.2u
-XRT19 rt18 rt19 vss rppd w=0.5u l=12.2u
-XRT20 rt19 vss vss rppd w=0.5u l=12.2u
+* 15 units, 131 kOhm, for 5 uA at vref of 0.65 V
+XRT1 force rt1 vss rppd w=0.5u l=16.5u
+XRT2 rt1 rt2 vss rppd w=0.5u l=16.5u
+XRT3 rt2 rt3 vss rppd w=0.5u l=16.5u
+XRT4 rt3 rt4 vss rppd w=0.5u l=16.5u
+XRT5 rt4 rt5 vss rppd w=0.5u l=16.5u
+XRT6 rt5 rt6 vss rppd w=0.5u l=16.5u
+XRT7 rt6 rt7 vss rppd w=0.5u l=16.5u
+XRT8 rt7 rt8 vss rppd w=0.5u l=16.5u
+XRT9 rt8 rt9 vss rppd w=0.5u l=16.5u
+XRT10 rt9 rt10 vss rppd w=0.5u l=16.5u
+XRT11 rt10 rt11 vss rppd w=0.5u l=16.5u
+XRT12 rt11 rt12 vss rppd w=0.5u l=16.5u
+XRT13 rt12 rt13 vss rppd w=0.5u l=16.5u
+XRT14 rt13 rt14 vss rppd w=0.5u l=16.5u
+XRT15 rt14 vss vss rppd w=0.5u l=16.5u
 
-* Miller capacitor
-XCC gate force cap_cmim w=10u l=10u
+* Miller compensation
+* 300 fF puts the loop crossover near 5 MHz at tt, and 35 kOhm moves the zero into the
+* left half-plane, which lifts the margin at the fast corner from 52 to 69 degrees
+XCCA gate cz cap_cmim w=10u l=10u
+XCCB gate cz cap_cmim w=10u l=10u
+XRZ1 cz rz1 vss rppd w=0.5u l=16.5u
+XRZ2 rz1 rz2 vss rppd w=0.5u l=16.5u
+XRZ3 rz2 rz3 vss rppd w=0.5u l=16.5u
+XRZ4 rz3 force vss rppd w=0.5u l=16.5u
 
-* outputs
+* trim outputs
 XMO1 itrim1 gate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XMO2 itrim2 gate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
@@ -89,35 +100,38 @@ XMPA amid en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 .subckt bias_monitor en enb vref nbias run ok vdd vss
 
 * divider
+* 12/19 of vdd against vref trips at 1.03 V for vref of 0.65 V and at 1.11 V for 0.7 V.
+* A higher ratio would lose ok at 1.14 V once vref is 0.7 V.
+* long 21 kOhm units keep the divider near 3 uA, and the wide switch adds under 0.5 percent
 XMSW dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRD1 dtop d1 vss rppd w=0.5u l=12.2u
-XRD2 d1 d2 vss rppd w=0.5u l=12.2u
-XRD3 d2 d3 vss rppd w=0.5u l=12.2u
-XRD4 d3 d4 vss rppd w=0.5u l=12.2u
-XRD5 d4 d5 vss rppd w=0.5u l=12.2u
-XRD6 d5 d6 vss rppd w=0.5u l=12.2u
-XRD7 d6 tap vss rppd w=0.5u l=12.2u
-XRD8 tap d8 vss rppd w=0.5u l=12.2u
-XRD9 d8 d9 vss rppd w=0.5u l=12.2u
-XRD10 d9 d10 vss rppd w=0.5u l=12.2u
-XRD11 d10 d11 vss rppd w=0.5u l=12.2u
-XRD12 d11 d12 vss rppd w=0.5u l=12.2u
-XRD13 d12 d13 vss rppd w=0.5u l=12.2u
-XRD14 d13 d14 vss rppd w=0.5u l=12.2u
-XRD15 d14 d15 vss rppd w=0.5u l=12.2u
-XRD16 d15 d16 vss rppd w=0.5u l=12.2u
-XRD17 d16 d17 vss rppd w=0.5u l=12.2u
-XRD18 d17 d18 vss rppd w=0.5u l=12.2u
-XRD19 d18 vss vss rppd w=0.5u l=12.2u
+XRD1 dtop d1 vss rppd w=0.5u l=40u
+XRD2 d1 d2 vss rppd w=0.5u l=40u
+XRD3 d2 d3 vss rppd w=0.5u l=40u
+XRD4 d3 d4 vss rppd w=0.5u l=40u
+XRD5 d4 d5 vss rppd w=0.5u l=40u
+XRD6 d5 d6 vss rppd w=0.5u l=40u
+XRD7 d6 tap vss rppd w=0.5u l=40u
+XRD8 tap d8 vss rppd w=0.5u l=40u
+XRD9 d8 d9 vss rppd w=0.5u l=40u
+XRD10 d9 d10 vss rppd w=0.5u l=40u
+XRD11 d10 d11 vss rppd w=0.5u l=40u
+XRD12 d11 d12 vss rppd w=0.5u l=40u
+XRD13 d12 d13 vss rppd w=0.5u l=40u
+XRD14 d13 d14 vss rppd w=0.5u l=40u
+XRD15 d14 d15 vss rppd w=0.5u l=40u
+XRD16 d15 d16 vss rppd w=0.5u l=40u
+XRD17 d16 d17 vss rppd w=0.5u l=40u
+XRD18 d17 d18 vss rppd w=0.5u l=40u
+XRD19 d18 vss vss rppd w=0.5u l=40u
 
-* comparator
+* comparator, same pair and tail as the converter amplifier
 XMT tail nbias vss vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMA cmid tap tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMB cmp vref tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC cmid cmid vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD cmp cmid vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ok is run and supply good
+* ok is run and supply good, minimum-size logic
 XIC1 cmp cmpb vdd vss bias_inv
 XIC2 cmpb good vdd vss bias_inv
 XND run good okb vdd vss bias_nand

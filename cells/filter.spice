@@ -1,4 +1,4 @@
-* 500 kHz switched-capacitor low-pass, top level
+* 500 kHz switched-capacitor low-pass
 .subckt filter vin vout vref clk en done vdd vss
 
 * bias, clock and calibration logic
@@ -6,6 +6,16 @@ xbias en vref ibias1 ibias2 itrim1 itrim2 ok vdd vss bias
 xclock clk run p1 p1b p2 p2b ck vdd vss clockgen
 xlogic ck en ok sign1 sign2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 cal zero run done vdd vss calib_logic
+
+xcore vin vout vref p1 p1b p2 p2b zero cal ibias1 ibias2 itrim1 itrim2
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
++ sign1 sign2 n1 v1 n2 vdd vss filter_core
+.ends filter
+
+* biquad, switches, op-amps and sign buffers
+.subckt filter_core vin vout vref p1 p1b p2 p2b zero cal ibias1 ibias2 itrim1 itrim2
++ trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
++ sign1 sign2 n1 v1 n2 vdd vss
 
 * calibration switch drives
 * calsw is cal and not zero, so the switch to vref opens a gate delay before the zero switch closes
@@ -108,4 +118,4 @@ XCw_b1 b1 vss cparasitic c=10f
 XCw_a3 a3 vss cparasitic c=10f
 XCw_a4 a4 vss cparasitic c=10f
 XCw_b3 b3 vss cparasitic c=10f
-.ends filter
+.ends filter_core

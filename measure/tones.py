@@ -17,8 +17,8 @@ class MeasureError(Exception):
     pass
 
 
-def load_waveform(path):
-    """Columns of an ngspice wrdata file: time, value[, time, value ...]."""
+def load_columns(path, width=None):
+    """Rows of an ngspice wrdata file as an array, one column a vector."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such waveform file")
@@ -36,10 +36,17 @@ def load_waveform(path):
     if len(widths) != 1 or widths.pop() < 2:
         raise MeasureError(f"{path}: rows of unequal or too small width")
     data = np.array(rows)
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
+    if width is not None and data.shape[1] != width:
+        raise MeasureError(f"{path}: {data.shape[1]} columns where {width} were expected")
+    if np.any(np.diff(data[:, 0]) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return time, data[:, 1]
+    return data
+
+
+def load_waveform(path):
+    """Time and value of a two-column wrdata file."""
+    data = load_columns(path, 2)
+    return data[:, 0], data[:, 1]
 
 
 def sample(time, value, first, period, count):

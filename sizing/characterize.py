@@ -15,7 +15,7 @@ CORNERS = {
     "fast": ("mos_ff", 85.0),
 }
 
-WIDTH_UM = 10.0
+FINGER_UM = 5.0
 VDS_V = 0.4
 VDS_STEP_V = 0.05
 VGS_STEP_V = 0.002
@@ -87,8 +87,8 @@ def _spiceinit(pdk_root):
 
 
 def _deck(library, section, temp, lengths):
-    geometry = f"w={WIDTH_UM}u l={{length}}u as={WIDTH_UM * 0.34:.3f}p ad={WIDTH_UM * 0.34:.3f}p " \
-               f"ps={2 * (WIDTH_UM + 0.34):.2f}u pd={2 * (WIDTH_UM + 0.34):.2f}u"
+    geometry = f"w={FINGER_UM}u l={{length}}u as={FINGER_UM * 0.34:.3f}p ad={FINGER_UM * 0.34:.3f}p " \
+               f"ps={2 * (FINGER_UM + 0.34):.2f}u pd={2 * (FINGER_UM + 0.34):.2f}u"
     lines = [
         "device sweep for the op-amp sizing",
         f".lib {library} {section}",
@@ -159,7 +159,7 @@ def characterize(corner, lengths_um, pdk_root=None):
         raise CharacterizationError(f"device sweep wrote {data.shape} values, not the expected table")
     vgs = data[:, 0]
     columns = data[:, 1::2]
-    squares = [WIDTH_UM / length for length in lengths]
+    squares = [FINGER_UM / length for length in lengths]
 
     tables = {}
     for k, length in enumerate(lengths):

@@ -354,6 +354,10 @@ def run(case, base, filter_override=None):
     result["source"] = design["source"]
     result["lengths_um"] = lengths
     result["widths_um"] = {device: round(result["wl"][device] * lengths[device], 2) for device in DEVICES}
+    if "corner" in process:
+        # the kit's current density depends on finger width, so widths are whole fingers of the swept one
+        result["fingers"] = {device: max(1, round(result["widths_um"][device] / characterize.FINGER_UM))
+                             for device in DEVICES}
     return result
 
 
@@ -377,8 +381,10 @@ def table(result):
     for key, value in result["swing"].items():
         rows.append((key, f"{value:.3f}", "V"))
     for device in DEVICES:
-        rows.append((f"W/L {device}", f"{result['wl'][device]:.2f}",
-                     f"{result['widths_um'][device]}u/{result['lengths_um'][device]}u"))
+        drawn = f"{result['widths_um'][device]}u/{result['lengths_um'][device]}u"
+        if "fingers" in result:
+            drawn += f", {result['fingers'][device]} x {characterize.FINGER_UM}u"
+        rows.append((f"W/L {device}", f"{result['wl'][device]:.2f}", drawn))
     for name, cc in result["cc_by_configuration"].items():
         configuration = next(c for c in result["configurations"] if c["name"] == name)
         rows.append((f"Cc {name}", f"{cc * 1e12:.3f}",

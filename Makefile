@@ -1,0 +1,52 @@
+# Build, tests and sign-off of the switched-capacitor filter
+
+PYTHON ?= python3
+CORNER ?= tt
+BENCH ?= filter_tones
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
+
+.PHONY: all rtl test bench demo check signoff gbw trip crossings clean
+
+all: rtl
+
+# logic for the co-simulation
+rtl: build/rtl/calib_cosim.vvp
+
+build/rtl/calib_cosim.vvp: $(RTL_SOURCES)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s calib_cosim $(RTL_SOURCES)
+
+# unit tests of the scripts
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one bench at one corner while designing
+bench: rtl
+	signoff sim signoff/filter.toml $(BENCH) --corner $(CORNER)
+
+# whole filter at the typical corner
+demo: rtl
+	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0
+
+# every configuration, whole
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config -j 8 || status=1; \
+	done; exit $$status
+
+check: test signoff
+
+# op-amp gm1, GB and slew rate against the sizing script (review finding 4)
+gbw:
+	mkdir -p build/sizing
+	$(PYTHON) sizing/opamp_sizing.py tests/cases/opamp_tt.toml --out build/sizing/opamp.json
+	for corner in tt slow fast; do \
+		signoff sim signoff/filter.toml opamp_gbw --corner $$corner || exit 1; \
+		$(PYTHON) sizing/compare_gbw.py build/sizing/opamp.json \
+			build/signoff/filter.sim.opamp_gbw/spec/opamp_gbw/$$corner/run.log; \
+	done
+
+clean:
+	rm -rf build spec

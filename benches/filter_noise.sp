@@ -1,0 +1,43 @@
+filter_noise: output noise with the switches frozen in each phase, estimate from .noise
+.include ../cells/filter.spice
+
+* ngspice has no periodic noise analysis, so each phase is frozen in turn and the
+* noise of its on-switches and op-amps is integrated to 500 kHz; sampled kT/C folding is not included
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrefsrc vref 0 {vref}
+von on 0 {vdd}
+
+* inputs through 1 kOhm
+vsrc1 s1 vref dc 0 ac 1
+rin1 s1 vin1 1k
+vsrc2 s2 vref dc 0 ac 1
+rin2 s2 vin2 1k
+
+* phase 1 frozen, trim code 32
+xbias1 on vref ib1a ib2a it1a it2a ok1 vdd vss bias
+xcore1 vin1 out1 vref vdd vss vss vdd vss vss ib1a ib2a it1a it2a
++ vss vss vss vss vss vdd vss vss vss vss vss vdd sg1a sg2a n1a v1a n2a vdd vss filter_core
+* noiseless shunts give the held integrators a DC path
+rsh1a n1a v1a 1e10 noisy=0
+rsh1b n2a out1 1e10 noisy=0
+XCload1 out1 vss cap_cmim w=25.82u l=25.82u
+
+* phase 2 frozen, trim code 32
+xbias2 on vref ib1b ib2b it1b it2b ok2 vdd vss bias
+xcore2 vin2 out2 vref vss vdd vdd vss vss vss ib1b ib2b it1b it2b
++ vss vss vss vss vss vdd vss vss vss vss vss vdd sg1b sg2b n1b v1b n2b vdd vss filter_core
+rsh2a n1b v1b 1e10 noisy=0
+rsh2b n2b out2 1e10 noisy=0
+XCload2 out2 vss cap_cmim w=25.82u l=25.82u
+
+.control
+noise v(out1) vsrc1 dec 20 1k 500k
+let phase1 = onoise_total*1e6
+echo "out_uvrms = $&phase1"
+noise v(out2) vsrc2 dec 20 1k 500k
+let phase2 = onoise_total*1e6
+echo "out_uvrms = $&phase2"
+.endc
+.end

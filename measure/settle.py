@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Settling time after enable and the calibrated op-amp offsets."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.tones import MeasureError, load_columns, sample  # noqa: E402
+
+# wrdata columns with wr_singlescale: time, vout, vref, n1, n2
+COLUMNS = 5
+
+
+def settle_time(instants, vout, vref, enable, expected_step, band=0.01, step_tolerance=0.1, tail=10):
+    """Time from enable until vout stays within band of its final step."""
+    final = vout[-tail:].mean()
+    step = final - vref[-tail:].mean()
+    if abs(step - expected_step) > step_tolerance * abs(expected_step):
+        raise MeasureError(f"final output step {step * 1e3:.1f} mV, expected {expected_step * 1e3:.1f} mV")
+    outside = np.nonzero(np.abs(vout - final) > band * abs(step))[0]
+    if len(outside) == 0:
+        return instants[0] - enable
+    if outside[-1] >= len(vout) - tail:
+        raise MeasureError("the output is still moving at the end of the run")
+    return instants[outside[-1] + 1] - enable
+
+
+def offsets(data_by_phase):
+    """Mean of inn - vref over the settled phase ends, for each op-amp (V)."""
+    result = []
+    for column in (3, 4):
+        values = np.concatenate([data[:, column] - data[:, 2] for data in data_by_phase])
+        result.append(float(values.mean()))
+    return result
+
+
+def figures(data, enable, expected_step, first_edge, period, offset_window):
+    time = data[:, 0]
+    before = 2e-9
+    count = int((time[-1] - first_edge) / period)
+    ends_phase2 = first_edge - before + period * np.arange(count)
+    ends_phase1 = ends_phase2 + period / 2
+    ends_phase1 = ends_phase1[ends_phase1 <= time[-1]]
+
+    def columns(instants):
+        return np.column_stack([instants] + [np.interp(instants, time, data[:, c]) for c in range(1, COLUMNS)])
+
+    at_phase2 = columns(ends_phase2)
+    settle = settle_time(ends_phase2, at_phase2[:, 1], at_phase2[:, 2], enable, expected_step)
+    window_start = time[-1] - offset_window
+    settled = [columns(instants[instants >= window_start]) for instants in (ends_phase1, ends_phase2)]
+    if min(len(rows) for rows in settled) < 5:
+        raise MeasureError("fewer than five phase ends in the offset window")
+    vos1, vos2 = offsets(settled)
+    return settle, vos1, vos2
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("waveform", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/enable.txt)")
+    parser.add_argument("--enable", type=float, default=1e-6, help="time en rises (s)")
+    parser.add_argument("--step", type=float, default=-0.1, help="expected output step from vref (V)")
+    parser.add_argument("--first-edge", type=float, default=50e-9, help="first rising clock edge (s)")
+    parser.add_argument("--period", type=float, default=100e-9, help="clock period (s)")
+    parser.add_argument("--window", type=float, default=3e-6, help="offset averaging window at the end (s)")
+    args = parser.parse_args(argv)
+
+    path = args.waveform
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print("error: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = Path(folder) / "enable.txt"
+    try:
+        data = load_columns(path, COLUMNS)
+        settle, vos1, vos2 = figures(data, args.enable, args.step, args.first_edge, args.period, args.window)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"settle_us = {settle * 1e6:.3f}")
+    print(f"vos1_mv = {vos1 * 1e3:.4f}")
+    print(f"vos2_mv = {vos2 * 1e3:.4f}")
+    # each op-amp is judged on its own magnitude, so opposite errors cannot cancel
+    print(f"vos_mv = {abs(vos1) * 1e3:.4f}")
+    print(f"vos_mv = {abs(vos2) * 1e3:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

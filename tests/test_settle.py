@@ -1,0 +1,86 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import settle
+from measure.tones import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+VREF = 0.65
+
+
+def enable_run(start=14e-6, tau=0.5e-6, step=-0.1, vos1=0.3e-3, vos2=-0.6e-3, stop=22.1e-6, kick=5e-3):
+    """vout steps at start and settles exponentially; n1 and n2 carry offsets plus kicks that decay in each phase."""
+    time = np.arange(0, stop, 0.5e-9)
+    vout = np.where(time < start, VREF, VREF + step * (1 - np.exp(-(time - start) / tau)))
+    since_edge = np.mod(time - 50e-9, 50e-9)
+    glitch = kick * np.exp(-since_edge / 2e-9)
+    n1 = VREF + vos1 + glitch
+    n2 = VREF + vos2 - glitch
+    return np.column_stack([time, vout, np.full_like(time, VREF), n1, n2])
+
+
+def test_known_settling_time():
+    # 1% of the step is reached 4.6 tau after the output starts to move
+    data = enable_run(start=14e-6, tau=0.5e-6)
+    result, _, _ = settle.figures(data, 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    assert result == pytest.approx(13e-6 + 4.61 * 0.5e-6, abs=0.11e-6)
+
+
+def test_slower_settling_is_longer():
+    fast, _, _ = settle.figures(enable_run(tau=0.3e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    slow, _, _ = settle.figures(enable_run(tau=0.6e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    assert slow - fast == pytest.approx(4.61 * 0.3e-6, abs=0.11e-6)
+
+
+@pytest.mark.parametrize("vos1, vos2", [(0.3e-3, -1.5e-3), (-1.5e-3, 0.3e-3)])
+def test_offsets_in_both_orders(vos1, vos2):
+    data = enable_run(vos1=vos1, vos2=vos2)
+    _, got1, got2 = settle.figures(data, 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    assert got1 == pytest.approx(vos1, abs=20e-6)
+    assert got2 == pytest.approx(vos2, abs=20e-6)
+
+
+def test_wrong_sign_step_fails():
+    with pytest.raises(MeasureError):
+        settle.figures(enable_run(step=+0.1), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+
+
+def test_half_step_fails():
+    with pytest.raises(MeasureError):
+        settle.figures(enable_run(step=-0.05), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+
+
+def test_still_moving_fails():
+    with pytest.raises(MeasureError):
+        settle.figures(enable_run(start=19e-6, tau=2e-6, stop=22.1e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+
+
+def run_cli(path):
+    return subprocess.run([sys.executable, str(ROOT / "measure" / "settle.py"), str(path)],
+                          capture_output=True, text=True)
+
+
+def test_cli_prints_each_offset_as_magnitude(tmp_path):
+    np.savetxt(tmp_path / "enable.txt", enable_run(vos1=0.3e-3, vos2=-1.5e-3)[::4])
+    result = run_cli(tmp_path / "enable.txt")
+    assert result.returncode == 0, result.stderr
+    values = [float(line.split(" = ")[1]) for line in result.stdout.splitlines() if line.startswith("vos_mv")]
+    assert values == pytest.approx([0.3, 1.5], abs=0.02)
+
+
+@pytest.mark.parametrize("content", ["", "0 0.65 0.65 0.65 0.65\n", "0 0.65 0.65\n1e-9 0.65 0.65\n",
+                                     "0 0.65 0.65 0.65 0.65\n1e-9 x 0.65 0.65 0.65\n"])
+def test_cli_fails_on_bad_file(tmp_path, content):
+    (tmp_path / "enable.txt").write_text(content)
+    result = run_cli(tmp_path / "enable.txt")
+    assert result.returncode != 0
+    assert "error" in result.stderr
+
+
+def test_cli_fails_on_missing_file(tmp_path):
+    result = run_cli(tmp_path / "absent.txt")
+    assert result.returncode != 0

@@ -7,9 +7,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all rtl test bench demo check signoff gbw trip crossings clean
+.PHONY: all setup rtl test bench demo check signoff gbw trip logic flow clean
 
 all: rtl
+
+# Python packages the scripts import
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # logic for the co-simulation
 rtl: build/rtl/calib_cosim.vvp
@@ -19,7 +23,7 @@ build/rtl/calib_cosim.vvp: $(RTL_SOURCES)
 	iverilog -g2012 -Wall -o $@ -s calib_cosim $(RTL_SOURCES)
 
 # unit tests of the scripts
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
@@ -27,11 +31,11 @@ bench: rtl
 	signoff sim signoff/filter.toml $(BENCH) --corner $(CORNER)
 
 # whole filter at the typical corner
-demo: rtl
+demo: setup rtl
 	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0
 
 # every configuration, whole
-signoff: rtl
+signoff: setup rtl
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j 8 || status=1; \
 	done; exit $$status
@@ -39,7 +43,7 @@ signoff: rtl
 check: test signoff
 
 # op-amp gm1, GB and slew rate against the sizing script (review finding 4)
-gbw:
+gbw: setup
 	mkdir -p build/sizing
 	$(PYTHON) sizing/opamp_sizing.py tests/cases/opamp_tt.toml --out build/sizing/opamp.json
 	for corner in tt slow fast; do \
@@ -47,6 +51,19 @@ gbw:
 		$(PYTHON) sizing/compare_gbw.py build/sizing/opamp.json \
 			build/signoff/filter.sim.opamp_gbw/spec/opamp_gbw/$$corner/run.log; \
 	done
+
+# one calibration decision against a forced residual at each corner (review finding 2)
+trip: setup
+	for corner in tt slow fast; do \
+		signoff sim signoff/filter.toml calib_trip --corner $$corner || exit 1; \
+	done
+
+# Icarus benches of the calibration logic, and its stock flow
+logic:
+	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
 
 clean:
 	rm -rf build spec

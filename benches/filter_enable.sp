@@ -2,8 +2,8 @@ filter_enable: enable to calibrated output, DC input of vref + 0.1 V
 .include ../cells/filter.spice
 .include calib_logic.spice
 
-* supply up, en rises at 1 us
-vdd vdd 0 {vdd}
+* supply up by 0.5 us (a ramp, so that the first operating point is trivial), en rises at 1 us
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 ven ens 0 pwl(0 0 1u 0 1.0005u {vdd})
 ren ens en 1k

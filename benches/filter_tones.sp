@@ -32,10 +32,10 @@ XCload vout vss cap_cmim w=25.82u l=25.82u
 
 .control
 save v(vout) v(done) v(vdd) i(vdd)
-tran 2n 41.1u
+tran 2n 38.1u
 meas tran done_t when v(done)=0.6 rise=1
-meas tran supply avg i(vdd) from=21u to=41u
-meas tran level avg v(vdd) from=21u to=41u
+meas tran supply avg i(vdd) from=18u to=38u
+meas tran level avg v(vdd) from=18u to=38u
 let power = -supply*level*1000
 let done_us = done_t*1e6
 echo "power_mw = $&power"

@@ -1,5 +1,6 @@
 opamp loop gain in each filter phase and in the calibration step
 
+* The seventh loop is the bias cell's trim reference converter.
 * Loop gain by Tian's method at each op-amp output: run 1 injects a voltage in series, run 2 a current,
 * and T = (Tv Ti - 1)/(Tv + Ti + 2). The probe sees the real switch and capacitor loads on both sides.
 * Branch capacitors are single cap_cmim instances of the filter's unit counts (CA 11, CB 9, cin 2,
@@ -172,7 +173,28 @@ xsb6 vout_6 vref cap_cmim w=6u l=6u
 xw6n n2_6 0 cparasitic c=15f
 xw6v vout_6 0 cparasitic c=25f
 
+* trim reference converter, opened between its force and sense nodes
+* an idle bias cell brings in the sub-circuits that are opened here
+ven en 0 {vdd}
+venb enb 0 0
+xidle 0 vref idle1 idle2 idle3 idle4 idleok vdd 0 bias
+xcore7 en enb vn7 vp7 run7 ib7a ib7b vdd 0 bias_core
+xtrim7 en vref vn7 sense7 o7 it7a it7b vdd 0 bias_trimref
+vt7 sense7 o7 dc 0 ac 1
+ii7 0 o7 dc 0 ac 0
+xl7a ib7a ib7a 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl7b ib7b ib7b 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl7c it7a it7a 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl7d it7b it7b 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
 .control
+op
+let force = v(o7)
+if abs(force - v(vref)) > 0.02
+  echo "error: trim reference converter not in regulation, force node at $&force V"
+  quit 1
+end
+
 * voltage injection
 ac dec 40 1k 2g
 let vn1 = v(v1_1)
@@ -187,6 +209,8 @@ let vn5 = v(vout_5)
 let vo5 = v(o5)
 let vn6 = v(vout_6)
 let vo6 = v(o6)
+let vn7 = v(sense7)
+let vo7 = v(o7)
 set voltage = $curplot
 
 * current injection
@@ -196,16 +220,18 @@ alter vt3 ac = 0
 alter vt4 ac = 0
 alter vt5 ac = 0
 alter vt6 ac = 0
+alter vt7 ac = 0
 alter ii1 ac = 1
 alter ii2 ac = 1
 alter ii3 ac = 1
 alter ii4 ac = 1
 alter ii5 ac = 1
 alter ii6 ac = 1
+alter ii7 ac = 1
 ac dec 40 1k 2g
 
 * loop gain and margin
-foreach k 1 2 3 4 5 6
+foreach k 1 2 3 4 5 6 7
   let in = -i(vt$k)
   let tv = -{$voltage}.vo$k / {$voltage}.vn$k
   let ti = -(in - 1) / in

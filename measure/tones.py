@@ -114,7 +114,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="wrdata file of vout (default: $SIGNOFF_DIR/vout.txt)")
     parser.add_argument("--amplitude", type=float, default=0.03, help="peak amplitude of each input tone (V)")
-    parser.add_argument("--first", type=float, default=21.048e-6, help="first sampling instant (s)")
+    parser.add_argument("--first", type=float, default=18.048e-6, help="first sampling instant (s)")
     parser.add_argument("--period", type=float, default=100e-9, help="sampling period (s)")
     parser.add_argument("--count", type=int, default=200, help="number of samples")
     args = parser.parse_args(argv)

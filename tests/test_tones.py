@@ -10,7 +10,7 @@ from measure import tones
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 100e-9
-FIRST = 21.048e-6
+FIRST = 18.048e-6
 CORNER_KHZ = 499.132
 UNITS = {"cin": 2, "cfb": 2, "ca": 11, "ccp": 6, "cb": 9, "cdamp": 5}
 

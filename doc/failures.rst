@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix that went in.
+
+Filter coefficients
+-------------------
+
+The first whole-unit capacitor set (cin 2, CA 9, ccp 5, CB 6, cdamp 5) met the corner and the
+passband gain with ideal op-amps but gave only 23.5 dB at 2.5 MHz. The search kept any set whose
+corner and flatness fit, and this one sat far from the ideal poles, so its Q was low. The search now
+only takes sets within 4% of the maximally flat K4K5 and K6, and the chosen set (cin 2, CA 11, ccp 6,
+CB 9, cdamp 5) gives 26.3 dB.
+
+Op-amp
+------
+
+Mirror ratios were off by up to a factor of two. The kit's current per micron grows with finger
+width, so a 3.5 um and a 35 um device at the same VGS differ by about 60%. Every op-amp device is now
+built from 5 um fingers, and the sizing script characterises a 5 um finger.
+
+A 7-finger mirror load left 2.7 mV of systematic offset, because the VSG of M3 did not match that of
+M5, and the offset used up most of the trim range. M3 and M4 were widened to 12 fingers, which brought
+the systematic offset to 0.14, -0.26 and 0.56 mV at tt, slow and fast.
+
+After that change the phase margin of OA2 in the unity-gain step fell to 56 degrees at the fast
+corner. Rz was raised from about 1.3/gm5 to 1.7/gm5, which gives 60.7 degrees there.
+
+The first check that rppd makes noise read nine times 4kTR. The bench read the op-amp's noise plot
+instead of the resistor's. It now reads the resistor's own plot, which gives 4kTR exactly.
+
+Three op-amp bench bugs were found: one ibias source shared by two op-amps gave each half the
+current, ``pulse({vref}-0.15 ...)`` silently stayed at vref (the expression must be
+``{vref-0.15}``), and a ``.meas`` with ``{vref}`` inside ``.control`` failed.
+
+Bias
+----
+
+The start-up pull-down (0.15/10 um, gate on en) drew about as much as the quarter-size sense copy, so
+the start-up node sat at 0.57 V and kept injecting. ibias came out at 15 uA and ok stayed low at tt
+and slow. The pull-down was lengthened to 40 um and the sense copy doubled.
+
+The trim reference converter had 43 degrees of phase margin at the fast corner with a 150 fF Miller
+capacitor. It now has 300 fF with a 35 kOhm rppd resistor in series, which gives 69 degrees.
+
+A supply divider made of the 6.5 kOhm resistor unit drew 10 uA. Long 21 kOhm units bring it to
+about 3 uA.
+
+A fixed ok threshold of 1.07 V at vref = 0.65 V rises to 1.15 V at vref = 0.7 V, above the minimum
+supply, because the threshold scales with vref. The divider ratio is 12/19 instead, so ok rises near
+1.03 V at vref = 0.65 V and 1.11 V at 0.7 V.
+
+Sign buffer, switches and clock
+-------------------------------
+
+Tied to vss by an off NMOS, the stored gate of the sign buffer drifted about 40 mV/us at the fast
+corner and 85 C, and every decision came out wrong. The tie transistor's source now sits on a node
+that is low only while the buffer is parked, so in use its VGS is about -0.55 V and the drift is below
+0.3 mV per decision.
+
+With equal 0.3 um NMOS and PMOS auto-zero switches, charge injection moved the stored gate by
+-0.7 mV. The PMOS was widened to 0.4 um, which keeps the injection within 0.1 mV at all corners.
+
+Three delay inverters of L 0.5 um gave only 0.78 ns of non-overlap at tt. L of 1 um gives 1.35 to
+2.17 ns over every corner and crossing tried.
+
+The first transmission gate (N 2/0.3 um, P 6/0.3 um) measured 4.4 kOhm at the slow corner against
+a 2 kOhm budget. It is now N 5/0.3 um and P 12/0.3 um, 1.78 kOhm at slow.
+
+Logic and flow
+--------------
+
+In Icarus 13, ``$isunknown`` on a concatenation inside an automatic task returned 1 even when every
+bit was known. The reset test checks ``(^{...}) === 1'bx`` instead.
+
+A 0.5 ns clock uncertainty applied to hold made the flow insert 87 hold buffers, and detailed
+placement then failed (DPL-0036). The uncertainty now applies to setup only.
+
+The power rings did not fit a 10 um core margin (PDN-0351). The die is 120 um with a 25 um core
+margin.

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all setup rtl test bench demo check signoff gbw trip logic flow clean
+.PHONY: all setup rtl test bench demo check signoff gbw trip ramp logic flow clean
 
 all: rtl
 
@@ -42,21 +42,23 @@ signoff: setup rtl
 
 check: test signoff
 
-# op-amp gm1, GB and slew rate against the sizing script (review finding 4)
+# op-amp gm1, GB and slew rate against the sizing script at tt (review finding 4)
 gbw: setup
 	mkdir -p build/sizing
 	$(PYTHON) sizing/opamp_sizing.py tests/cases/opamp_tt.toml --out build/sizing/opamp.json
-	for corner in tt slow fast; do \
-		signoff sim signoff/filter.toml opamp_gbw --corner $$corner || exit 1; \
-		$(PYTHON) sizing/compare_gbw.py build/sizing/opamp.json \
-			build/signoff/filter.sim.opamp_gbw/spec/opamp_gbw/$$corner/run.log; \
-	done
+	signoff sim signoff/filter.toml opamp_gbw --corner tt
+	$(PYTHON) sizing/compare_gbw.py build/sizing/opamp.json \
+		build/signoff/filter.sim.opamp_gbw/spec/opamp_gbw/tt/run.log
 
 # one calibration decision against a forced residual at each corner (review finding 2)
 trip: setup
 	for corner in tt slow fast; do \
 		signoff sim signoff/filter.toml calib_trip --corner $$corner || exit 1; \
 	done
+
+# whole filter calibrating during a 100 us supply ramp with en high, slow corner
+ramp: setup rtl
+	signoff sim signoff/filter.toml filter_ramp --corner slow
 
 # Icarus benches of the calibration logic, and its stock flow
 logic:

@@ -2,7 +2,6 @@ calib co-simulation bit order
 
 .include calib_logic.spice
 
-.param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
 vss vss 0 0

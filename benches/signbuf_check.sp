@@ -1,6 +1,5 @@
 signbuf sign decisions and idle current
 
-.param vdd=1.2 vref=0.65
 .param rate=0.5e3
 
 vdd vdd 0 {vdd}

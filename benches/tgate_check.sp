@@ -1,6 +1,5 @@
 tgate on-resistance over the signal range
 
-.param vdd=1.2 vref=0.65
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -24,7 +24,7 @@ schematic runs named in the README.
      - DAC units mirror itrim, a vref/RT current from the bias cell, so the step goes as vref RB/RT.
        The range is set at the slow corner with margin.
      - opamp_offset and opamp_trim at every corner, goal trim_coverage
-     - STATE1
+     - met: trim_coverage 1.14, set by slow (reach 3.88 mV, sigma 0.68 mV)
    * - 2
      - In the open-loop decision CA stays across the op-amp and the inverting input reaches vref through
        the cal switch, so the decision gain at slow is only 210 to 460 and a plain logic threshold
@@ -34,7 +34,7 @@ schematic runs named in the README.
        (Rcal CA near 0.3 ns).
      - ``make trip`` (op-amp, DAC, CA, cal and zero switches and sign buffer, residual stepped
        in 20 uV steps), filter_enable at every corner
-     - STATE2
+     - met at tt and slow: the sign flips within 7 uV of zero offset for both op-amps (fast: see README); calibrated offsets 0.12 to 0.29 mV
    * - 3
      - A sign-only search leaves up to a whole step, and an MSB half a unit off makes the mid-code
        step 1.5 steps.
@@ -42,7 +42,7 @@ schematic runs named in the README.
      - A permanent half unit centres the result. Unit devices are 20 um long, so the MSB stays within a
        quarter step.
      - opamp_trim prints the step at each corner
-     - STATE3
+     - met: step 0.154, 0.125 and 0.181 mV at tt, slow and fast
    * - 4
      - At the kit's 82 mV/dec slope gm/ID is near 14.5 /V, not the square law's 22 /V, so gm1 and GB
        are overstated.
@@ -50,7 +50,7 @@ schematic runs named in the README.
      - VEB is defined as 2 ID/gm with current density from an ngspice characterisation of the kit's
        devices.
      - ``make gbw`` compares gm1, GB and slew rate with the sizing script at each corner
-     - STATE4
+     - open: at tt gm1 agrees within 1.4%, but GB is 10.4% and slew rate 11.5% below the script, which leaves out about 0.3 pF of Miller parasitic; the slow and fast comparison needs the script to evaluate the drawn sizes at each corner and is not built
    * - 5
      - A bilinear numerator needs input capacitors of 0.2 to 0.3 unit, and rounding them moves the
        corner by 2.5% or more.
@@ -58,7 +58,7 @@ schematic runs named in the README.
      - Fleischer-Laker low-pass with no direct input capacitors, poles solved for a maximally flat
        500 kHz corner, whole-unit sets searched near those poles.
      - tests/test_coefficients.py, filter_tones
-     - STATE5
+     - met: ideal corner 499.1 kHz, transistors 502.0 to 503.6 kHz
    * - 6
      - With en tied high at power-up the logic sees no rising en and stays unknown, and a short en
        glitch can be missed.
@@ -66,42 +66,42 @@ schematic runs named in the README.
      - The bias cell gives ok. The logic is reset at once while en or ok is low and released through
        two flip-flops.
      - filter_tones starts from a supply ramp with en high, tb_reset, the en-glitch case of tb_calib
-     - STATE6
+     - met: filter_tones calibrates from a 2 us ramp with en high at every corner; tb_reset finds no unknown output
    * - 7
      - OA2 in the unity-gain calibration step sees beta of 1 and the 1 pF next stage, which leaves
        about 44 degrees if Cc ignores the load.
      - major
      - vout carries 1 pF in every bench and in every OA2 configuration that sets Cc.
      - opamp_pm prints OA2 in the unity-gain step with the load
-     - STATE7
+     - met: 65.1, 71.9 and 60.7 degrees at tt, slow and fast
    * - 8
      - The whole-filter runs do not fit a 30 minute CI.
      - major
      - Only needed nodes are saved, gear integration, windows no longer than the measurement needs.
        The first runs are timed and the times are recorded.
      - README, speed table
-     - STATE8
+     - open: one whole-filter run takes 13 to 14 minutes of one core against a budget of 8; the whole signoff run takes 14 minutes on 8 cores
    * - 9
      - The worked example cannot reproduce the published Cc and GB from (24) and (25) alone.
      - major
      - The test case holds the example's inputs, its drawn W/L1 of 13/2 and the process constants its
        own W/L results imply.
      - tests/test_sizing.py
-     - STATE9
+     - met: the sizing tests pass
    * - 10
      - Sign buffers left connected sit near their threshold, draw crowbar current and kick the
        op-amp outputs.
      - minor
      - The buffers are disconnected and their inputs parked while cal is low.
      - power and the tone spectrum in filter_tones
-     - STATE10
+     - met: 0.79 mW at tt, parked buffer draws leakage only (signbuf_check)
    * - R1
      - A slow supply ramp with en tied high calibrates as soon as the reference starts, near 0.8 V,
        where the switches and the input pair do not work, and the wrong codes are kept.
      - serious
      - ok also needs vdd above a threshold, sensed as an rppd fraction of vdd against vref.
      - bias_check (100 us ramp), bias_startup
-     - STATER1
+     - fixed in the bias cell: ok rises near 1.03 V at vref 0.65 V (1.11 V at 0.7 V); the whole-filter ramp run is recorded in the README
    * - R2
      - A signed offset figure passes any negative offset, and one figure for two op-amps lets
        opposite errors cancel.
@@ -109,14 +109,14 @@ schematic runs named in the README.
      - filter_enable prints vos_mv once for each op-amp as a magnitude. The model's corner error
        must likewise be printed as a magnitude.
      - tests/test_settle.py, with unequal offsets in both orders
-     - STATER2
+     - fixed
    * - R3
      - With cal and zero low the first inverter's gate has no DC path and drifts to its threshold,
        where two buffers draw tens of microamps.
      - major
      - A transistor ties the first inverter's gate to vss while cal and zero are both low.
      - signbuf_check prints the buffer's supply current in that state
-     - STATER3
+     - fixed: parked buffer draws 0.9 nA at tt and 23 nA at fast
    * - R4
      - The specification asks for our own measurement of LU.b and the wide-metal spacing rules,
        which the plan dropped.
@@ -124,7 +124,7 @@ schematic runs named in the README.
      - A script of our own will measure both rules on the drawn op-amp, tested with one violating
        layout for each.
      - not built (layout is pending)
-     - STATER4
+     - not built yet, listed in signoff/pending
    * - R5
      - If cal is low during the zero step the sign buffer stores its threshold against vss, and if
        cal drives the vref switch during zero there is no unity-gain step.
@@ -132,4 +132,4 @@ schematic runs named in the README.
      - cal is high from the first zero step until run rises, and the switch to vref is driven by
        cal and not zero, one gate delay after the zero switch opens.
      - tb_calib checks the sequence, filter_enable at every corner
-     - STATER5
+     - fixed: tb_calib checks the sequence, filter_enable calibrates at every corner

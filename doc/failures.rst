@@ -78,3 +78,15 @@ placement then failed (DPL-0036). The uncertainty now applies to setup only.
 
 The power rings did not fit a 10 um core margin (PDN-0351). The die is 120 um with a 25 um core
 margin.
+
+Benches
+-------
+
+filter_enable first started with the supply already up, and one mismatch sample at tt stopped with
+"timestep too small" in the initial operating point, because the latches, loops and floating
+integrating nodes of the whole filter have no single DC solution. The supply now ramps up in 0.5 us
+before en rises, so the first operating point has every node at zero.
+
+In the first calib_trip deck, ``let decision = s1 > 0.6`` inside ``.control`` was read by ngspice as an
+output redirection to a file named 0.6, so the decision was never formed. The comparison is written
+``s1 gt 0.6``.

@@ -2,14 +2,13 @@
 """Settling time after enable and the calibrated op-amp offsets."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.tones import MeasureError, load_columns, sample  # noqa: E402
+from measure.tones import MeasureError, load_columns, run_file  # noqa: E402
 
 # wrdata columns with wr_singlescale: time, vout, vref, n1, n2
 COLUMNS = 5
@@ -69,15 +68,8 @@ def main(argv=None):
     parser.add_argument("--window", type=float, default=3e-6, help="offset averaging window at the end (s)")
     args = parser.parse_args(argv)
 
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(folder) / "enable.txt"
     try:
-        data = load_columns(path, COLUMNS)
+        data = load_columns(run_file(args.waveform, "enable.txt"), COLUMNS)
         settle, vos1, vos2 = figures(data, args.enable, args.step, args.first_edge, args.period, args.window)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -17,6 +17,16 @@ class MeasureError(Exception):
     pass
 
 
+def run_file(given, name):
+    """The file named on the command line, else NAME in the bench's run folder."""
+    if given is not None:
+        return Path(given)
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError(f"no file given and SIGNOFF_DIR is not set, so {name} cannot be found")
+    return Path(folder) / name
+
+
 def load_columns(path, width=None):
     """Rows of an ngspice wrdata file as an array, one column a vector."""
     path = Path(path)
@@ -119,15 +129,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=200, help="number of samples")
     args = parser.parse_args(argv)
 
-    path = args.waveform
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no waveform given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(folder) / "vout.txt"
     try:
-        time, vout = load_waveform(path)
+        time, vout = load_waveform(run_file(args.waveform, "vout.txt"))
         results = figures(time, vout, args.amplitude, args.first, args.period, args.count)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)

@@ -2,12 +2,11 @@
 """Trip point of each op-amp's calibration decision from the calib_trip steps."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.tones import MeasureError  # noqa: E402
+from measure.tones import MeasureError, run_file  # noqa: E402
 
 
 def read_steps(text):
@@ -47,17 +46,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("log", nargs="?", help="ngspice log (default: $SIGNOFF_DIR/run.log)")
     args = parser.parse_args(argv)
-    path = args.log
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("error: no log given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(folder) / "run.log"
     try:
-        if not Path(path).is_file():
+        path = run_file(args.log, "run.log")
+        if not path.is_file():
             raise MeasureError(f"{path}: no such log")
-        steps = read_steps(Path(path).read_text())
+        steps = read_steps(path.read_text())
         trip1 = trip([s[1] for s in steps], [s[2] for s in steps])
         trip2 = trip([s[3] for s in steps], [s[4] for s in steps])
     except MeasureError as error:

@@ -1,0 +1,123 @@
+simcalbiquad datasheet
+======================
+
+simcalbiquad is a self-calibrating 500 kHz second-order Butterworth switched-capacitor low-pass on
+IHP SG13G2. It samples at 10 MHz, inverts about vref with unity DC gain, and trims the offsets of its
+two op-amps at start-up. Every figure on this page comes from transistor-level schematic simulation
+(op-amps not yet extracted) in the runs named beside it.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vin
+     - in
+     - signal input, full scale vref +- 0.25 V, sampled during phase 2 (clk low)
+   * - vout
+     - out
+     - filtered output, valid during phase 2, drives the next stage's 1 pF sampling capacitor
+   * - vref
+     - in
+     - reference, 0.55 to 0.7 V (0.65 V nominal), from a low-impedance source
+   * - clk
+     - in
+     - 10 MHz clock, 50% duty; clk high is phase 1
+   * - en
+     - in
+     - enable; a rising en, a supply ramp with en high or an en glitch starts a calibration
+   * - done
+     - out
+     - high once calibration has finished and the filter runs
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+
+Operating conditions
+--------------------
+
+Supply 1.14 to 1.26 V, temperature -40 to 85 C. The corners simulated are tt (1.2 V, 27 C), slow
+(ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs).
+
+Start-up
+--------
+
+After en rises (or the supply passes the monitor threshold with en high) the bias starts within
+0.2 us and raises ok. The logic leaves reset two cycles later, waits 30 cycles, makes six decisions of
+16 cycles for both op-amps, discharges the integrating capacitors for 2 cycles and asserts done about
+13 us after ok. The output is settled within 1% about 2.3 us later.
+
+Performance
+-----------
+
+Figures from ``signoff run signoff/filter.toml`` on this revision, schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - -3 dB corner (tones after calibration)
+     - 503.1
+     - 502.0
+     - 503.6
+     - kHz
+   * - Gain at 50 kHz
+     - -0.04
+     - -0.01
+     - -0.04
+     - dB
+   * - Rejection at 2.5 MHz against 50 kHz
+     - 25.6
+     - 25.2
+     - 25.7
+     - dB
+   * - Supply power
+     - 0.79
+     - 0.49
+     - 1.20
+     - mW
+   * - Op-amp input noise at 100 kHz (.noise estimate)
+     - 15.2
+     - 12.8
+     - 18.9
+     - nV/rtHz
+   * - Worst phase margin (seven loops)
+     - 65.1
+     - 71.9
+     - 60.7
+     - deg
+   * - Op-amp offset sigma before trim (30 samples)
+     - 0.70
+     - 0.68
+     - 0.71
+     - mV
+   * - Trim step
+     - 0.154
+     - 0.125
+     - 0.181
+     - mV
+   * - Worst offset after calibration (two mismatch samples)
+     - 0.29
+     - 0.27
+     - 0.24
+     - mV
+   * - Enable to output within 1%
+     - 15.25
+     - 15.25
+     - 15.25
+     - us
+
+The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C).
+
+.. figure:: response.png
+
+   Tone gains of the whole filter after calibration at tt, slow and fast (schematic, filter_tones bench
+   of the signoff run named above), against the response of the chosen capacitor set with ideal op-amps.

@@ -1,0 +1,154 @@
+# simcalbiquad: self-calibrating 500 kHz switched-capacitor low-pass on IHP SG13G2
+
+simcalbiquad is a channel-select filter for the low-IF baseband of a narrowband receiver. It is a
+second-order Butterworth low-pass with its -3 dB corner at 500 kHz, clocked at 10 MHz, built as a
+single-ended Fleischer-Laker biquad on sg13_lv devices, cap_cmim capacitors and rppd resistors of the
+IHP SG13G2 PDK. Its two Miller op-amps each carry a 6-bit current trim DAC, and a successive-approximation
+search trims both offsets below 1 mV at start-up, with no comparator. It runs from 1.14 to 1.26 V over
+-40 to 85 C, with a reference (vref, 0.55 to 0.7 V) and the clock supplied from outside. Full scale is
+0.5 V peak-to-peak around vref. The output is inverting (DC gain -1 about vref).
+
+```
+            vref
+              |
+  vin --[cin]---+--[OA1, CA]--+--[ccp]--+--[OA2, CB]--+-- vout (1 pF next stage)
+                ^             |         ^             |
+                +----[cfb]----+---------+---[cdamp]---+
+                              |                       |
+                    signbuf1 (auto-zeroed)   signbuf2 (auto-zeroed)
+                              |sign1                  |sign2
+  clk -- clockgen -- p1 p1b p2 p2b (held low until run)
+             |ck              |                       |
+             +--------- calib (SAR, SystemVerilog) ---+
+              ^          | trim1[5:0] trim2[5:0] cal zero run done
+              | ok
+  en --- bias (beta multiplier, start-up, supply monitor, vref/RT trim reference)
+```
+
+Everything analog is hand-written SPICE at transistor level, except the trim DAC, whose 63 unit
+devices are typed out by `cells/trimdac.py`. The calibration logic is synthesisable SystemVerilog,
+co-simulated with the transistors in ngspice through d_cosim and Icarus, and taken through the stock
+OpenROAD flow.
+
+## Results
+
+The figures below are from `signoff run signoff/filter.toml` on this revision (the run that
+`make check` makes, whose `build/signoff/filter/spec/table.md` they are taken from). Every analog
+block, the op-amps included, is simulated from its schematic netlist with estimated wire loads; no
+layout is extracted yet. The verdict of that run is `SIGNOFF OPEN`: every binding row is met except the
+model's agreement, because the model is not built yet (`signoff/pending`).
+
+| Row | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.57 | 25.18 | 25.73 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.0 | 503.6 | met (schematic op-amps) |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.039 | -0.014 | -0.041 | met |
+| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met |
+| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 15.2 | 12.8 | 18.9 | met, stretch missed at tt and fast |
+| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate | none | 20.6, 22.0 | 13.7, 16.7 | 52.3, 61.9 | printed |
+| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 65.1 | 71.9 | 60.7 | met (worst of seven loops) |
+| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.695 | 0.682 | 0.710 | printed |
+| Trim reach from mid code, weaker side (mV) | at least 0 | 4.79 | 3.88 | 5.64 | met |
+| Trim coverage, reach over five sigma, worst corner | at least 1 | | 1.139 | | met |
+| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.289 | 0.268 | 0.245 | met |
+| Enable to output settled within 1% (us) | at most 20 | 15.25 | 15.25 | 15.25 | met |
+| Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.10 | 0, 0.10 | 0, 0.12 | met |
+| Model corner against transistors (%) | at most 3 | | | | not built |
+| Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
+| Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty) |
+
+Planted faults (a bypassed nulling resistor and a search that keeps a bit on the wrong sign) are
+caught by the phase margin and logic bench rows.
+
+## Getting started
+
+The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog 13, OpenROAD-flow-scripts
+in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`.
+`signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
+
+Two commands do all the set-up on a fresh machine:
+
+| Command | What it does |
+|---|---|
+| `make demo` | installs the Python packages, builds the logic and runs the whole filter from power-up at the typical corner, printing its figures |
+| `make check` | installs the Python packages, runs the unit tests and then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+
+Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow` (one bench at one
+corner), `make gbw` (op-amp gm1, GB and slew rate against the sizing script), `make trip` (one
+calibration decision against a forced residual at each corner), `make logic` and `make flow`.
+
+## Design
+
+### Op-amp
+
+Each op-amp is a two-stage Miller amplifier with an NMOS input pair, a PMOS mirror load, a nulling
+resistor and its trim DAC on the first-stage load nodes (`cells/opamp.spice`). It is sized in the
+excess-bias design space of Chen, Schlarmann and Geiger, "An Improved Design Formulation for Design and
+Optimization of Operational Amplifiers" (`sizing/opamp_sizing.py`). Power, the current split theta and
+the excess bias voltages are the inputs. Because the devices sit in moderate inversion, we define the
+excess bias of each device as 2 ID/gm and take the current density for it from an ngspice sweep of the
+kit's devices, so the method's gm, GB and pole-Q equations hold as written. Cc comes from the method's
+equation (9) for a pole Q of 1/sqrt(2), evaluated for every configuration the op-amp meets in the filter
+(each phase and the calibration unity-gain step) with the feedback factor and load read from
+`cells/filter.spice`. The largest Cc is kept. The unit tests reproduce the paper's worked example.
+
+### Biquad
+
+The low-pass has no direct input capacitors, so its transfer function is
+H(z) = -K1 K5 z / ((1 + K6) z^2 + (K4 K5 - K6 - 2) z + 1), with K1 = cin/CA, K4 = cfb/CA,
+K5 = ccp/CB and K6 = cdamp/CB. The DC gain is -cin/cfb. `filter/coefficients.py` solves K4 K5 = 0.1222
+and K6 = 0.5593 for a maximally flat magnitude with its -3 dB point at 500.0 kHz, then searches whole
+150 fF cap_cmim units near those values. The chosen set is cin = cfb = 2, CA = 11, ccp = 6, CB = 9 and
+cdamp = 5 units, whose ideal corner is 499.1 kHz with 26.3 dB of rejection at 2.5 MHz. OA1 integrates
+in phase 2 (clk low) and OA2 in phase 1, so vout is valid during phase 2.
+
+### Calibration
+
+The logic resets at once while en or ok is low, and leaves reset through two flip-flops, so a power-up
+with en tied high calibrates too. It waits 30 cycles, then makes six decisions for both op-amps at once.
+In each decision the trial bit is set, the op-amp is put in unity gain for 2 cycles (zero high) while its
+sign buffer auto-zeroes, and then it runs open loop for 14 cycles with both inputs on vref. A rising
+output keeps the bit. A final 2-cycle zero step discharges the integrating capacitors, and then run
+rises and the filter starts.
+
+## Verification
+
+### Run times
+
+The whole-filter transient is the longest run. Measured on this machine through `signoff sim`, one core
+each, before the tone window was moved 3 us earlier: filter_tones took 13.0 minutes at tt, 14.1 at slow
+and 13.6 at fast for 41 us, and filter_enable about 6 minutes for 22 us. That is above the budget of
+8 minutes a run, and it is listed as open in doc/design_review.rst. The bench time-outs are set from
+these times (25 minutes for filter_tones, 12 for filter_enable). The whole `signoff run
+signoff/filter.toml -j 8` took 14.1 minutes of wall time (81 minutes of CPU) on 8 cores, and `make
+check` adds about half a minute of unit tests.
+
+### Runs kept outside CI
+
+| Run | Command | Result |
+|---|---|---|
+| Calibration decision against a forced residual, 20 uV steps (schematic) | `make trip` | the sign flips within 7.3 uV (tt) and 6.2 uV (slow) of zero effective offset, for both op-amps |
+| Op-amp gm1, GB and slew rate against the sizing script at tt (schematic) | `make gbw` | gm1 1.4% off, GB 10.4% and slew rate 11.5% low, so the 10% check fails; listed in `signoff/pending` |
+| Op-amp phase margin at the crossings (schematic) | `signoff sim ... opamp_pm --at ...` | 67.2 deg at slow and 85 C, 62.9 at fast and -40 C, 59.8 at fast, 85 C and 1.14 V |
+| Op-amp noise and trim at the crossings (schematic) | `signoff sim ... opamp_noise opamp_trim --at temp=...` | 18.1 nV/rtHz and 5.63 mV reach at slow and 85 C, 12.8 nV/rtHz and 3.88 mV at fast and -40 C |
+| Bias, switch, clock and sign buffer at the crossings (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
+
+The benches are plain ngspice decks in `benches/`, one per analysis, each named as the figure it
+prints. `filter_tones` and `filter_enable` run the whole filter with the logic co-simulated. The tone
+and settling measurements (`measure/`) have their own unit tests.
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| cells/ | one SPICE file a block, and filter.spice, the top level |
+| rtl/ | calib.sv, its d_cosim wrapper and its Icarus benches |
+| sizing/ | the excess-bias sizing script and its device characterisation |
+| filter/ | the coefficient and capacitor-unit script |
+| benches/ | one ngspice deck a bench, the logic co-simulation fixture and the logic bench |
+| measure/ | post-processing that benches run |
+| flow/ | the ORFS configuration of the logic and its script |
+| signoff/ | filter.toml, the locked limits copy and the pending list |
+| tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
+| doc/ | design review, design failures |

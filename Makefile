@@ -36,6 +36,7 @@ demo: setup rtl
 
 # every configuration, whole
 signoff: setup rtl
+	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j 8 || status=1; \
 	done; exit $$status

@@ -1,7 +1,8 @@
 calib_trip: one calibration decision of each op-amp against a forced residual offset
 * Each op-amp sits in its calibration configuration (integrating capacitor, zero switch,
 * eight cal switches, sign buffer, OA2 with the 1 pF next stage). A residual is forced in
-* series with the positive input and stepped in 20 uV steps. For each step the effective
+* series with the positive input and stepped in 20 uV steps over +-1.2 mV, which spans the
+* systematic offset at mid code at every corner. For each step the effective
 * offset is read at the end of the unity-gain step, and the sign buffer at the last edge.
 * measure/trip.py finds where the sign flips.
 
@@ -52,7 +53,7 @@ xsign2 vout zero cal sign2 vdd vss signbuf
 XCload vout vss cap_cmim w=25.82u l=25.82u
 
 .control
-foreach residual -300e-6 -280e-6 -260e-6 -240e-6 -220e-6 -200e-6 -180e-6 -160e-6 -140e-6 -120e-6 -100e-6 -80e-6 -60e-6 -40e-6 -20e-6 0e-6 20e-6 40e-6 60e-6 80e-6 100e-6 120e-6 140e-6 160e-6 180e-6 200e-6 220e-6 240e-6 260e-6 280e-6 300e-6
+foreach residual -1200e-6 -1180e-6 -1160e-6 -1140e-6 -1120e-6 -1100e-6 -1080e-6 -1060e-6 -1040e-6 -1020e-6 -1000e-6 -980e-6 -960e-6 -940e-6 -920e-6 -900e-6 -880e-6 -860e-6 -840e-6 -820e-6 -800e-6 -780e-6 -760e-6 -740e-6 -720e-6 -700e-6 -680e-6 -660e-6 -640e-6 -620e-6 -600e-6 -580e-6 -560e-6 -540e-6 -520e-6 -500e-6 -480e-6 -460e-6 -440e-6 -420e-6 -400e-6 -380e-6 -360e-6 -340e-6 -320e-6 -300e-6 -280e-6 -260e-6 -240e-6 -220e-6 -200e-6 -180e-6 -160e-6 -140e-6 -120e-6 -100e-6 -80e-6 -60e-6 -40e-6 -20e-6 0e-6 20e-6 40e-6 60e-6 80e-6 100e-6 120e-6 140e-6 160e-6 180e-6 200e-6 220e-6 240e-6 260e-6 280e-6 300e-6 320e-6 340e-6 360e-6 380e-6 400e-6 420e-6 440e-6 460e-6 480e-6 500e-6 520e-6 540e-6 560e-6 580e-6 600e-6 620e-6 640e-6 660e-6 680e-6 700e-6 720e-6 740e-6 760e-6 780e-6 800e-6 820e-6 840e-6 860e-6 880e-6 900e-6 920e-6 940e-6 960e-6 980e-6 1000e-6 1020e-6 1040e-6 1060e-6 1080e-6 1100e-6 1120e-6 1140e-6 1160e-6 1180e-6 1200e-6
   alter vres1 dc = $residual
   alter vres2 dc = $residual
   tran 1n 1.8u

@@ -34,7 +34,7 @@ schematic runs named in the README.
        (Rcal CA near 0.3 ns).
      - ``make trip`` (op-amp, DAC, CA, cal and zero switches and sign buffer, residual stepped
        in 20 uV steps), filter_enable at every corner
-     - met at tt and slow: the sign flips within 7 uV of zero offset for both op-amps (fast: see README); calibrated offsets 0.12 to 0.29 mV
+     - met at tt and slow: the sign flips within 7.3 uV of zero offset for both op-amps; calibrated offsets 0.12 to 0.29 mV. The fast corner of ``make trip`` has not been recorded
    * - 3
      - A sign-only search leaves up to a whole step, and an MSB half a unit off makes the mid-code
        step 1.5 steps.
@@ -100,8 +100,8 @@ schematic runs named in the README.
        where the switches and the input pair do not work, and the wrong codes are kept.
      - serious
      - ok also needs vdd above a threshold, sensed as an rppd fraction of vdd against vref.
-     - bias_check (100 us ramp), bias_startup
-     - fixed in the bias cell: ok rises near 1.03 V at vref 0.65 V (1.11 V at 0.7 V); the whole-filter ramp run is recorded in the README
+     - bias_check (100 us ramp), bias_startup, ``make ramp`` (whole filter)
+     - fixed in the bias cell: ok rises near 1.03 V at vref 0.65 V (1.11 V at 0.7 V); ``make ramp`` at slow calibrates to 0.26 and 0.28 mV (nominal devices)
    * - R2
      - A signed offset figure passes any negative offset, and one figure for two op-amps lets
        opposite errors cancel.

@@ -121,8 +121,8 @@ each, before the tone window was moved 3 us earlier: filter_tones took 13.0 minu
 and 13.6 at fast for 41 us, and filter_enable about 6 minutes for 22 us. That is above the budget of
 8 minutes a run, and it is listed as open in doc/design_review.rst. The bench time-outs are set from
 these times (25 minutes for filter_tones, 12 for filter_enable). The whole `signoff run
-signoff/filter.toml -j 8` took 14.1 minutes of wall time (81 minutes of CPU) on 8 cores, and `make
-check` adds about half a minute of unit tests.
+signoff/filter.toml -j 8` took 14.1 minutes of wall time (81 minutes of CPU) on 8 cores, and the
+whole CI job (`.ci/run` on a fresh clone, with `make check`) took about 16 minutes.
 
 ### Runs kept outside CI
 
@@ -132,6 +132,7 @@ check` adds about half a minute of unit tests.
 | Op-amp gm1, GB and slew rate against the sizing script at tt (schematic) | `make gbw` | gm1 1.4% off, GB 10.4% and slew rate 11.5% low, so the 10% check fails; listed in `signoff/pending` |
 | Op-amp phase margin at the crossings (schematic) | `signoff sim ... opamp_pm --at ...` | 67.2 deg at slow and 85 C, 62.9 at fast and -40 C, 59.8 at fast, 85 C and 1.14 V |
 | Op-amp noise and trim at the crossings (schematic) | `signoff sim ... opamp_noise opamp_trim --at temp=...` | 18.1 nV/rtHz and 5.63 mV reach at slow and 85 C, 12.8 nV/rtHz and 3.88 mV at fast and -40 C |
+| Whole filter calibrating during a 100 us supply ramp with en high, slow corner (schematic, nominal devices) | `make ramp` | ok released calibration near 1.03 V, done at 103.2 us, offsets after calibration 0.26 and 0.28 mV; run without mismatch, because signoff draws mismatch only for rows with samples |
 | Bias, switch, clock and sign buffer at the crossings (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
 
 The benches are plain ngspice decks in `benches/`, one per analysis, each named as the figure it

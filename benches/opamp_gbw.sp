@@ -3,10 +3,14 @@ opamp gain, gain-bandwidth and slew rate
 * supplies and bias currents
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-ibiasa vdd ibiasa dc 10u
-itrima vdd itrima dc 5u
-ibiass vdd ibiass dc 10u
-itrims vdd itrims dc 5u
+* op-amps are biased by the bias cell, as in the filter
+venbias enbias 0 {vdd}
+xbias_ibiasa enbias vref ibiasa spare_ibiasa_1 itrima spare_ibiasa_2 ok_ibiasa vdd 0 bias
+xspare_ibiasa_1 spare_ibiasa_1 spare_ibiasa_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ibiasa_2 spare_ibiasa_2 spare_ibiasa_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
+xbias_ibiass enbias vref ibiass spare_ibiass_1 itrims spare_ibiass_2 ok_ibiass vdd 0 bias
+xspare_ibiass_1 spare_ibiass_1 spare_ibiass_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ibiass_2 spare_ibiass_2 spare_ibiass_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 
 * trim code 32
 vt0 t0 0 0

@@ -9,10 +9,13 @@ opamp loop gain in each filter phase and in the calibration step
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
+* op-amps are biased by the bias cell, as in the filter
+venbias enbias 0 {vdd}
 
 * OA1, phase 2, integrating
-ib1 vdd ib1 dc 10u
-it1 vdd it1 dc 5u
+xbias_ib1 enbias vref ib1 spare_ib1_1 it1 spare_ib1_2 ok_ib1 vdd 0 bias
+xspare_ib1_1 spare_ib1_1 spare_ib1_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ib1_2 spare_ib1_2 spare_ib1_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 x1 vref n1_1 o1 ib1 it1 0 0 0 0 0 vdd vdd 0 opamp
 vt1 v1_1 o1 dc 0 ac 1
 ii1 0 o1 dc 0 ac 0
@@ -44,8 +47,9 @@ xw1n n1_1 0 cparasitic c=15f
 xw1v v1_1 0 cparasitic c=25f
 
 * OA1, phase 1, holding
-ib2 vdd ib2 dc 10u
-it2 vdd it2 dc 5u
+xbias_ib2 enbias vref ib2 spare_ib2_1 it2 spare_ib2_2 ok_ib2 vdd 0 bias
+xspare_ib2_1 spare_ib2_1 spare_ib2_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ib2_2 spare_ib2_2 spare_ib2_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 x2 vref n1_2 o2 ib2 it2 0 0 0 0 0 vdd vdd 0 opamp
 vt2 v1_2 o2 dc 0 ac 1
 ii2 0 o2 dc 0 ac 0
@@ -68,8 +72,9 @@ xw2n n1_2 0 cparasitic c=15f
 xw2v v1_2 0 cparasitic c=25f
 
 * OA1, calibration unity-gain step, both phases low
-ib3 vdd ib3 dc 10u
-it3 vdd it3 dc 5u
+xbias_ib3 enbias vref ib3 spare_ib3_1 it3 spare_ib3_2 ok_ib3 vdd 0 bias
+xspare_ib3_1 spare_ib3_1 spare_ib3_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ib3_2 spare_ib3_2 spare_ib3_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 x3 vref n1_3 o3 ib3 it3 0 0 0 0 0 vdd vdd 0 opamp
 vt3 v1_3 o3 dc 0 ac 1
 ii3 0 o3 dc 0 ac 0
@@ -90,8 +95,9 @@ xw3n n1_3 0 cparasitic c=15f
 xw3v v1_3 0 cparasitic c=25f
 
 * OA2, phase 1, integrating, with the 1 pF next-stage load
-ib4 vdd ib4 dc 10u
-it4 vdd it4 dc 5u
+xbias_ib4 enbias vref ib4 spare_ib4_1 it4 spare_ib4_2 ok_ib4 vdd 0 bias
+xspare_ib4_1 spare_ib4_1 spare_ib4_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ib4_2 spare_ib4_2 spare_ib4_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 x4 vref n2_4 o4 ib4 it4 0 0 0 0 0 vdd vdd 0 opamp
 vt4 vout_4 o4 dc 0 ac 1
 ii4 0 o4 dc 0 ac 0
@@ -121,8 +127,9 @@ xw4n n2_4 0 cparasitic c=15f
 xw4v vout_4 0 cparasitic c=25f
 
 * OA2, phase 2, holding, with cfb on the first integrator's virtual ground (taken as vref)
-ib5 vdd ib5 dc 10u
-it5 vdd it5 dc 5u
+xbias_ib5 enbias vref ib5 spare_ib5_1 it5 spare_ib5_2 ok_ib5 vdd 0 bias
+xspare_ib5_1 spare_ib5_1 spare_ib5_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ib5_2 spare_ib5_2 spare_ib5_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 x5 vref n2_5 o5 ib5 it5 0 0 0 0 0 vdd vdd 0 opamp
 vt5 vout_5 o5 dc 0 ac 1
 ii5 0 o5 dc 0 ac 0
@@ -150,8 +157,9 @@ xw5n n2_5 0 cparasitic c=15f
 xw5v vout_5 0 cparasitic c=25f
 
 * OA2, calibration unity-gain step, both phases low
-ib6 vdd ib6 dc 10u
-it6 vdd it6 dc 5u
+xbias_ib6 enbias vref ib6 spare_ib6_1 it6 spare_ib6_2 ok_ib6 vdd 0 bias
+xspare_ib6_1 spare_ib6_1 spare_ib6_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ib6_2 spare_ib6_2 spare_ib6_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 x6 vref n2_6 o6 ib6 it6 0 0 0 0 0 vdd vdd 0 opamp
 vt6 vout_6 o6 dc 0 ac 1
 ii6 0 o6 dc 0 ac 0

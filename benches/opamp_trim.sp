@@ -4,8 +4,11 @@ opamp trim reach and step
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-ibias vdd ibias dc 10u
-itrim vdd itrim dc 5u
+* op-amps are biased by the bias cell, as in the filter
+venbias enbias 0 {vdd}
+xbias_ibias enbias vref ibias spare_ibias_1 itrim spare_ibias_2 ok_ibias vdd 0 bias
+xspare_ibias_1 spare_ibias_1 spare_ibias_1 0 0 sg13_lv_nmos w=5u l=2.8u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xspare_ibias_2 spare_ibias_2 spare_ibias_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=99.16u pd=96.48u
 
 vt0 t0 0 {b0*vdd}
 vt1 t1 0 {b1*vdd}

@@ -85,24 +85,24 @@ Figures from ``signoff run signoff/filter.toml`` on this revision, schematic net
      - 1.20
      - mW
    * - Op-amp input noise at 100 kHz (.noise estimate)
-     - 15.2
-     - 12.8
-     - 18.9
+     - 16.1
+     - 13.9
+     - 20.0
      - nV/rtHz
    * - Worst phase margin (seven loops)
-     - 65.1
-     - 71.9
-     - 60.7
+     - 64.9
+     - 66.2
+     - 63.3
      - deg
    * - Op-amp offset sigma before trim (30 samples)
-     - 0.70
-     - 0.68
-     - 0.71
+     - 0.76
+     - 0.77
+     - 0.76
      - mV
    * - Trim step
-     - 0.154
-     - 0.125
-     - 0.181
+     - 0.160
+     - 0.166
+     - 0.159
      - mV
    * - Worst offset after calibration (two mismatch samples)
      - 0.29

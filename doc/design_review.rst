@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had no part in it and who were given only the
-requirements and the plan. They worked concrete cases through it by hand. A second reading of the plan
-added the cases R1 to R5. The table keeps each case that held, the fix that went into the design, the
-test or run that covers it and where it stands now. Figures quoted in the state column are from the
-schematic runs named in the README.
+Before design work the plan was read against the requirements alone, by working concrete cases through
+it by hand, and a second such reading added the cases R1 to R5. The table keeps each case that held,
+the fix that went into the design, the test or run that covers it and where it stands now. Figures
+quoted in the state column are from the schematic runs named in the README.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +23,7 @@ schematic runs named in the README.
      - DAC units mirror itrim, a vref/RT current from the bias cell, so the step goes as vref RB/RT.
        The range is set at the slow corner with margin.
      - opamp_offset and opamp_trim at every corner, goal trim_coverage
-     - met: trim_coverage 1.14, set by slow (reach 3.88 mV, sigma 0.68 mV)
+     - met: trim_coverage 1.29, set by fast (reach 4.94 mV, sigma 0.76 mV); the step is 0.160, 0.166 and 0.159 mV at tt, slow and fast
    * - 2
      - In the open-loop decision CA stays across the op-amp and the inverting input reaches vref through
        the cal switch, so the decision gain at slow is only 210 to 460 and a plain logic threshold
@@ -42,7 +41,7 @@ schematic runs named in the README.
      - A permanent half unit centres the result. Unit devices are 20 um long, so the MSB stays within a
        quarter step.
      - opamp_trim prints the step at each corner
-     - met: step 0.154, 0.125 and 0.181 mV at tt, slow and fast
+     - met: step 0.160, 0.166 and 0.159 mV at tt, slow and fast
    * - 4
      - At the kit's 82 mV/dec slope gm/ID is near 14.5 /V, not the square law's 22 /V, so gm1 and GB
        are overstated.
@@ -50,7 +49,7 @@ schematic runs named in the README.
      - VEB is defined as 2 ID/gm with current density from an ngspice characterisation of the kit's
        devices.
      - ``make gbw`` compares gm1, GB and slew rate with the sizing script at each corner
-     - open: at tt gm1 agrees within 1.4%, but GB is 10.4% and slew rate 11.5% below the script, which leaves out about 0.3 pF of Miller parasitic; the slow and fast comparison needs the script to evaluate the drawn sizes at each corner and is not built
+     - open: at tt gm1 agrees within 0.3%, but GB is 11.8% and slew rate 13.5% below the script, which leaves out about 0.3 pF of Miller parasitic; the slow and fast comparison needs the script to evaluate the drawn sizes at each corner and is not built
    * - 5
      - A bilinear numerator needs input capacitors of 0.2 to 0.3 unit, and rounding them moves the
        corner by 2.5% or more.
@@ -73,7 +72,7 @@ schematic runs named in the README.
      - major
      - vout carries 1 pF in every bench and in every OA2 configuration that sets Cc.
      - opamp_pm prints OA2 in the unity-gain step with the load
-     - met: 65.1, 71.9 and 60.7 degrees at tt, slow and fast
+     - met: worst of all loops 64.9, 66.2 and 63.3 degrees at tt, slow and fast
    * - 8
      - The whole-filter runs do not fit a 30 minute CI.
      - major

@@ -90,3 +90,9 @@ before en rises, so the first operating point has every node at zero.
 In the first calib_trip deck, ``let decision = s1 > 0.6`` inside ``.control`` was read by ngspice as an
 output redirection to a file named 0.6, so the decision was never formed. The comparison is written
 ``s1 gt 0.6``.
+
+The op-amp benches first biased each op-amp from an ideal 10 uA source, while the bias cell gives
+6.2 uA at slow and 14.3 uA at fast, as a constant-gm reference does. The benches then judged phase
+margin, noise and trim reach at currents the filter never sees. Every op-amp bench now biases its
+op-amps from the bias cell. The trim step became 0.160, 0.166 and 0.159 mV at tt, slow and fast,
+which is the tracking that the vref/RT reference is meant to give.

@@ -44,12 +44,12 @@ model's agreement, because the model is not built yet (`signoff/pending`).
 | -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.0 | 503.6 | met (schematic op-amps) |
 | Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.039 | -0.014 | -0.041 | met |
 | Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met |
-| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 15.2 | 12.8 | 18.9 | met, stretch missed at tt and fast |
+| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.1 | 13.9 | 20.0 | met, stretch missed at tt and fast |
 | Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate | none | 20.6, 22.0 | 13.7, 16.7 | 52.3, 61.9 | printed |
-| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 65.1 | 71.9 | 60.7 | met (worst of seven loops) |
-| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.695 | 0.682 | 0.710 | printed |
-| Trim reach from mid code, weaker side (mV) | at least 0 | 4.79 | 3.88 | 5.64 | met |
-| Trim coverage, reach over five sigma, worst corner | at least 1 | | 1.139 | | met |
+| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 64.9 | 66.2 | 63.3 | met (worst of seven loops) |
+| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.763 | 0.767 | 0.763 | printed |
+| Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
+| Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.29 | met |
 | Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.289 | 0.268 | 0.245 | met |
 | Enable to output settled within 1% (us) | at most 20 | 15.25 | 15.25 | 15.25 | met |
 | Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.10 | 0, 0.10 | 0, 0.12 | met |
@@ -129,9 +129,9 @@ whole CI job (`.ci/run` on a fresh clone, with `make check`) took about 16 minut
 | Run | Command | Result |
 |---|---|---|
 | Calibration decision against a forced residual, 20 uV steps (schematic) | `make trip` | the sign flips within 7.3 uV (tt) and 6.2 uV (slow) of zero effective offset, for both op-amps |
-| Op-amp gm1, GB and slew rate against the sizing script at tt (schematic) | `make gbw` | gm1 1.4% off, GB 10.4% and slew rate 11.5% low, so the 10% check fails; listed in `signoff/pending` |
-| Op-amp phase margin at the crossings (schematic) | `signoff sim ... opamp_pm --at ...` | 67.2 deg at slow and 85 C, 62.9 at fast and -40 C, 59.8 at fast, 85 C and 1.14 V |
-| Op-amp noise and trim at the crossings (schematic) | `signoff sim ... opamp_noise opamp_trim --at temp=...` | 18.1 nV/rtHz and 5.63 mV reach at slow and 85 C, 12.8 nV/rtHz and 3.88 mV at fast and -40 C |
+| Op-amp gm1, GB and slew rate against the sizing script at tt (schematic) | `make gbw` | gm1 0.3% off, GB 11.8% and slew rate 13.5% low, so the 10% check fails; listed in `signoff/pending` |
+| Op-amp phase margin at the crossings (schematic) | `signoff sim ... opamp_pm --at ...` | 67.1 deg at slow and 85 C, 62.3 at fast and -40 C, 62.0 at fast, 85 C and 1.14 V |
+| Op-amp noise and trim at the crossings (schematic) | `signoff sim ... opamp_noise opamp_trim --at temp=...` | 19.0 nV/rtHz and 5.24 mV reach at slow and 85 C, 13.7 nV/rtHz and 4.68 mV at fast and -40 C |
 | Whole filter calibrating during a 100 us supply ramp with en high, slow corner (schematic, nominal devices) | `make ramp` | ok released calibration near 1.03 V, done at 103.2 us, offsets after calibration 0.26 and 0.28 mV; run without mismatch, because signoff draws mismatch only for rows with samples |
 | Bias, switch, clock and sign buffer at the crossings (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
 

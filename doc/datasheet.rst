@@ -96,8 +96,8 @@ Figures from ``signoff run signoff/filter.toml`` on this revision, schematic net
      - deg
    * - Op-amp offset sigma before trim (30 samples)
      - 0.76
-     - 0.77
      - 0.76
+     - 0.77
      - mV
    * - Trim step
      - 0.160

@@ -47,7 +47,7 @@ model's agreement, because the model is not built yet (`signoff/pending`).
 | Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.1 | 13.9 | 20.0 | met, stretch missed at tt and fast |
 | Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate | none | 20.6, 22.0 | 13.7, 16.7 | 52.3, 61.9 | printed |
 | Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 64.9 | 66.2 | 63.3 | met (worst of seven loops) |
-| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.763 | 0.767 | 0.763 | printed |
+| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.763 | 0.764 | 0.767 | printed |
 | Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
 | Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.29 | met |
 | Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.289 | 0.268 | 0.245 | met |
@@ -122,7 +122,7 @@ and 13.6 at fast for 41 us, and filter_enable about 6 minutes for 22 us. That is
 8 minutes a run, and it is listed as open in doc/design_review.rst. The bench time-outs are set from
 these times (25 minutes for filter_tones, 12 for filter_enable). The whole `signoff run
 signoff/filter.toml -j 8` took 14.1 minutes of wall time (81 minutes of CPU) on 8 cores, and the
-whole CI job (`.ci/run` on a fresh clone, with `make check`) took about 16 minutes.
+whole CI job (`.ci/run` on a fresh clone, with `make check`) took 13 to 15 minutes (794 s in the last run).
 
 ### Runs kept outside CI
 

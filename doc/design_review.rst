@@ -33,7 +33,7 @@ quoted in the state column are from the schematic runs named in the README.
        (Rcal CA near 0.3 ns).
      - ``make trip`` (op-amp, DAC, CA, cal and zero switches and sign buffer, residual stepped
        in 20 uV steps), filter_enable at every corner
-     - met at tt and slow: the sign flips within 7.3 uV of zero offset for both op-amps; calibrated offsets 0.12 to 0.29 mV. The fast corner of ``make trip`` has not been recorded
+     - met: the sign flips within 7.3 uV of zero effective offset for both op-amps at tt, slow and fast; calibrated offsets 0.12 to 0.29 mV
    * - 3
      - A sign-only search leaves up to a whole step, and an MSB half a unit off makes the mid-code
        step 1.5 steps.

@@ -128,7 +128,7 @@ whole CI job (`.ci/run` on a fresh clone, with `make check`) took 13 to 15 minut
 
 | Run | Command | Result |
 |---|---|---|
-| Calibration decision against a forced residual, 20 uV steps (schematic) | `make trip` | the sign flips within 7.3 uV (tt) and 6.2 uV (slow) of zero effective offset, for both op-amps |
+| Calibration decision against a forced residual, 20 uV steps (schematic) | `make trip` | the sign flips within 7.3 uV (tt), 6.2 uV (slow) and 6.8 uV (fast) of zero effective offset, for both op-amps |
 | Op-amp gm1, GB and slew rate against the sizing script at tt (schematic) | `make gbw` | gm1 0.3% off, GB 11.8% and slew rate 13.5% low, so the 10% check fails; listed in `signoff/pending` |
 | Op-amp phase margin at the crossings (schematic) | `signoff sim ... opamp_pm --at ...` | 67.1 deg at slow and 85 C, 62.3 at fast and -40 C, 62.0 at fast, 85 C and 1.14 V |
 | Op-amp noise and trim at the crossings (schematic) | `signoff sim ... opamp_noise opamp_trim --at temp=...` | 19.0 nV/rtHz and 5.24 mV reach at slow and 85 C, 13.7 nV/rtHz and 4.68 mV at fast and -40 C |

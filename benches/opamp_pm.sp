@@ -182,12 +182,9 @@ xw6n n2_6 0 cparasitic c=15f
 xw6v vout_6 0 cparasitic c=25f
 
 * trim reference converter, opened between its force and sense nodes
-* an idle bias cell brings in the sub-circuits that are opened here
-ven en 0 {vdd}
 venb enb 0 0
-xidle 0 vref idle1 idle2 idle3 idle4 idleok vdd 0 bias
-xcore7 en enb vn7 vp7 run7 ib7a ib7b vdd 0 bias_core
-xtrim7 en vref vn7 sense7 o7 it7a it7b vdd 0 bias_trimref
+xcore7 enbias enb vn7 vp7 run7 ib7a ib7b vdd 0 bias_core
+xtrim7 enbias vref vn7 sense7 o7 it7a it7b vdd 0 bias_trimref
 vt7 sense7 o7 dc 0 ac 1
 ii7 0 o7 dc 0 ac 0
 xl7a ib7a ib7a 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

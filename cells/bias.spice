@@ -4,7 +4,7 @@
 .subckt bias_core en enb vn vp run ibias1 ibias2 vdd vss
 
 * NMOS pair, 4:1
-* 2u/1u unit at 4.9 uA (tt) runs at gm/ID near 14 /V, the density that the op-amp input pair copies
+* 2u/1u unit at 4.9 uA (tt) runs at gm/ID near 14 /V
 * four separate units on the degenerated side, so mismatch is drawn for each
 XM1 vn vn vss vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM2A vp vn ns vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u

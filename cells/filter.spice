@@ -18,7 +18,9 @@ xcore vin vout vref p1 p1b p2 p2b zero cal ibias1 ibias2 itrim1 itrim2
 + sign1 sign2 n1 v1 n2 vdd vss
 
 * calibration switch drives
-* calsw is cal and not zero, so the switch to vref opens a gate delay before the zero switch closes
+* calsw is cal and not zero, so the switch to vref closes a gate delay after the zero switch opens.
+* When zero rises the two overlap for a gate delay, which only ties the output to vref while the
+* integrating capacitor is being discharged anyway.
 xzeroinv zerob zero vdd vss sg13g2_inv_2
 xcalsw calsw zero cal vdd vss sg13g2_nor2b_1
 xcalswinv calswb calsw vdd vss sg13g2_inv_2
@@ -83,7 +85,7 @@ xs_vg2 b3 n2 p1 p1b vdd vss tgate
 xs_vg2ref b3 vref p2 p2b vdd vss tgate
 
 * calibration switches
-* eight gates in parallel keep Rcal CA near 0.3 ns, so the open-loop ramp is not slowed
+* eight gates in parallel give about 220 Ohm at slow (Rcal CA 0.37 ns, Rcal CB 0.30 ns), so the open-loop ramp is barely slowed
 xz1 v1 n1 zero zerob vdd vss tgate
 xz2 vout n2 zero zerob vdd vss tgate
 xr1_1 n1 vref calsw calswb vdd vss tgate

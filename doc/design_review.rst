@@ -30,7 +30,7 @@ quoted in the state column are from the schematic runs named in the README.
        costs up to 0.5 mV.
      - serious
      - Auto-zeroed sign buffer, and eight transmission gates in parallel for the cal switch
-       (Rcal CA near 0.3 ns).
+       (Rcal CA 0.37 ns at slow, a little above the 0.3 ns aimed for).
      - ``make trip`` (op-amp, DAC, CA, cal and zero switches and sign buffer, residual stepped
        in 20 uV steps), filter_enable at every corner
      - met: the sign flips within 7.3 uV of zero effective offset for both op-amps at tt, slow and fast; calibrated offsets 0.12 to 0.29 mV

@@ -2,6 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and the fix that went in.
+Figures are from schematic simulations of the block's own bench at the time of the failure, before
+later changes (the op-amp figures before the benches took their bias from the bias cell).
 
 Filter coefficients
 -------------------
@@ -96,3 +98,11 @@ The op-amp benches first biased each op-amp from an ideal 10 uA source, while th
 margin, noise and trim reach at currents the filter never sees. Every op-amp bench now biases its
 op-amps from the bias cell. The trim step became 0.160, 0.166 and 0.159 mV at tt, slow and fast,
 which is the tracking that the vref/RT reference is meant to give.
+
+The first ``make gbw`` compared the sizing script's typical-corner result with the opamp_gbw bench at
+every corner, so slow and fast were judged against the wrong prediction. The target now compares at
+tt only, and the slow and fast comparison is listed as not built.
+
+The first calib_trip sweep covered +-0.3 mV, but at the fast corner the systematic offset at mid code
+is 0.7 mV, so the sign never flipped and the measurement failed. The sweep now covers +-1.2 mV in the
+same 20 uV steps.

@@ -25,10 +25,12 @@ search trims both offsets below 1 mV at start-up, with no comparator. It runs fr
   en --- bias (beta multiplier, start-up, supply monitor, vref/RT trim reference)
 ```
 
-Everything analog is hand-written SPICE at transistor level, except the trim DAC, whose 63 unit
-devices are typed out by `cells/trimdac.py`. The calibration logic is synthesisable SystemVerilog,
-co-simulated with the transistors in ngspice through d_cosim and Icarus, and taken through the stock
-OpenROAD flow.
+Every analog block is a SPICE subcircuit at transistor level, one block a file in `cells/`. The
+63 unit devices of the trim DAC are typed out by `cells/trimdac.py`, which is committed beside its
+output, and the repeated capacitor and switch instances of `cells/filter.spice` were first typed out
+by a one-off script and are maintained by hand since. The calibration logic is synthesisable
+SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Icarus, and taken
+through the stock OpenROAD flow.
 
 ## Results
 

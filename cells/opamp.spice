@@ -32,7 +32,11 @@ XM6 out ibias vss vss sg13_lv_nmos w=95u l=2.8u ng=19 as=17p ad=17p ps=106.8u pd
 * compensation, Cc 2.2 pF set by OA2 in the unity-gain step
 * Rz about 1.7/gm5 puts the zero in the left half-plane, where it lifts the fast-corner margin
 XRz n1 nz vss rppd w=1u l=2.4u
-XCc nz out cap_cmim w=38.4u l=38.4u
+* four 19.2u units, since the kit's generator cuts a cap_cmim above 30u a side
+XCc1 nz out cap_cmim w=19.2u l=19.2u
+XCc2 nz out cap_cmim w=19.2u l=19.2u
+XCc3 nz out cap_cmim w=19.2u l=19.2u
+XCc4 nz out cap_cmim w=19.2u l=19.2u
 
 * trim DAC, set bits sink from the diode side and pull the output down
 Xtrim itrim t0 t1 t2 t3 t4 t5 nd n1 vdd vss trimdac

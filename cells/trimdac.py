@@ -17,6 +17,14 @@ XMref itrim itrim vss vss sg13_lv_nmos w=72u l=20u ng=72 as=12.58p ad=12.24p ps=
 """
 
 FOOTER = """\
+* spare fingers of the bit 1 and bit 0 rows, shorted; their gates sit on itrim in the array,
+* so they are kept here for LVS
+XMdum1 vss itrim vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdum2 vss itrim vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdum3 vss itrim vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdum4 vss itrim vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdum5 vss itrim vss vss sg13_lv_nmos w=1u l=20u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * half unit, always on b
 * double length gives half the unit current at the same width, so the narrow-width shift matches
 XMhalf b itrim vss vss sg13_lv_nmos w=1u l=40u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -7,9 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all setup rtl test bench demo check signoff gbw trip ramp logic flow clean
+.PHONY: all setup rtl layout test bench demo check signoff gbw trip ramp logic flow clean
 
-all: rtl
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: rtl layout
 
 # Python packages the scripts import
 setup:
@@ -22,20 +24,31 @@ build/rtl/calib_cosim.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s calib_cosim $(RTL_SOURCES)
 
+# drawn op-amp; the script stops on any message of the kit's check procedures
+layout: build/gds/opamp.gds
+
+build/gds/opamp.gds: layout/opamp.tcl layout/extblock.py
+	mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/opamp.tcl < /dev/null > build/gds/magic.log 2>&1 \
+		|| { tail -20 build/gds/magic.log; exit 1; }
+	test -s $@ || { tail -20 build/gds/magic.log; echo "error: magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/extblock.py $@
+
 # unit tests of the scripts
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/filter.toml $(BENCH) --corner $(CORNER)
 
 # whole filter at the typical corner
-demo: setup rtl
+demo: setup rtl layout
 	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0
 
 # every configuration, whole
-signoff: setup rtl
+signoff: setup rtl layout
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config -j 8 || status=1; \

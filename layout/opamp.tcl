@@ -61,10 +61,11 @@ proc place {name device x y args} {
 }
 
 # channel of Metal4 trunks, one a net
-set nets {vdd vss inp inn out ibias itrim tail nd n1 nz
-          s0 s1 s2 s3 s4 s5 t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b}
+# nd and n1 are kept apart, and away from the inputs, so the channel couples neither into the other
+set nets {s0 s1 s2 s3 s4 s5 t0b t1b t2b t3b t4b t5b t0 t1 t2 t3 t4 t5
+          itrim ibias inp vss inn tail nd vdd n1 out nz}
 set channel_x 104.0
-set trunk_pitch 0.7
+set trunk_pitch 1.0
 set i 0
 foreach net $nets {
     set ::trunk($net) [expr {$channel_x + $i * $trunk_pitch}]
@@ -350,7 +351,7 @@ track n1 [expr {$y_rz + 1.44}] 80.0
 track nz [expr {$y_rz - 1.44}] 80.0
 
 set y_cc 178.0
-set x_cc0 40.2
+set x_cc0 [expr {$trunk(nz) + 2.0 - 3 * 20.4 - 10.2}]
 for {set i 0} {$i < 4} {incr i} {
     place cc$i cap_cmim [expr {$x_cc0 + $i * 20.4}] $y_cc w 19.2 l 19.2
 }
@@ -378,7 +379,8 @@ set trunk_hi(out) [expr {max($trunk_hi(out), $y_out)}]
 set ports {inp inn out ibias itrim t0 t1 t2 t3 t4 t5 vdd vss}
 foreach net $nets {
     if {$trunk_lo($net) > $trunk_hi($net)} {
-        error "net $net has no track"
+        ::tcl_puts stderr "opamp.tcl: net $net has no track"
+        exit 1
     }
     set x $trunk($net)
     set hi [expr {max($trunk_hi($net), $trunk_lo($net) + 0.3)}]
@@ -392,7 +394,8 @@ foreach net $nets {
 }
 
 if {$::kit_messages > 0} {
-    error "the kit's check procedures printed $::kit_messages messages"
+    ::tcl_puts stderr "opamp.tcl: the kit's check procedures printed $::kit_messages messages"
+    exit 1
 }
 
 select top cell

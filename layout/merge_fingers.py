@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Merges the parallel fingers of an extracted netlist into one device each, keeping every capacitor.
+
+Magic gives each gate region a device of its own, which roughly triples the op-amp's transistor
+count and the time of the whole-filter runs. Fingers with the same model, gate, bulk, length and
+width, whose source and drain join the same two nets, become one device with ng fingers and the
+summed width, junction areas and perimeters.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+JUNCTION = ("as", "ad", "ps", "pd")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class MergeError(ValueError):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
+    if not match:
+        raise MergeError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def parse_device(line):
+    words = line.split()
+    if len(words) < 6:
+        raise MergeError(f"device line too short: {line!r}")
+    name, drain, gate, source, bulk, model = words[:6]
+    parameters = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise MergeError(f"parameter without a value in {line!r}")
+        key, value = word.split("=", 1)
+        parameters[key.lower()] = value
+    for key in ("w", "l") + JUNCTION:
+        if key not in parameters:
+            raise MergeError(f"{name} has no {key}")
+    return name, drain, gate, source, bulk, model, parameters
+
+
+def merge(text):
+    """Returns the merged netlist and the number of devices before and after."""
+    lines = text.splitlines()
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise MergeError("no .subckt in the netlist")
+    groups = {}
+    order = []
+    kept = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "Xx" and len(words) >= 6 and words[5] in MOS:
+            name, drain, gate, source, bulk, model, parameters = parse_device(line)
+            if parameters.get("ng", "1") != "1" or parameters.get("m", "1") != "1":
+                raise MergeError(f"{name} already has ng or m; merge the fingers of a flat extraction only")
+            ends = tuple(sorted((drain, source)))
+            key = (model, gate, bulk, ends, parameters["l"], parameters["w"])
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+                kept.append(key)
+            # areas follow the sorted ends, so a finger drawn the other way round adds its source to the drain
+            flipped = (drain, source) != ends
+            values = {k: number(parameters[k]) for k in JUNCTION}
+            if flipped:
+                values = {"as": values["ad"], "ad": values["as"], "ps": values["pd"], "pd": values["ps"]}
+            groups[key].append((values, parameters))
+        else:
+            kept.append(line)
+
+    out = []
+    count = 0
+    for item in kept:
+        if isinstance(item, str):
+            out.append(item)
+            continue
+        model, gate, bulk, (first, second), length, width = item
+        fingers = groups[item]
+        total = {k: sum(values[k] for values, _ in fingers) for k in JUNCTION}
+        others = {k: v for k, v in fingers[0][1].items() if k not in ("w", "l", "ng") + JUNCTION}
+        count += 1
+        words = [f"Xm{count}", first, gate, second, bulk, model,
+                 f"w={number(width) * len(fingers) * 1e6:.6g}u", f"l={length}", f"ng={len(fingers)}",
+                 f"as={total['as'] * 1e12:.6g}p", f"ad={total['ad'] * 1e12:.6g}p",
+                 f"ps={total['ps'] * 1e6:.6g}u", f"pd={total['pd'] * 1e6:.6g}u"]
+        words += [f"{k}={v}" for k, v in others.items()]
+        out.append(" ".join(words))
+    before = sum(len(fingers) for fingers in groups.values())
+    return "\n".join(out) + "\n", before, count
+
+
+def main(argv):
+    if len(argv) != 3:
+        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
+    source = Path(argv[1])
+    if not source.is_file():
+        sys.exit(f"merge_fingers: {source} does not exist")
+    try:
+        text, before, after = merge(source.read_text())
+    except MergeError as error:
+        sys.exit(f"merge_fingers: {source}: {error}")
+    Path(argv[2]).write_text(f"* merged by layout/merge_fingers.py from {source.name}\n" + text)
+    print(f"merge_fingers: {before} transistors in {after} devices")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,62 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "layout"))
+
+import merge_fingers  # noqa: E402
+
+CASE = (ROOT / "tests" / "cases" / "extracted_fingers.spice").read_text()
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("Xm")]
+
+
+def parameters(words):
+    return dict(word.split("=", 1) for word in words[6:])
+
+
+def test_fingers_become_one_device():
+    text, before, after = merge_fingers.merge(CASE)
+    assert (before, after) == (4, 2)
+    first = devices(text)[0]
+    assert first[1:6] == ["a", "g", "b", "vss", "sg13_lv_nmos"]
+    values = parameters(first)
+    assert values["w"] == "15u" and values["ng"] == "3" and values["l"] == "1u"
+    # the flipped finger's source area lands on the drain side
+    assert values["ad"] == "10p" and values["as"] == "11p"
+    assert values["pd"] == "100u" and values["ps"] == "110u"
+    assert values["pre_layout"] == "0"
+
+
+def test_other_gate_stays_apart_and_capacitors_are_kept():
+    text, _, _ = merge_fingers.merge(CASE)
+    second = devices(text)[1]
+    assert second[2] == "b" and parameters(second)["ng"] == "1"
+    assert "Cw0 a b 1.5e-15" in text.splitlines()
+
+
+def test_missing_parameter_fails():
+    with pytest.raises(merge_fingers.MergeError, match="no ad"):
+        merge_fingers.merge(CASE.replace("ad=3p ", ""))
+
+
+def test_garbled_value_fails():
+    with pytest.raises(merge_fingers.MergeError, match="cannot read"):
+        merge_fingers.merge(CASE.replace("as=4p", "as=4q"))
+
+
+def test_no_subcircuit_fails():
+    with pytest.raises(merge_fingers.MergeError, match="no .subckt"):
+        merge_fingers.merge("X0 a g b vss sg13_lv_nmos w=5u l=1u as=1p ad=1p ps=1u pd=1u\n")
+
+
+def test_missing_file_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"),
+                             str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and "does not exist" in result.stderr

@@ -56,13 +56,20 @@ signoff: setup rtl layout
 
 check: test signoff
 
-# op-amp gm1, GB and slew rate against the sizing script at tt (review finding 4)
+# op-amp gm1, GB and slew rate against the sizing script's evaluation of the drawn op-amp at each
+# corner (review finding 4); on the schematic, since the bench reads gm1 by the schematic's device names
+GBW_CORNERS := tt slow fast
+
 gbw: setup
 	mkdir -p build/sizing
-	$(PYTHON) sizing/opamp_sizing.py tests/cases/opamp_tt.toml --out build/sizing/opamp.json
-	signoff sim signoff/filter.toml opamp_gbw --corner tt
-	$(PYTHON) sizing/compare_gbw.py build/sizing/opamp.json \
-		build/signoff/filter.sim.opamp_gbw/spec/opamp_gbw/tt/run.log
+	@status=0; for corner in $(GBW_CORNERS); do \
+		$(PYTHON) sizing/opamp_sizing.py tests/cases/opamp_$$corner.toml \
+			--out build/sizing/opamp_$$corner.json > build/sizing/opamp_$$corner.txt || exit 1; \
+		signoff sim signoff/filter.toml opamp_gbw --corner $$corner --schematic \
+			--out build/sizing/gbw_$$corner || exit 1; \
+		$(PYTHON) sizing/compare_gbw.py build/sizing/opamp_$$corner.json \
+			build/sizing/gbw_$$corner/spec/opamp_gbw/$$corner/run.log --corner $$corner || status=1; \
+	done; exit $$status
 
 # one calibration decision against a forced residual at each corner (review finding 2)
 trip: setup

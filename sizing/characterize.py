@@ -1,6 +1,8 @@
-"""Drain-current tables of sg13_lv_nmos and sg13_lv_pmos from a short ngspice sweep."""
+"""Drain-current tables of sg13_lv_nmos and sg13_lv_pmos from a short ngspice sweep, and the
+capacitances of devices and cap_cmim squares from a small-signal run at the same corner."""
 
 import os
+import re
 import shutil
 import subprocess
 import tempfile
@@ -14,6 +16,12 @@ CORNERS = {
     "slow": ("mos_ss", -40.0),
     "fast": ("mos_ff", 85.0),
 }
+
+# cap_cmim section of each corner, as the sign-off corners pair them (cap wcs at slow, bcs at fast)
+CAP_CORNERS = {"tt": "cap_typ", "slow": "cap_wcs", "fast": "cap_bcs"}
+
+# frequency of the admittance run; every capacitance here is flat far beyond it
+AC_HZ = 1e6
 
 FINGER_UM = 5.0
 VDS_V = 0.4
@@ -70,6 +78,18 @@ class DeviceTable:
             pick(self.gds_per_square),
             pick(self.vgs),
         )
+
+    def veb_at_density(self, density):
+        """Excess bias 2 ID/gm at which the device carries density amperes per square."""
+        index = self._monotonic()
+        densities = self.id_per_square[index]
+        if not densities[0] <= density <= densities[-1]:
+            raise CharacterizationError(
+                f"{density * 1e6:.3g} uA per square is outside the {densities[0] * 1e6:.3g} to "
+                f"{densities[-1] * 1e6:.3g} uA that {self.kind} at L = {self.length_um} um reaches "
+                "in the sweep"
+            )
+        return float(np.interp(density, densities, self.veb[index]))
 
 
 def _spiceinit(pdk_root):
@@ -173,3 +193,148 @@ def characterize(corner, lengths_um, pdk_root=None):
                 "sg13_lv_nmos" if kind == "n" else "sg13_lv_pmos", length, vgs, current, gm, gds
             )
     return tables
+
+
+# capacitances
+
+@dataclass(frozen=True)
+class Device:
+    """One device to measure: kind "n" or "p", sizes in um and um2, |VGS| and |VDS| in volts."""
+
+    name: str
+    kind: str
+    w: float
+    l: float
+    ng: int
+    vgs: float
+    vds: float
+    ad: float = None
+    pd: float = None
+    as_: float = None
+    ps: float = None
+
+    def geometry(self):
+        # junction areas as a finger of the sweep when the netlist gives none
+        finger = self.w / self.ng
+        ad = self.ad if self.ad is not None else self.ng * finger * 0.34
+        as_ = self.as_ if self.as_ is not None else self.ng * finger * 0.34
+        pd = self.pd if self.pd is not None else self.ng * 2 * (finger + 0.34)
+        ps = self.ps if self.ps is not None else self.ng * 2 * (finger + 0.34)
+        return (f"w={self.w:.4g}u l={self.l:.4g}u ng={self.ng} as={as_:.4g}p ad={ad:.4g}p "
+                f"ps={ps:.4g}u pd={pd:.4g}u")
+
+
+@dataclass
+class Capacitances:
+    """Small-signal capacitances of one device at its bias, with source and bulk grounded."""
+
+    cgg: float   # gate to everything else
+    cgd: float   # gate to drain, the part that a moving drain pulls through the gate
+    cdd: float   # drain to everything else
+    css: float = 0.0       # source to everything else
+    cfollow: float = 0.0   # source when gate and source move together (a source follower's load)
+
+
+def _caps_deck(library, cap_library, mos_section, cap_section, temp, devices, sides):
+    lines = [
+        "capacitances for the op-amp sizing",
+        f".lib {library} {mos_section}",
+        f".lib {cap_library} {cap_section}",
+        f".temp {temp}",
+    ]
+    for k, device in enumerate(devices):
+        model = "sg13_lv_nmos" if device.kind == "n" else "sg13_lv_pmos"
+        sign = 1 if device.kind == "n" else -1
+        size = device.geometry()
+        # copy a: AC on the drain, read gate and drain currents; copy b: AC on the gate;
+        # copy c: AC on the source; copy d: AC on gate and source together
+        lines += [
+            f"vga{k} ga{k} 0 {sign * device.vgs:.4f}",
+            f"vda{k} da{k} 0 dc {sign * device.vds:.4f} ac 1",
+            f"xa{k} da{k} ga{k} 0 0 {model} {size}",
+            f"vgb{k} gb{k} 0 dc {sign * device.vgs:.4f} ac 1",
+            f"vdb{k} db{k} 0 {sign * device.vds:.4f}",
+            f"xb{k} db{k} gb{k} 0 0 {model} {size}",
+            f"vgc{k} gc{k} 0 {sign * device.vgs:.4f}",
+            f"vdc{k} dc{k} 0 {sign * device.vds:.4f}",
+            f"vsc{k} sc{k} 0 dc 0 ac 1",
+            f"xc{k} dc{k} gc{k} sc{k} 0 {model} {size}",
+            f"vgd{k} gd{k} 0 dc {sign * device.vgs:.4f} ac 1",
+            f"vdd{k} dd{k} 0 {sign * device.vds:.4f}",
+            f"vsd{k} sd{k} 0 dc 0 ac 1",
+            f"xd{k} dd{k} gd{k} sd{k} 0 {model} {size}",
+        ]
+    for k, side in enumerate(sides):
+        lines += [f"vc{k} c{k} 0 dc 0 ac 1", f"xc{k} c{k} 0 cap_cmim w={side}u l={side}u"]
+    omega = f"(2*pi*{AC_HZ:g})"
+    lines += [".control", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
+    for k in range(len(devices)):
+        lines += [
+            f"let cgd{k} = imag(i(vga{k}))/{omega}",
+            f"let cdd{k} = -imag(i(vda{k}))/{omega}",
+            f"let cgg{k} = -imag(i(vgb{k}))/{omega}",
+            f"let css{k} = -imag(i(vsc{k}))/{omega}",
+            f"let cfo{k} = -imag(i(vsd{k}))/{omega}",
+            f'echo "cgd{k} = $&cgd{k}"',
+            f'echo "cdd{k} = $&cdd{k}"',
+            f'echo "cgg{k} = $&cgg{k}"',
+            f'echo "css{k} = $&css{k}"',
+            f'echo "cfo{k} = $&cfo{k}"',
+        ]
+    for k in range(len(sides)):
+        lines += [f"let cmim{k} = -imag(i(vc{k}))/{omega}", f'echo "cmim{k} = $&cmim{k}"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CMIM_SIDES_UM = (10.0, 20.0)
+
+
+def capacitances(corner, devices, pdk_root=None):
+    """Capacitances of each device at its bias and the cap_cmim densities at the corner.
+
+    Returns ({name: Capacitances}, (farads per um2, farads per um of perimeter)), both read as the
+    imaginary part of the terminal admittances in a 1 MHz run, so nothing depends on how the model
+    names its operating-point values.
+    """
+    if corner not in CORNERS:
+        raise CharacterizationError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise CharacterizationError("PDK_ROOT is not set, so the kit's models cannot be found")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise CharacterizationError("ngspice is not on the PATH")
+    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+    library, cap_library = models / "cornerMOSlv.lib", models / "cornerCAP.lib"
+    for path in (library, cap_library):
+        if not path.is_file():
+            raise CharacterizationError(f"no corner library at {path}")
+    section, temp = CORNERS[corner]
+
+    with tempfile.TemporaryDirectory(prefix="opamp_caps_") as folder:
+        folder = Path(folder)
+        (folder / ".spiceinit").write_text(_spiceinit(pdk_root))
+        (folder / "caps.sp").write_text(
+            _caps_deck(library, cap_library, section, CAP_CORNERS[corner], temp, devices, CMIM_SIDES_UM))
+        run = subprocess.run(
+            [ngspice, "-b", "caps.sp"], cwd=folder, capture_output=True, text=True, timeout=300
+        )
+    values = dict(re.findall(r"^(c\w+) = ([-+0-9.eE]+)\s*$", run.stdout, re.MULTILINE))
+    expected = [f"{kind}{k}" for k in range(len(devices)) for kind in ("cgd", "cdd", "cgg", "css", "cfo")]
+    expected += [f"cmim{k}" for k in range(len(CMIM_SIDES_UM))]
+    missing = [name for name in expected if name not in values]
+    if run.returncode != 0 or missing:
+        tail = "\n".join((run.stdout + run.stderr).splitlines()[-15:])
+        raise CharacterizationError(f"ngspice capacitance run failed:\n{tail}")
+    values = {name: float(value) for name, value in values.items()}
+
+    result = {}
+    for k, device in enumerate(devices):
+        result[device.name] = Capacitances(values[f"cgg{k}"], values[f"cgd{k}"], values[f"cdd{k}"],
+                                           values[f"css{k}"], values[f"cfo{k}"])
+    # C(s) = area s^2 + perimeter 4 s for the two squares
+    (s1, s2), (c1, c2) = CMIM_SIDES_UM, (values["cmim0"], values["cmim1"])
+    per_um = (c1 * s2 ** 2 - c2 * s1 ** 2) / (4 * s1 * s2 * (s2 - s1))
+    per_um2 = (c1 - 4 * per_um * s1) / s1 ** 2
+    return result, (per_um2, per_um)

@@ -1,6 +1,11 @@
 # Numerical example of "An Improved Design Formulation for Design and Optimization
 # of Operational Amplifiers", section V. uCox is implied by the example's own
 # results of (16) and (18), since it never states its process constants.
+#
+# M6 and M7 share one gate and so one VEB (review finding 11). Step 2 sets VEB6 = 0.25 V
+# for Vomin and step 8 sizes M6 and M7 from it (W/L 8.7), so the case gives veb6 alone and
+# the script takes VEB7 from it; step 4's VEB7 of 0.3 V (from Vimin = 1.1 V) is a bias that
+# no device of the drawn mirror has, and Vimin comes out 1.05 V, inside the 1.1 V asked for.
 
 [design]
 power_mw = 0.17
@@ -11,7 +16,6 @@ veb1 = 0.2
 veb3 = 0.2
 veb5 = 0.2
 veb6 = 0.25
-veb7 = 0.3
 
 [length]
 l1_um = 2.0

@@ -25,7 +25,10 @@ build/rtl/calib_cosim.vvp: $(RTL_SOURCES)
 	iverilog -g2012 -Wall -o $@ -s calib_cosim $(RTL_SOURCES)
 
 # drawn op-amp; the script stops on any message of the kit's check procedures
-layout: build/gds/opamp.gds
+# the filter benches simulate its extraction with the parallel fingers merged (run time)
+OPAMP_PORTS := inp inn out ibias itrim t0 t1 t2 t3 t4 t5 vdd vss
+
+layout: build/gds/opamp.gds build/extracted/opamp_merged.spice
 
 build/gds/opamp.gds: layout/opamp.tcl layout/extblock.py
 	mkdir -p build/gds
@@ -34,6 +37,13 @@ build/gds/opamp.gds: layout/opamp.tcl layout/extblock.py
 		|| { tail -20 build/gds/magic.log; exit 1; }
 	test -s $@ || { tail -20 build/gds/magic.log; echo "error: magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/extblock.py $@
+
+build/extracted/opamp_merged.spice: build/gds/opamp.gds layout/extract.tcl layout/merge_fingers.py
+	mkdir -p build/extracted
+	rm -f build/extracted/*.ext $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/extracted/magic.log 2>&1 \
+		|| { tail -20 build/extracted/magic.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/opamp_magic.spice $@ --subckt opamp --ports "$(OPAMP_PORTS)"
 
 # unit tests of the scripts
 test: setup

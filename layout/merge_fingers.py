@@ -7,6 +7,7 @@ width, whose source and drain join the same two nets, become one device with ng 
 summed width, junction areas and perimeters.
 """
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -44,11 +45,25 @@ def parse_device(line):
     return name, drain, gate, source, bulk, model, parameters
 
 
-def merge(text):
+def rename(lines, name, ports):
+    """The .subckt line with the schematic's name and port order, which Magic does not keep."""
+    heads = [k for k, line in enumerate(lines) if line.lower().startswith(".subckt")]
+    if len(heads) != 1:
+        raise MergeError(f"{len(heads)} .subckt lines in the netlist, not one")
+    found = lines[heads[0]].split()[2:]
+    if sorted(found) != sorted(ports):
+        raise MergeError(f"the extracted ports {' '.join(sorted(found))} are not {' '.join(sorted(ports))}")
+    lines[heads[0]] = " ".join([".subckt", name] + ports)
+    return [".ends " + name if line.lower().startswith(".ends") else line for line in lines]
+
+
+def merge(text, name=None, ports=None):
     """Returns the merged netlist and the number of devices before and after."""
     lines = text.splitlines()
     if not any(line.lower().startswith(".subckt") for line in lines):
         raise MergeError("no .subckt in the netlist")
+    if name is not None:
+        lines = rename(lines, name, ports)
     groups = {}
     order = []
     kept = []
@@ -94,19 +109,27 @@ def merge(text):
     return "\n".join(out) + "\n", before, count
 
 
-def main(argv):
-    if len(argv) != 3:
-        sys.exit("usage: merge_fingers.py EXTRACTED MERGED")
-    source = Path(argv[1])
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("extracted")
+    parser.add_argument("merged")
+    parser.add_argument("--subckt", help="name of the subcircuit as the schematic has it")
+    parser.add_argument("--ports", help="the schematic's ports in order, with spaces between them")
+    args = parser.parse_args(argv)
+    if (args.subckt is None) != (args.ports is None):
+        sys.exit("merge_fingers: --subckt and --ports go together")
+
+    source = Path(args.extracted)
     if not source.is_file():
         sys.exit(f"merge_fingers: {source} does not exist")
+    ports = args.ports.split() if args.ports else None
     try:
-        text, before, after = merge(source.read_text())
+        text, before, after = merge(source.read_text(), args.subckt, ports)
     except MergeError as error:
         sys.exit(f"merge_fingers: {source}: {error}")
-    Path(argv[2]).write_text(f"* merged by layout/merge_fingers.py from {source.name}\n" + text)
+    Path(args.merged).write_text(f"* merged by layout/merge_fingers.py from {source.name}\n" + text)
     print(f"merge_fingers: {before} transistors in {after} devices")
 
 
 if __name__ == "__main__":
-    main(sys.argv)
+    main()

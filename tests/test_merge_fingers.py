@@ -60,3 +60,14 @@ def test_missing_file_fails(tmp_path):
                              str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                             capture_output=True, text=True)
     assert result.returncode != 0 and "does not exist" in result.stderr
+
+
+def test_ports_take_the_schematic_order():
+    text, _, _ = merge_fingers.merge(CASE, "pair", ["vss", "g", "b", "a"])
+    assert ".subckt pair vss g b a" in text.splitlines()
+    assert ".ends pair" in text.splitlines()
+
+
+def test_other_ports_fail():
+    with pytest.raises(merge_fingers.MergeError, match="are not"):
+        merge_fingers.merge(CASE, "pair", ["vss", "g", "b", "c"])

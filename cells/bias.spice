@@ -103,6 +103,9 @@ XMPA amid en vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 * 12/19 of vdd against vref trips at 1.03 V for vref of 0.65 V and at 1.11 V for 0.7 V.
 * A higher ratio would lose ok at 1.14 V once vref is 0.7 V.
 * long 21 kOhm units keep the divider near 3 uA, and the wide switch adds under 0.5 percent
+* Hysteresis: two more units below, shorted by MH while the supply is not good, so ok rises at
+* 12/19 and falls at 14/21 of vdd, 5.3 percent (about 55 mV at vref 0.65 V) lower. That is
+* twice the 20 mV of ripple it must ride; one unit (31 mV) let ok chatter with 30 mV at fast.
 XMSW dtop enb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRD1 dtop d1 vss rppd w=0.5u l=40u
 XRD2 d1 d2 vss rppd w=0.5u l=40u
@@ -122,7 +125,13 @@ XRD15 d14 d15 vss rppd w=0.5u l=40u
 XRD16 d15 d16 vss rppd w=0.5u l=40u
 XRD17 d16 d17 vss rppd w=0.5u l=40u
 XRD18 d17 d18 vss rppd w=0.5u l=40u
-XRD19 d18 vss vss rppd w=0.5u l=40u
+XRD19 d18 d19 vss rppd w=0.5u l=40u
+XRD20 d19 d20 vss rppd w=0.5u l=40u
+XRD21 d20 vss vss rppd w=0.5u l=40u
+* MH is driven from goodb, after the flag has switched, so the step lands at once: fed from the
+* slow comparator output it came too late, and a ripple edge undid the decision.
+* 2u wide, about 0.5 kOhm on, which moves the rising ratio by under 0.1 percent
+XMH d19 goodb vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * comparator, same pair and tail as the converter amplifier
 XMT tail nbias vss vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -131,9 +140,23 @@ XMB cmp vref tail vss sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMC cmid cmid vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMD cmp cmid vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* ok is run and supply good, minimum-size logic
-XIC1 cmp cmpb vdd vss bias_inv
+* second stage in place of an inverter on cmp: at fast and vref 0.7 V the pair's tail sits near
+* 0.48 V, at an inverter's trip point, so the old flag tripped with the tap 11 mV below vref and
+* with little gain. M6 is a copy of the mirror unit and trips where cmp leaves balance, at every corner.
+XM6 cmpb cmp vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* load of four tail units in series, about a quarter of the tail against the half that M6 carries
+* at balance: cmpb leans high (not good) while the bias starts, where a two-unit load let ok pulse
+* high near 0.3 V at fast. The lean raises the rising threshold by 2 to 6 mV; no current once good.
+XM7A cmpb nbias s7a vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM7B s7a nbias s7b vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM7C s7b nbias s7c vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XM7D s7c nbias vss vss sg13_lv_nmos w=0.4u l=1u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* holds cmpb high, and the divider at its rising ratio, until the reference runs; small switch
+XMR cmpb run vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* ok is run and supply good, minimum-size logic; goodb drives the hysteresis switch
 XIC2 cmpb good vdd vss bias_inv
+XIC3 good goodb vdd vss bias_inv
 XND run good okb vdd vss bias_nand
 XIO okb ok vdd vss bias_inv
 

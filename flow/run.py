@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Stock ORFS flow of the calibration logic, with its worst slacks and violations."""
+"""Stock ORFS flow of the calibration logic, with its worst slacks, violations and typical power."""
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -28,6 +29,76 @@ def metric(report, key):
     if value in (None, "N/A", "ERR"):
         stop(f"no metric {key} in the flow's reports")
     return float(value)
+
+
+# The flow times and repairs at its slow and fast Liberty only (CORNERS = slow fast), and its own
+# final report_power is at those two corners. The power figure is the routed design's at the kit's
+# typical Liberty (1.2 V, 25 C), read by OpenSTA with the flow's final SDC (the 10 MHz clock,
+# propagated) and the flow's OpenRCX parasitics. Activity is OpenSTA's default for unannotated
+# inputs; the clock tree and the registers' clock pins make up nearly all of it.
+TYPICAL_LIBERTY = "platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
+CLOCK_PERIOD_NS = 100.0
+
+POWER_TCL = """\
+read_db {results}/6_final.odb
+read_liberty {liberty}
+read_sdc {results}/6_final.sdc
+read_spef {results}/6_final.spef
+set out [open {report} w]
+foreach lib [get_libs *] {{ puts $out "liberty [get_property $lib filename]" }}
+close $out
+report_clock_properties >> {report}
+report_power -digits 4 >> {report}
+"""
+
+
+def openroad_exe(flow_home):
+    """The OpenROAD binary that ORFS itself runs."""
+    for candidate in (os.environ.get("OPENROAD_EXE"), shutil.which("openroad"),
+                      str(Path(flow_home).parent / "tools" / "install" / "OpenROAD" / "bin" / "openroad")):
+        if candidate and Path(candidate).is_file() and os.access(candidate, os.X_OK):
+            return candidate
+    stop("no openroad binary for the power report")
+
+
+def typical_power_uw(flow_home, work, results):
+    """Total power of the routed logic at the typical Liberty, read from OpenSTA's report_power."""
+    liberty = Path(flow_home) / TYPICAL_LIBERTY
+    for needed in (liberty, results / "6_final.odb", results / "6_final.sdc", results / "6_final.spef"):
+        if not needed.exists():
+            stop(f"{needed} is missing, so the typical power can't be reported")
+    report = work / "power_typ.rpt"
+    report.unlink(missing_ok=True)
+    script = work / "power_typ.tcl"
+    script.write_text(POWER_TCL.format(results=results, liberty=liberty, report=report))
+    log = work / "power_typ.log"
+    with log.open("w") as output:
+        result = subprocess.run([openroad_exe(flow_home), "-exit", "-no_init", str(script)],
+                                stdout=output, stderr=subprocess.STDOUT, cwd=work)
+    text = report.read_text() if report.exists() else ""
+    if result.returncode != 0 or re.search(r"(?m)^\s*(\[?ERROR|Error)", log.read_text()):
+        stop(f"the typical power report failed; see {log}")
+
+    # the typical Liberty alone, and the SDC's clock at 10 MHz
+    if re.findall(r"(?m)^liberty (.*)$", text) != [str(liberty)]:
+        stop(f"{report} was not made with the typical Liberty {liberty} alone")
+    clock = re.search(r"(?m)^\s*ck\s+([\d.]+)\s", text)
+    if not clock:
+        stop(f"no clock ck in {report}")
+    if abs(float(clock[1]) - CLOCK_PERIOD_NS) > 1e-6:
+        stop(f"the SDC's clock has a period of {clock[1]} ns, not {CLOCK_PERIOD_NS:g} ns (10 MHz)")
+    if "(Watts)" not in text:
+        stop(f"report_power in {report} is not in Watts")
+    total = re.search(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text)
+    if not total:
+        stop(f"no Total line in the power report {report}")
+    try:
+        watts = float(total[4])
+    except ValueError:
+        stop(f"the power report's total {total[4]!r} is not a number")
+    if not watts > 0:
+        stop(f"the power report's total is {watts} W")
+    return watts * 1e6
 
 
 def main():
@@ -64,6 +135,10 @@ def main():
     print(f"setup_slack_ns = {setup:g}")
     print(f"hold_slack_ns = {hold:g}")
     print(f"violations = {int(violations)}")
+
+    # routed logic at the typical Liberty, 1.2 V, 25 C, and the SDC's 10 MHz clock
+    power = typical_power_uw(flow_home, work, work / "results" / "ihp-sg13g2" / "calib" / "base")
+    print(f"power_uw = {power:g}")
 
 
 if __name__ == "__main__":

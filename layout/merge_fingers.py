@@ -105,8 +105,30 @@ def merge(text, name=None, ports=None):
                  f"ps={total['ps'] * 1e6:.6g}u", f"pd={total['pd'] * 1e6:.6g}u"]
         words += [f"{k}={v}" for k, v in others.items()]
         out.append(" ".join(words))
+    out = tie_floating(out)
     before = sum(len(fingers) for fingers in groups.values())
     return "\n".join(out) + "\n", before, count
+
+
+def tie_floating(lines):
+    """A node that only capacitors reach gets 1e15 Ohm to ground, or the operating point fails."""
+    on_devices, on_capacitors = set(), []
+    for line in lines:
+        words = line.split()
+        if not words or words[0][0] not in "XxCcRr":
+            continue
+        if words[0][0] in "Cc":
+            on_capacitors += words[1:3]
+        elif words[0][0] in "Rr":
+            on_devices.update(words[1:3])
+        elif len(words) > 5 and words[5] in MOS:
+            on_devices.update(words[1:5])
+        else:
+            on_devices.update(word for word in words[1:] if "=" not in word)
+    floating = sorted(set(on_capacitors) - on_devices)
+    ties = [f"Rfloat{k} {node} 0 1e15" for k, node in enumerate(floating)]
+    end = next((k for k, line in enumerate(lines) if line.lower().startswith(".ends")), len(lines))
+    return lines[:end] + ties + lines[end:]
 
 
 def main(argv=None):

@@ -71,3 +71,9 @@ def test_ports_take_the_schematic_order():
 def test_other_ports_fail():
     with pytest.raises(merge_fingers.MergeError, match="are not"):
         merge_fingers.merge(CASE, "pair", ["vss", "g", "b", "c"])
+
+
+def test_node_with_capacitors_only_is_tied():
+    text, _, _ = merge_fingers.merge(CASE.replace("Cw0 a b 1.5e-15", "Cw0 a poly 1.5e-15\nCw1 poly vss 2e-15"))
+    assert "Rfloat0 poly 0 1e15" in text.splitlines()
+    assert not any(line.startswith("Rfloat") and " a " in line for line in text.splitlines())

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all setup rtl layout test bench demo check signoff gbw trip ramp logic flow clean
+.PHONY: all setup rtl layout layout-png test bench demo check signoff gbw trip ramp logic flow clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -44,6 +44,10 @@ build/extracted/opamp_merged.spice: build/gds/opamp.gds layout/extract.tcl layou
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/extracted/magic.log 2>&1 \
 		|| { tail -20 build/extracted/magic.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/opamp_magic.spice $@ --subckt opamp --ports "$(OPAMP_PORTS)"
+
+# datasheet picture of the drawn op-amp
+layout-png: layout
+	$(PYTHON) layout/plot.py build/gds/opamp.gds --out doc/opamp_layout.png
 
 # unit tests of the scripts
 test: setup

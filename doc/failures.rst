@@ -35,6 +35,14 @@ Three op-amp bench bugs were found: one ibias source shared by two op-amps gave 
 current, ``pulse({vref}-0.15 ...)`` silently stayed at vref (the expression must be
 ``{vref-0.15}``), and a ``.meas`` with ``{vref}`` inside ``.control`` failed.
 
+The sizing script's GB and slew rate first came out 12% and 14% above the opamp_gbw bench at tt.
+Most of the GB gap is the output conductance terms that the method drops (about 6.5%), M5's Cgd
+beside Cc (2%) and the perimeter of Cc (0.7%). The rest of the 0.36 pF on the first-stage output goes
+to ground and only moves the second pole. The script now evaluates the drawn op-amp at each corner
+with those terms, which brought GB within 4.2% and the slew rate within 9% (first attempt). On the
+falling edge the tail node follows the output, so its 0.12 pF joins the slew-rate denominator, and the
+second attempt brought the slew rate within 3.9% at every corner.
+
 Bias
 ----
 
@@ -51,6 +59,18 @@ about 3 uA.
 A fixed ok threshold of 1.07 V at vref = 0.65 V rises to 1.15 V at vref = 0.7 V, above the minimum
 supply, because the threshold scales with vref. The divider ratio is 12/19 instead, so ok rises near
 1.03 V at vref = 0.65 V and 1.11 V at 0.7 V.
+
+The supply monitor first switched one unit of hysteresis from the first inverter after the
+comparator. The flag flipped before that slow node had turned the switch over, and ok rose and fell
+on one ripple edge at tt. The switch is now driven from goodb, after the flag has switched.
+
+One unit of hysteresis (31 to 34 mV) still let ok chatter with 30 mV peak-to-peak of ripple at fast.
+Two units (55 to 62 mV) ride 40 mV at every corner.
+
+At fast with vref at 0.7 V the comparator's tail sits near 0.48 V, the trip point of the inverter on
+its output, so the old flag tripped with the tap 11 mV below vref and 5 of 30 samples kept ok high
+down to 0.95 V. A PMOS stage copied from the mirror unit replaced the inverter. With a two-unit load
+that stage let ok pulse high near 0.3 V of supply at fast; four units in series are clean.
 
 Sign buffer, switches and clock
 -------------------------------
@@ -69,6 +89,34 @@ Three delay inverters of L 0.5 um gave only 0.78 ns of non-overlap at tt. L of 1
 The first transmission gate (N 2/0.3 um, P 6/0.3 um) measured 4.4 kOhm at the slow corner against
 a 2 kOhm budget. It is now N 5/0.3 um and P 12/0.3 um, 1.78 kOhm at slow.
 
+Layout
+------
+
+The kit's generator draws Metal2 over the gate contacts (viagate) 0.15 um from the ends of the
+source and drain strips, under the 0.21 um Metal2 space, and fused the gate pads of a two-finger
+0.13 um device. Every device is now drawn with viagate 0, and the DAC switches are single fingers.
+
+Without the Metal2 gate straps the generator stacks the rows of an array 1.92 um apart, not 1.94 um,
+so the first DAC vias and gate straps missed their rows, which DRC flagged. The small devices drawn
+without a bottom gate contact sit 0.095 um below their origin and carry a 0.16 um gate pad, which the
+first gate stubs missed. Both offsets were read back from the GDS and are in the script.
+
+The four Cc units leave 1.6 um between their TopMetal1 plates, under the 1.64 um space, and a short
+strap ending between two MIM edges broke the 0.6 um TopMetal1 to MIM space. The top plates are now
+joined along their whole side.
+
+Magic writes rppd without EXTBlock, so LVS saw no resistor. layout/extblock.py adds it over the
+resistor's pSD.
+
+The five spare fingers in the bit 1 and bit 0 rows have their gates on itrim, so LVS kept them as
+devices (vss, itrim, vss). They are in the trim DAC's schematic now.
+
+With one device a finger the extracted whole-filter run did not finish in the bench's 25 minutes at
+tt or slow (two runs at once). The filter is signed off on the same extraction with its parallel
+fingers merged (layout/merge_fingers.py). Its first version left a node that only capacitors reach
+(the resistor body), and the operating point of opamp_pm failed; such nodes now get 1e15 Ohm to
+ground.
+
 Logic and flow
 --------------
 
@@ -83,6 +131,10 @@ margin.
 
 Benches
 -------
+
+With gear integration the monitor_threshold bench stopped with "timestep too small" in 2 of 30
+samples at slow, at the moment the flag flips. It runs with trapezoidal integration, which had no
+failure in 150 runs and gives the same thresholds within 0.3 mV.
 
 filter_enable first started with the supply already up, and one mismatch sample at tt stopped with
 "timestep too small" in the initial operating point, because the latches, loops and floating
@@ -100,8 +152,8 @@ op-amps from the bias cell. The trim step became 0.160, 0.166 and 0.159 mV at tt
 which is the tracking that the vref/RT reference is meant to give.
 
 The first ``make gbw`` compared the sizing script's typical-corner result with the opamp_gbw bench at
-every corner, so slow and fast were judged against the wrong prediction. The target now compares at
-tt only, and the slow and fast comparison is listed as not built.
+every corner, so slow and fast were judged against the wrong prediction. The script now evaluates the
+drawn op-amp at each corner, and the target compares each corner with its own evaluation.
 
 The first calib_trip sweep covered +-0.3 mV, but at the fast corner the systematic offset at mid code
 is 0.7 mV, so the sign never flipped and the measurement failed. The sweep now covers +-1.2 mV in the

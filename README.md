@@ -114,6 +114,31 @@ sign buffer auto-zeroes, and then it runs open loop for 14 cycles with both inpu
 output keeps the bit. A final 2-cycle zero step discharges the integrating capacitors, and then run
 rises and the filter starts.
 
+### Layout
+
+One op-amp is drawn by `layout/opamp.tcl`, a Magic script that places the kit's own device generators
+(sg13g2::sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) and wires them. `make layout` writes
+`build/gds/opamp.gds` and stops on any message of the kit's check procedures. The picture below is
+`doc/opamp_layout.png` (`make layout-png`). The cell is 135 by 188 um.
+
+| Block | How it is drawn |
+|---|---|
+| Input pair | cross-coupled quad, M1a M2a over M2b M1b, seven 5/1 um fingers a half, a dummy finger at each row end with every terminal on vss, one substrate tie between the rows |
+| Mirror load | one row of 24 fingers on one gate, drains alternating between nd and n1 one diffusion at a time |
+| Second stage | one row of 23 fingers of 5/0.35 um in the same well as the load |
+| Tail, bias diode, sink | one row of thirty 5/2.8 um fingers on ibias; the diode is the first finger, tail and sink drains are interleaved (10 and 19 fingers) |
+| Trim DAC | 33 rows of four 1/20 um fingers on one gate, in three blocks between substrate ties; 18 rows form the reference diode, the 8 MSB rows, 4 bit-4 rows and 2 bit-3 rows sit symmetric about the centre row, which holds bit 2; bit 1, bit 0 and the half unit sit in three short rows above, with five shorted spare fingers |
+| Switches and inverters | single 0.13 um fingers in one row, the inverter PMOS in their own well |
+| Rz, Cc | one rppd; four 19.2 um cap_cmim units with their Metal5 bottom plates abutted on out and their TopMetal1 plates joined on nz |
+
+Source and drain diffusions reach Metal3 tracks through Via2 on the generator's Metal2 strips, or
+through Metal1 stubs on the small devices, and every gate through a Metal1 stub off its gate strap.
+Each track runs right to its net's Metal4 trunk in one channel, with nd and n1 kept apart there.
+Every port is labelled on its trunk. No line is wider than the wide-spacing limits except the
+capacitor plates.
+
+![op-amp layout](doc/opamp_layout.png)
+
 ## Verification
 
 ### Run times

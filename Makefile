@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all setup rtl layout layout-png test bench demo check signoff gbw trip ramp logic flow clean
+.PHONY: all setup rtl layout layout-png rules test bench demo check signoff gbw trip ramp logic flow clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -45,6 +45,10 @@ build/extracted/opamp_merged.spice: build/gds/opamp.gds layout/extract.tcl layou
 		|| { tail -20 build/extracted/magic.log; exit 1; }
 	$(PYTHON) layout/merge_fingers.py build/extracted/opamp_magic.spice $@ --subckt opamp --ports "$(OPAMP_PORTS)"
 
+# our own measurement of LU.b and the wide-line spacing rules on the drawn op-amp, beside the kit's deck
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/opamp.gds
+
 # datasheet picture of the drawn op-amp
 layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/opamp.gds --out doc/opamp_layout.png
@@ -68,7 +72,7 @@ signoff: setup rtl layout
 		signoff run $$config -j 8 || status=1; \
 	done; exit $$status
 
-check: test signoff
+check: test rules signoff
 
 # op-amp gm1, GB and slew rate against the sizing script's evaluation of the drawn op-amp at each
 # corner (review finding 4); on the schematic, since the bench reads gm1 by the schematic's device names

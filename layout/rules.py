@@ -1,16 +1,7 @@
 #!/usr/bin/env python3
 """Our own measurement of two IHP SG13G2 rules on a GDS file: LU.b and the wide-line spacing rules.
 
-    python3 layout/rules.py build/gds/opamp.gds [--cell NAME]
-
-Prints one line per rule with its count of violations and the place of the first few, then the verdict.
-Exits 0 only when every rule was measured and none is broken; 1 on a violation, 2 when a check cannot
-run (a missing or unreadable file, no single top cell, none of a rule's layers).
-
-Layer numbers and derivations follow the kit's deck, $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc
-(ihp-sg13g2.drc for the common derivations, rule_decks/layers_def.drc for the layers,
-rule_decks/feol/7_2_latchup.drc, beol/5_16_metal1.drc, beol/5_17_metaln.drc and beol/5_25_topmetal2.drc
-for the rules, rule_decks/sg13g2_tech_default.json for the values).
+Layers, derivations and values follow the kit's KLayout deck under $PDK_ROOT/ihp-sg13g2/libs.tech/klayout.
 """
 
 import argparse

@@ -2,9 +2,11 @@ Design review
 =============
 
 Before design work the plan was read against the requirements alone, by working concrete cases through
-it by hand, and a second such reading added the cases R1 to R5. The table keeps each case that held,
+it by hand, and a second such reading added the cases R1 to R5. A third reading, of the first landing
+and of the plan for layout and model, added the cases 11 to 18. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
-quoted in the state column are from the schematic runs named in the README.
+quoted in the state column are from the runs named in the README, on the schematic unless the row
+says extracted.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +51,7 @@ quoted in the state column are from the schematic runs named in the README.
      - VEB is defined as 2 ID/gm with current density from an ngspice characterisation of the kit's
        devices.
      - ``make gbw`` compares gm1, GB and slew rate with the sizing script at each corner
-     - open: at tt gm1 agrees within 0.3%, but GB is 11.8% and slew rate 13.5% below the script, which leaves out about 0.3 pF of Miller parasitic; the slow and fast comparison needs the script to evaluate the drawn sizes at each corner and is not built
+     - met on the second of three attempts: the script evaluates the drawn op-amp with C1, Cgd5, the output conductances and the tail node on the falling edge; gm1 within 1.2%, GB within 4.2% and slew rate within 3.9% at tt, slow and fast (schematic); one run on Magic's full extraction gave GB within 5.2% and slew rate within 9.4%
    * - 5
      - A bilinear numerator needs input capacitors of 0.2 to 0.3 unit, and rounding them moves the
        corner by 2.5% or more.
@@ -122,8 +124,8 @@ quoted in the state column are from the schematic runs named in the README.
      - major
      - A script of our own will measure both rules on the drawn op-amp, tested with one violating
        layout for each.
-     - not built (layout is pending)
-     - not built yet, listed in signoff/pending
+     - layout/rules.py and its tests, run by ``make check`` on the drawn op-amp
+     - met: the drawn op-amp has no LU.b or wide-spacing violation
    * - R5
      - If cal is low during the zero step the sign buffer stores its threshold against vss, and if
        cal drives the vref switch during zero there is no unity-gain step.
@@ -132,3 +134,61 @@ quoted in the state column are from the schematic runs named in the README.
        cal and not zero, one gate delay after the zero switch opens.
      - tb_calib checks the sequence, filter_enable at every corner
      - fixed: tb_calib checks the sequence, filter_enable calibrates at every corner
+   * - 11
+     - M6 and M7 share a gate, yet the sizing script sized M7 from one excess bias and reported the
+       output swing from another that no device has.
+     - major
+     - One VEB for the mirror: unequal inputs are refused, a single one is copied and the script
+       says which, and vo_min comes from it.
+     - tests/test_sizing.py holds the worked example's step 8 (W/L 6.79, 13.89, 27 and 8.7) within 3%
+     - met: 6.79, 13.50, 27.0 and 8.69
+   * - 12
+     - Once the op-amp is extracted a patch of cells/opamp.spice reaches no bench, so the planted
+       circuit faults go dead.
+     - serious
+     - The op-amp's circuit faults are patches of layout/opamp.tcl with ``build = "make layout"``.
+     - the faults check of both configurations
+     - see the README for the last run
+   * - 13
+     - The kit's generator cuts a cap_cmim above 30 um a side with only a warning, so one 38.4 um Cc
+       would be drawn at 1.36 pF.
+     - major
+     - Cc is four 19.2 um units in the schematic, in what the sizing script writes and in the layout,
+       and the layout script stops on any message of the kit's check procedures.
+     - LVS of the drawn op-amp, phase_margin on the extraction
+     - met: LVS matches 109 devices and 13 ports
+   * - 14
+     - ok has no hysteresis, rises only 28 mV under 1.14 V with vref at 0.7 V at slow, and chatters on a
+       slow supply ramp with a little ripple.
+     - minor
+     - Two divider units of hysteresis switched from goodb, and a PMOS second stage in place of the
+       inverter that tripped early at fast.
+     - rows monitor_rise (30 samples a corner) and monitor_ripple of signoff/filter.toml
+     - met: ok rises at 1.103 to 1.130 V with vref at 0.7 V and falls 59 to 62 mV lower; one rising edge on the rippled 1 ms ramp at every corner
+   * - 15
+     - The co-simulated logic draws no current in ngspice, so the power figure leaves it out.
+     - minor
+     - flow/run.py reports the routed logic's power at the typical Liberty and 10 MHz.
+     - the flow bench's power_uw, the README's power note
+     - met: 20.1 uW, 0.810 mW with the transistors
+   * - 16
+     - Magic gives each finger a device, so the extracted whole-filter runs and the CI grow past
+       their budgets.
+     - serious
+     - The filter is signed off on Magic's extraction with its parallel fingers merged
+       (layout/merge_fingers.py, every capacitor kept), through the ``extracted`` key.
+     - the run times in the README
+     - see the README: one device a finger did not finish filter_tones in 25 minutes; merged, it takes 18 minutes at tt, still above the 8 minute budget
+   * - 17
+     - A second-stage sink at half width moves no figure of the model.
+     - major
+     - The model-moving fault is Cc drawn at half area, which doubles GB and fails phase_margin.
+     - tests/faults/half_cc.patch; a model run with and without it
+     - the fault is planted; the model run waits for the model (signoff/pending)
+   * - 18
+     - A dummy that shares a row end's drain keeps one terminal on nd or n1 and is not dropped by LVS.
+     - minor
+     - The quad's dummies are separate fingers with every terminal on vss. The DAC's spare fingers,
+       whose gates sit on itrim, are in the schematic.
+     - LVS of the drawn op-amp
+     - met

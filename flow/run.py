@@ -78,26 +78,32 @@ def typical_power_uw(flow_home, work, results):
     text = report.read_text() if report.exists() else ""
     if result.returncode != 0 or re.search(r"(?m)^\s*(\[?ERROR|Error)", log.read_text()):
         stop(f"the typical power report failed; see {log}")
+    try:
+        return read_power(text, liberty)
+    except ValueError as error:
+        stop(f"{report}: {error}")
 
-    # the typical Liberty alone, and the SDC's clock at 10 MHz
+
+def read_power(text, liberty):
+    """Total power in uW of a report made with the typical Liberty alone and the SDC's 10 MHz clock."""
     if re.findall(r"(?m)^liberty (.*)$", text) != [str(liberty)]:
-        stop(f"{report} was not made with the typical Liberty {liberty} alone")
+        raise ValueError(f"not made with the typical Liberty {liberty} alone")
     clock = re.search(r"(?m)^\s*ck\s+([\d.]+)\s", text)
     if not clock:
-        stop(f"no clock ck in {report}")
+        raise ValueError("no clock ck")
     if abs(float(clock[1]) - CLOCK_PERIOD_NS) > 1e-6:
-        stop(f"the SDC's clock has a period of {clock[1]} ns, not {CLOCK_PERIOD_NS:g} ns (10 MHz)")
+        raise ValueError(f"the SDC's clock has a period of {clock[1]} ns, not {CLOCK_PERIOD_NS:g} ns (10 MHz)")
     if "(Watts)" not in text:
-        stop(f"report_power in {report} is not in Watts")
+        raise ValueError("report_power is not in Watts")
     total = re.search(r"(?m)^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", text)
     if not total:
-        stop(f"no Total line in the power report {report}")
+        raise ValueError("no Total line")
     try:
         watts = float(total[4])
     except ValueError:
-        stop(f"the power report's total {total[4]!r} is not a number")
+        raise ValueError(f"the total {total[4]!r} is not a number") from None
     if not watts > 0:
-        stop(f"the power report's total is {watts} W")
+        raise ValueError(f"the total is {watts} W")
     return watts * 1e6
 
 

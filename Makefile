@@ -108,3 +108,4 @@ flow:
 
 clean:
 	rm -rf build spec
+include crossings/crossings.mk

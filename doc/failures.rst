@@ -83,8 +83,8 @@ that is low only while the buffer is parked, so in use its VGS is about -0.55 V 
 With equal 0.3 um NMOS and PMOS auto-zero switches, charge injection moved the stored gate by
 -0.7 mV. The PMOS was widened to 0.4 um, which keeps the injection within 0.1 mV at all corners.
 
-Three delay inverters of L 0.5 um gave only 0.78 ns of non-overlap at tt. L of 1 um gives 1.35 to
-2.17 ns over every corner and crossing tried.
+Three delay inverters of L 0.5 um gave only 0.78 ns of non-overlap at tt. L of 1 um gives 1.17 to
+2.17 ns over every corner and crossing tried, the least at ff, 1.26 V and -40 C.
 
 The first transmission gate (N 2/0.3 um, P 6/0.3 um) measured 4.4 kOhm at the slow corner against
 a 2 kOhm budget. It is now N 5/0.3 um and P 12/0.3 um, 1.78 kOhm at slow.

@@ -1,0 +1,20 @@
+# each block's shortest bench once at each crossing of the transistor corner with the opposite
+# passive corner, outside CI; `make -j2 crossings`, or with CROSSINGS_FLAGS=--schematic
+CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_wcs_hot_lowv
+CROSSING_BENCHES := opamp_pm opamp_noise opamp_trim tgate_check clockgen_check signbuf_check \
+	calib_trip bias_check bias_startup
+CROSSINGS_FLAGS ?=
+CROSSINGS_OUT ?= build/crossings
+CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(CROSSINGS_OUT)/$(b).$(c).log))
+
+.PHONY: crossings crossings-again
+
+# every run is made again; signoff sim prints each figure and each row's verdict into the logs
+crossings: $(CROSSING_LOGS)
+	@grep -H "^row \|error" $(CROSSING_LOGS) || true
+
+$(CROSSINGS_OUT)/%.log: crossings-again | layout rtl
+	@mkdir -p $(CROSSINGS_OUT)
+	signoff sim crossings/filter.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(CROSSINGS_FLAGS) \
+		--out $(CROSSINGS_OUT)/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
+		|| echo "error: signoff sim exited $$?" >> $@

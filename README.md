@@ -64,8 +64,9 @@ caught by the phase margin and logic bench rows.
 
 ## Getting started
 
-The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog 13, OpenROAD-flow-scripts
-in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`.
+The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog 13, Magic,
+OpenROAD-flow-scripts in `$FLOW_HOME`, the IHP SG13G2 PDK in `$PDK_ROOT`, Python 3.11 with KLayout's
+Python module, and the sign-off command `signoff`.
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is on the pending list (`signoff/pending`).
 
@@ -73,12 +74,13 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the logic and runs the whole filter from power-up at the typical corner, printing its figures |
-| `make check` | installs the Python packages, runs the unit tests and then `signoff run` on every configuration in `signoff/` (this is what CI runs) |
+| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner, printing its figures |
+| `make check` | installs the Python packages, runs the unit tests, draws the op-amp and measures our two layout rules on it, and then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow` (one bench at one
-corner), `make gbw` (op-amp gm1, GB and slew rate against the sizing script), `make trip` (one
-calibration decision against a forced residual at each corner), `make logic` and `make flow`.
+corner), `make layout` (the op-amp's GDS and its merged extraction), `make rules`, `make layout-png`,
+`make gbw` (op-amp gm1, GB and slew rate against the sizing script), `make trip` (one calibration
+decision against a forced residual at each corner), `make crossings`, `make logic` and `make flow`.
 
 ## Design
 
@@ -156,11 +158,33 @@ whole CI job (`.ci/run` on a fresh clone, with `make check`) took 13 to 15 minut
 | Run | Command | Result |
 |---|---|---|
 | Calibration decision against a forced residual, 20 uV steps (schematic) | `make trip` | the sign flips within 7.3 uV (tt), 6.2 uV (slow) and 6.8 uV (fast) of zero effective offset, for both op-amps |
-| Op-amp gm1, GB and slew rate against the sizing script at tt (schematic) | `make gbw` | gm1 0.3% off, GB 11.8% and slew rate 13.5% low, so the 10% check fails; listed in `signoff/pending` |
-| Op-amp phase margin at the crossings (schematic) | `signoff sim ... opamp_pm --at ...` | 67.1 deg at slow and 85 C, 62.3 at fast and -40 C, 62.0 at fast, 85 C and 1.14 V |
-| Op-amp noise and trim at the crossings (schematic) | `signoff sim ... opamp_noise opamp_trim --at temp=...` | 19.0 nV/rtHz and 5.24 mV reach at slow and 85 C, 13.7 nV/rtHz and 4.68 mV at fast and -40 C |
+| Op-amp gm1, GB and slew rate against the sizing script's evaluation of the drawn op-amp (schematic) | `make gbw` | gm1 within 1.2%, GB within 4.2% and slew rate within 3.9% at tt, slow and fast (second of three attempts, doc/failures.rst); a one-off run on Magic's full extraction gave GB within 5.2% and slew rate within 9.4% (the bench cannot read gm1 there) |
+| Each block's shortest bench at the crossings: ss with bcs passives at -40 and 85 C (1.14 V), ff with wcs passives at -40 and 85 C (1.26 V), ff with wcs at 85 C and 1.14 V | `make -j2 crossings` | every figure within its bar; see the table below |
+| Our LU.b and wide-line spacing measurement on the drawn op-amp | `make rules` (in `make check`) | no violation; the kit's deck agrees on these rules |
 | Whole filter calibrating during a 100 us supply ramp with en high, slow corner (schematic, nominal devices) | `make ramp` | ok released calibration near 1.03 V, done at 103.2 us, offsets after calibration 0.26 and 0.28 mV; run without mismatch, because signoff draws mismatch only for rows with samples |
-| Bias, switch, clock and sign buffer at the crossings (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
+| Bias, switch, clock and sign buffer at slow and hot, fast and cold, fast and hot at 1.14 V (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
+
+The crossings were run once with `make -j2 crossings`, the op-amp as its merged extraction and the
+other blocks as schematics, and once with `CROSSINGS_FLAGS=--schematic`. The bias benches ran on
+the bias cell with hysteresis, the others on the revision before it (one opamp_pm rerun at ss, bcs,
+85 C with the new bias cell gave the same margins). Worst figure of each bench:
+
+| Bench | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V | Bar |
+|---|---|---|---|---|---|---|
+| opamp_pm, worst of seven loops, extracted (schematic) (deg) | 55.4 (60.0) | 56.1 (60.6) | 65.3 (69.6) | 66.2 (70.4) | 64.9 (69.1) | at least 55 |
+| opamp_noise at 100 kHz, extracted (nV/rtHz) | 14.3 | 19.9 | 13.2 | 18.9 | 18.9 | at most 25 |
+| opamp_trim reach / step (mV) | 5.20 / 0.167 | 5.31 / 0.170 | 4.63 / 0.149 | 4.87 / 0.156 | 4.94 / 0.159 | reach at least 0 |
+| calib_trip trip point, both op-amps (uV) | -4.3 | -6.5 | 3.9 | 7.4 | -1.7 | within one 20 uV step |
+| tgate_check worst on-resistance (Ohm) | 1783 | 1301 | 556 | 580 | 705 | at most 2000 |
+| clockgen_check non-overlap (ns) | 1.69 | 2.17 | 1.17 | 1.54 | 1.74 | above 0 |
+| signbuf_check wrong signs / parked current (nA) | 0 / 0.08 | 0 / 0.70 | 0 / 1.6 | 0 / 23 | 0 / 20 | no wrong sign |
+| bias_check supply at which ok rises (V) | 1.035 | 1.037 | 1.034 | 1.037 | 1.037 | below 1.14 |
+| bias_startup after the ramp / after en (us) | 0 / 0.06 | 0 / 0.16 | 0 / 0.11 | 0 / 0.11 | 0 / 0.13 | at most 2 |
+
+The phase margin is nearly used up at slow transistors with fast passives. The worst loop is OA2 in
+the calibration unity-gain step with the 1 pF load. The extraction costs about 4.5 degrees at every
+corner, and the fast capacitors about 5 degrees more, because a smaller Cc raises the crossover while
+the output pole stays low with slow transistors.
 
 The benches are plain ngspice decks in `benches/`, one per analysis, each named as the figure it
 prints. `filter_tones` and `filter_enable` run the whole filter with the logic co-simulated. The tone
@@ -177,6 +201,8 @@ and settling measurements (`measure/`) have their own unit tests.
 | benches/ | one ngspice deck a bench, the logic co-simulation fixture and the logic bench |
 | measure/ | post-processing that benches run |
 | flow/ | the ORFS configuration of the logic and its script |
-| signoff/ | filter.toml, the locked limits copy and the pending list |
+| layout/ | the Magic script of the op-amp, its extraction and finger merging, our rule measurement and the layout picture |
+| signoff/ | filter.toml and opamp.toml, the locked limits copies and the pending list |
+| crossings/ | the configuration of the crossings, run by hand |
 | tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
-| doc/ | design review, design failures |
+| doc/ | datasheet, design review, design failures and the plots |

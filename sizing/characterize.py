@@ -144,8 +144,8 @@ def _deck(library, section, temp, lengths):
     return "\n".join(lines) + "\n"
 
 
-def characterize(corner, lengths_um, pdk_root=None):
-    """Sweep both device types at every length; returns {("n"|"p", L): DeviceTable}."""
+def _tools(corner, pdk_root, libraries):
+    """ngspice, the kit's root and its corner libraries, each checked."""
     if corner not in CORNERS:
         raise CharacterizationError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -154,9 +154,17 @@ def characterize(corner, lengths_um, pdk_root=None):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         raise CharacterizationError("ngspice is not on the PATH")
-    library = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
-    if not library.is_file():
-        raise CharacterizationError(f"no corner library at {library}")
+    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
+    paths = [models / name for name in libraries]
+    for path in paths:
+        if not path.is_file():
+            raise CharacterizationError(f"no corner library at {path}")
+    return ngspice, pdk_root, paths
+
+
+def characterize(corner, lengths_um, pdk_root=None):
+    """Sweep both device types at every length; returns {("n"|"p", L): DeviceTable}."""
+    ngspice, pdk_root, (library,) = _tools(corner, pdk_root, ["cornerMOSlv.lib"])
 
     lengths = sorted(set(float(length) for length in lengths_um))
     section, temp = CORNERS[corner]
@@ -297,19 +305,7 @@ def capacitances(corner, devices, pdk_root=None):
     imaginary part of the terminal admittances in a 1 MHz run, so nothing depends on how the model
     names its operating-point values.
     """
-    if corner not in CORNERS:
-        raise CharacterizationError(f"unknown corner {corner!r}; use one of {', '.join(CORNERS)}")
-    pdk_root = pdk_root or os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise CharacterizationError("PDK_ROOT is not set, so the kit's models cannot be found")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise CharacterizationError("ngspice is not on the PATH")
-    models = Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/models"
-    library, cap_library = models / "cornerMOSlv.lib", models / "cornerCAP.lib"
-    for path in (library, cap_library):
-        if not path.is_file():
-            raise CharacterizationError(f"no corner library at {path}")
+    ngspice, pdk_root, (library, cap_library) = _tools(corner, pdk_root, ["cornerMOSlv.lib", "cornerCAP.lib"])
     section, temp = CORNERS[corner]
 
     with tempfile.TemporaryDirectory(prefix="opamp_caps_") as folder:

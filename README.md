@@ -34,33 +34,51 @@ through the stock OpenROAD flow.
 
 ## Results
 
-The figures below are from `signoff run signoff/filter.toml` on this revision (the run that
-`make check` makes, whose `build/signoff/filter/spec/table.md` they are taken from). Every analog
-block, the op-amps included, is simulated from its schematic netlist with estimated wire loads; no
-layout is extracted yet. The verdict of that run is `SIGNOFF OPEN`: every binding row is met except the
-model's agreement, because the model is not built yet (`signoff/pending`).
+The figures below are from the last CI run of this revision (`.ci/run` on a fresh clone, which runs
+`make check` and with it `signoff run` on `signoff/filter.toml` and `signoff/opamp.toml`), taken from
+their `build/signoff/*/spec/table.md`. In every bench that holds an op-amp, the op-amp is the Magic
+extraction of the drawn layout (capacitance only) with its parallel fingers merged, which enters
+through the `extracted` key, so signoff's own table calls it a netlist and marks the rows "on the
+schematic". Every other block (bias, clock generator, switches, sign buffers, kit logic cells) is
+simulated from its schematic netlist with estimated wire loads. The filter's verdict is `SIGNOFF
+OPEN`: every binding row is met except the model's agreement, because the model is not built yet
+(`signoff/pending`). The op-amp's verdict is `SIGNOFF PASS`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.57 | 25.18 | 25.73 | met |
-| -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.0 | 503.6 | met (schematic op-amps) |
-| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.039 | -0.014 | -0.041 | met |
-| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met |
-| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.1 | 13.9 | 20.0 | met, stretch missed at tt and fast |
-| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate | none | 20.6, 22.0 | 13.7, 16.7 | 52.3, 61.9 | printed |
-| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 64.9 | 66.2 | 63.3 | met (worst of seven loops) |
-| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.763 | 0.764 | 0.767 | printed |
+| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.55 | 25.15 | 25.70 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.1 | 503.6 | met, extracted op-amps |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.042 | -0.016 | -0.041 | met |
+| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met, transistors only (see below) |
+| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.2 | 14.1 | 20.1 | met, extracted; stretch missed at tt and fast |
+| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 22.2, 20.9 | 16.9, 14.0 | 52.4, 62.1 | printed |
+| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 60.6 | 62.0 | 59.0 | met, extracted (worst of seven loops) |
+| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.712 | 0.670 | 0.767 | printed |
 | Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
 | Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.29 | met |
-| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.289 | 0.268 | 0.245 | met |
-| Enable to output settled within 1% (us) | at most 20 | 15.25 | 15.25 | 15.25 | met |
-| Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.10 | 0, 0.10 | 0, 0.12 | met |
+| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.261 | 0.254 | 0.221 | met |
+| Enable to output settled within 1% (us) | at most 20 | 15.35 | 15.25 | 15.25 | met |
+| Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.09 | 0, 0.12 | 0, 0.12 | met |
+| Supply at which ok rises with vref at 0.7 V, 30 samples (V) | at most 1.14 (own row) | 1.104 to 1.128 | 1.103 to 1.127 | 1.106 to 1.130 | met |
+| Rising edges of ok on a 1 ms ramp with 20 mV of 1 MHz ripple | exactly 1 (own row) | 1 | 1 | 1 | met |
 | Model corner against transistors (%) | at most 3 | | | | not built |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
 | Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty) |
+| Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
+| Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.2 | 14.1 | 20.1 | met (signoff/opamp.toml) |
 
-Planted faults (a bypassed nulling resistor and a search that keeps a bit on the wrong sign) are
-caught by the phase margin and logic bench rows.
+The offset sigmas moved from 0.763, 0.764 and 0.767 mV on the schematic to the figures above. The
+merged extraction draws one mismatch sample for each merged device instead of one for each finger
+group of the schematic, so the 30 fixed seeds give other op-amps, and a 30-sample sigma carries
+about 13% of spread.
+
+The power row counts the transistors only, because the co-simulated logic draws no current in
+ngspice. The routed logic adds 20.1 uW at the kit's typical Liberty (1.2 V, 25 C) and the 10 MHz clock
+(the flow bench's power_uw), so the filter draws 0.810 mW in all, within the 1.1 mW limit.
+
+Planted faults: a Metal2 strap left across the nulling resistor (phase margin 33.4 deg at fast) and
+Cc drawn at half area (36.7 deg at fast) are caught by phase_margin, a search that keeps a bit on the
+wrong sign by logic_bench, and an input-pair unit wired to the wrong drain by the op-amp's LVS.
 
 ## Getting started
 
@@ -145,13 +163,19 @@ capacitor plates.
 
 ### Run times
 
-The whole-filter transient is the longest run. Measured on this machine through `signoff sim`, one core
-each, before the tone window was moved 3 us earlier: filter_tones took 13.0 minutes at tt, 14.1 at slow
-and 13.6 at fast for 41 us, and filter_enable about 6 minutes for 22 us. That is above the budget of
-8 minutes a run, and it is listed as open in doc/design_review.rst. The bench time-outs are set from
-these times (25 minutes for filter_tones, 12 for filter_enable). The whole `signoff run
-signoff/filter.toml -j 8` took 14.1 minutes of wall time (81 minutes of CPU) on 8 cores, and the
-whole CI job (`.ci/run` on a fresh clone, with `make check`) took 13 to 15 minutes (794 s in the last run).
+The whole-filter transient is the longest run. On the schematic, through `signoff sim` with one core
+each, filter_tones took 13.0 minutes at tt, 14.1 at slow and 13.6 at fast, and filter_enable about 6
+minutes, above the budget of 8 minutes a run (open in doc/design_review.rst).
+
+With Magic's extraction as it comes, one device a finger, filter_tones did not finish in 25 minutes at
+tt or at slow (the two run together, with other jobs on the machine), so the filter is signed off on
+the same extraction with its parallel fingers merged: 274 transistors become 42 devices and all 285
+capacitors stay. filter_tones then took 18.2 minutes at tt alone. It is still slower than the
+schematic, and why the extracted netlist slows the run despite its fewer devices was not found. In
+the last CI run, with every core busy, filter_tones took 23.8, 24.9 and 24.1 minutes at tt, slow and
+fast and filter_enable about 10 to 13 minutes, so the bench time-outs are now 45 and 30 minutes. The
+whole `.ci/run` took 27.7 minutes of wall time (180 minutes of CPU) on 8 cores, within the 30 minutes
+aimed for.
 
 ### Runs kept outside CI
 

@@ -74,14 +74,14 @@ says extracted.
      - major
      - vout carries 1 pF in every bench and in every OA2 configuration that sets Cc.
      - opamp_pm prints OA2 in the unity-gain step with the load
-     - met: worst of all loops 64.9, 66.2 and 63.3 degrees at tt, slow and fast
+     - met: worst of all loops 60.6, 62.0 and 59.0 degrees at tt, slow and fast on the extracted op-amp (64.9, 66.2 and 63.3 on the schematic); 55.4 at the ss, bcs, -40 C crossing
    * - 8
      - The whole-filter runs do not fit a 30 minute CI.
      - major
      - Only needed nodes are saved, gear integration, windows no longer than the measurement needs.
        The first runs are timed and the times are recorded.
      - README, speed table
-     - open: one whole-filter run takes 13 to 14 minutes of one core against a budget of 8; the whole signoff run takes 14 minutes on 8 cores
+     - open: one whole-filter run takes 13 to 14 minutes of one core on the schematic and 18 minutes on the merged extraction, against a budget of 8; the whole CI takes 28 minutes on 8 cores
    * - 9
      - The worked example cannot reproduce the published Cc and GB from (24) and (25) alone.
      - major
@@ -148,7 +148,7 @@ says extracted.
      - serious
      - The op-amp's circuit faults are patches of layout/opamp.tcl with ``build = "make layout"``.
      - the faults check of both configurations
-     - see the README for the last run
+     - met: the strap across Rz gives 33.4 degrees and the half-area Cc 36.7 degrees at fast; the patches also drop the merged netlist, which must match the schematic, so the faulty layout is simulated as Magic extracts it
    * - 13
      - The kit's generator cuts a cap_cmim above 30 um a side with only a warning, so one 38.4 um Cc
        would be drawn at 1.36 pF.
@@ -156,7 +156,7 @@ says extracted.
      - Cc is four 19.2 um units in the schematic, in what the sizing script writes and in the layout,
        and the layout script stops on any message of the kit's check procedures.
      - LVS of the drawn op-amp, phase_margin on the extraction
-     - met: LVS matches 109 devices and 13 ports
+     - met: LVS matches 109 devices and 13 ports; phase margin on the extraction in row 7
    * - 14
      - ok has no hysteresis, rises only 28 mV under 1.14 V with vref at 0.7 V at slow, and chatters on a
        slow supply ramp with a little ripple.
@@ -178,7 +178,7 @@ says extracted.
      - The filter is signed off on Magic's extraction with its parallel fingers merged
        (layout/merge_fingers.py, every capacitor kept), through the ``extracted`` key.
      - the run times in the README
-     - see the README: one device a finger did not finish filter_tones in 25 minutes; merged, it takes 18 minutes at tt, still above the 8 minute budget
+     - met for the CI (28 minutes): one device a finger did not finish filter_tones in 25 minutes; merged, it takes 18 minutes at tt alone, still above the 8 minute budget of row 8
    * - 17
      - A second-stage sink at half width moves no figure of the model.
      - major

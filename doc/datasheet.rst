@@ -3,8 +3,9 @@ simcalbiquad datasheet
 
 simcalbiquad is a self-calibrating 500 kHz second-order Butterworth switched-capacitor low-pass on
 IHP SG13G2. It samples at 10 MHz, inverts about vref with unity DC gain, and trims the offsets of its
-two op-amps at start-up. Every figure on this page comes from transistor-level schematic simulation
-(op-amps not yet extracted) in the runs named beside it.
+two op-amps at start-up. Every figure on this page comes from transistor-level simulation in the
+runs named beside it, with both op-amps as the Magic extraction of the drawn op-amp (fingers merged)
+and every other block as its schematic.
 
 Pins
 ----
@@ -54,7 +55,7 @@ After en rises (or the supply passes the monitor threshold with en high) the bia
 Performance
 -----------
 
-Figures from ``signoff run signoff/filter.toml`` on this revision, schematic netlists.
+Figures from ``signoff run signoff/filter.toml`` in the last CI run of this revision, extracted op-amps.
 
 .. list-table::
    :header-rows: 1
@@ -66,16 +67,16 @@ Figures from ``signoff run signoff/filter.toml`` on this revision, schematic net
      - Unit
    * - -3 dB corner (tones after calibration)
      - 503.1
-     - 502.0
+     - 502.1
      - 503.6
      - kHz
    * - Gain at 50 kHz
      - -0.04
-     - -0.01
+     - -0.02
      - -0.04
      - dB
    * - Rejection at 2.5 MHz against 50 kHz
-     - 25.6
+     - 25.5
      - 25.2
      - 25.7
      - dB
@@ -85,18 +86,18 @@ Figures from ``signoff run signoff/filter.toml`` on this revision, schematic net
      - 1.20
      - mW
    * - Op-amp input noise at 100 kHz (.noise estimate)
-     - 16.1
-     - 13.9
-     - 20.0
+     - 16.2
+     - 14.1
+     - 20.1
      - nV/rtHz
    * - Worst phase margin (seven loops)
-     - 64.9
-     - 66.2
-     - 63.3
+     - 60.6
+     - 62.0
+     - 59.0
      - deg
    * - Op-amp offset sigma before trim (30 samples)
-     - 0.76
-     - 0.76
+     - 0.71
+     - 0.67
      - 0.77
      - mV
    * - Trim step
@@ -105,19 +106,39 @@ Figures from ``signoff run signoff/filter.toml`` on this revision, schematic net
      - 0.159
      - mV
    * - Worst offset after calibration (two mismatch samples)
-     - 0.29
-     - 0.27
-     - 0.24
+     - 0.26
+     - 0.25
+     - 0.22
      - mV
    * - Enable to output within 1%
-     - 15.25
+     - 15.35
      - 15.25
      - 15.25
      - us
 
-The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C).
+The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C). It
+counts the transistors only. The routed calibration logic adds 20.1 uW at the kit's typical Liberty
+and 10 MHz (flow bench), which makes 0.810 mW at tt.
+
+The supply monitor raises ok once the supply passes about 1.03 V with vref at 0.65 V (1.10 to 1.13 V
+with vref at 0.7 V over 30 mismatch samples at each corner) and drops it again about 55 to 62 mV
+lower, so 20 mV of supply ripple cannot make it chatter (monitor_threshold and monitor_ripple
+benches).
+
+Op-amp layout
+-------------
+
+The op-amp with its trim DAC, Rz and Cc is drawn in a 135 by 188 um cell (0.025 mm2), DRC clean
+and LVS matched (``signoff run signoff/opamp.toml``). Its input noise on the extraction is 16.2, 14.1
+and 20.1 nV/rtHz at tt, slow and fast.
+
+.. figure:: opamp_layout.png
+
+   The drawn op-amp (layout/opamp.tcl): trim DAC array at the bottom, switches and inverters, the row
+   of tail, bias diode and sink, the input quad, the mirror load and second stage, Rz and the four Cc
+   units at the top, and the Metal4 channel on the right.
 
 .. figure:: response.png
 
-   Tone gains of the whole filter after calibration at tt, slow and fast (schematic, filter_tones bench
-   of the signoff run named above), against the response of the chosen capacitor set with ideal op-amps.
+   Tone gains of the whole filter after calibration at tt, slow and fast (extracted op-amps,
+   filter_tones bench of the CI run named above), against the response of the chosen capacitor set with ideal op-amps.

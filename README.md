@@ -30,7 +30,8 @@ Every analog block is a SPICE subcircuit at transistor level, one block a file i
 output, and the repeated capacitor and switch instances of `cells/filter.spice` were first typed out
 by a one-off script and are maintained by hand since. The calibration logic is synthesisable
 SystemVerilog, co-simulated with the transistors in ngspice through d_cosim and Icarus, and taken
-through the stock OpenROAD flow.
+through the stock OpenROAD flow. The op-amp is drawn by a Magic script from the kit's device
+generators, and its extraction replaces the schematic of both op-amps in every bench.
 
 ## Results
 

@@ -132,6 +132,16 @@ margin.
 Benches
 -------
 
+In the first CI run on the merged extraction, filter_tones did not finish within its 25 minute
+time-out at any corner and filter_enable missed its 12 minutes in five of six runs, with every core
+busy. The time-outs are now 45 and 30 minutes, set from the 24 to 25 minutes and 10 to 13 minutes of
+the next run.
+
+In the same run both planted circuit faults ended in an error instead of a failing phase margin,
+because the merged netlist made from a faulty layout no longer matches the schematic and signoff
+refuses it. The fault patches now also drop the ``extracted`` key, so the faulty layout is simulated
+as Magic extracts it, and both fail phase_margin.
+
 With gear integration the monitor_threshold bench stopped with "timestep too small" in 2 of 30
 samples at slow, at the moment the flag flips. It runs with trapezoidal integration, which had no
 failure in 150 runs and gives the same thresholds within 0.3 mV.

@@ -66,9 +66,9 @@ Figures from ``signoff run signoff/filter.toml`` in the last CI run of this revi
      - fast
      - Unit
    * - -3 dB corner (tones after calibration)
-     - 503.1
+     - 503.0
      - 502.1
-     - 503.6
+     - 503.7
      - kHz
    * - Gain at 50 kHz
      - -0.04
@@ -77,7 +77,7 @@ Figures from ``signoff run signoff/filter.toml`` in the last CI run of this revi
      - dB
    * - Rejection at 2.5 MHz against 50 kHz
      - 25.5
-     - 25.2
+     - 25.1
      - 25.7
      - dB
    * - Supply power

@@ -47,9 +47,9 @@ OPEN`: every binding row is met except the model's agreement, because the model 
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.55 | 25.15 | 25.70 | met |
-| -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.1 | 503.6 | met, extracted op-amps |
-| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.042 | -0.016 | -0.041 | met |
+| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.55 | 25.15 | 25.71 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 503.0 | 502.1 | 503.7 | met, extracted op-amps |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.041 | -0.016 | -0.042 | met |
 | Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met, transistors only (see below) |
 | Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.2 | 14.1 | 20.1 | met, extracted; stretch missed at tt and fast |
 | Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 22.2, 20.9 | 16.9, 14.0 | 52.4, 62.1 | printed |
@@ -68,7 +68,8 @@ OPEN`: every binding row is met except the model's agreement, because the model 
 | Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
 | Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.2 | 14.1 | 20.1 | met (signoff/opamp.toml) |
 
-The offset sigmas moved from 0.763, 0.764 and 0.767 mV on the schematic to the figures above. The
+The tone figures of the same netlists moved by up to 0.12 kHz and 0.001 dB between the last two CI
+runs, so they are good to about that. The offset sigmas moved from 0.763, 0.764 and 0.767 mV on the schematic to the figures above. The
 merged extraction draws one mismatch sample for each merged device instead of one for each finger
 group of the schematic, so the 30 fixed seeds give other op-amps, and a 30-sample sigma carries
 about 13% of spread.
@@ -175,8 +176,8 @@ capacitors stay. filter_tones then took 18.2 minutes at tt alone. It is still sl
 schematic, and why the extracted netlist slows the run despite its fewer devices was not found. In
 the last CI run, with every core busy, filter_tones took 23.8, 24.9 and 24.1 minutes at tt, slow and
 fast and filter_enable about 10 to 13 minutes, so the bench time-outs are now 45 and 30 minutes. The
-whole `.ci/run` took 27.7 minutes of wall time (180 minutes of CPU) on 8 cores, within the 30 minutes
-aimed for.
+whole `.ci/run` took 26.9 minutes of wall time (172 minutes of CPU) on 8 cores, within the 30 minutes
+aimed for, and the run before it 27.7 minutes.
 
 ### Runs kept outside CI
 

@@ -5,8 +5,9 @@ Before design work the plan was read against the requirements alone, by working 
 it by hand, and a second such reading added the cases R1 to R5. A third reading, of the first landing
 and of the plan for layout and model, added the cases 11 to 18. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
-quoted in the state column are from the runs named in the README, on the schematic unless the row
-says extracted.
+quoted in the state column that say extracted are from the last CI run named in the README, with the
+drawn op-amp extracted; the others are from the schematic runs of the first landing or from the runs
+that the row names.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +36,7 @@ says extracted.
        (Rcal CA 0.37 ns at slow, a little above the 0.3 ns aimed for).
      - ``make trip`` (op-amp, DAC, CA, cal and zero switches and sign buffer, residual stepped
        in 20 uV steps), filter_enable at every corner
-     - met: the sign flips within 7.3 uV of zero effective offset for both op-amps at tt, slow and fast; calibrated offsets 0.12 to 0.29 mV
+     - met: the sign flips within 7.3 uV of zero effective offset for both op-amps at tt, slow and fast; calibrated offsets 0.12 to 0.29 mV on the schematic, 0.11 to 0.26 mV extracted
    * - 3
      - A sign-only search leaves up to a whole step, and an MSB half a unit off makes the mid-code
        step 1.5 steps.

@@ -94,6 +94,12 @@ proc ntie {x1 y1 x2 y2} {
     rect nsc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
 }
 
+# a square tie at the end of a row of small devices, with its stack up to Metal3
+proc end_tie {kind x y} {
+    $kind [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    stack13 $x $y
+}
+
 # a row of fingers from one generator call, region k at x0 + (k - nf/2) pitch
 # regions: net of each region, 0 to nf; tracks: offset of each net's track from the row centre
 # gate: net and side (1 above, -1 below) of the gate stub at the row's right end
@@ -236,8 +242,7 @@ proc below {net} { return [expr {$::y_sw - 1.3 - 0.6 * [lsearch $::below $net]}]
 proc above {net} { return [expr {$::y_sw + 1.3 + 0.6 * [lsearch $::above $net]}] }
 
 set x 3.0
-ptie [expr {$x - 0.3}] [expr {$y_sw - 0.3}] [expr {$x + 0.3}] [expr {$y_sw + 0.3}]
-stack13 $x $y_sw
+end_tie ptie $x $y_sw
 track vss $y_sw $x
 for {set k 0} {$k < 6} {incr k} {
     set x [expr {$x + 1.5}]
@@ -250,24 +255,21 @@ for {set k 0} {$k < 6} {incr k} {
     small in$k sg13_lv_nmos $x $y_sw 0.5 0.13 t${k}b vss t$k [below t${k}b] [below vss] [above t$k]
 }
 set x [expr {$x + 1.5}]
-ptie [expr {$x - 0.3}] [expr {$y_sw - 0.3}] [expr {$x + 0.3}] [expr {$y_sw + 0.3}]
-stack13 $x $y_sw
+end_tie ptie $x $y_sw
 
 # inverter PMOS in their own well
 set y_ip 108.0
 proc ip_below {net} { return [expr {$::y_ip - 1.3 - 0.6 * [lsearch {vdd t0b t1b t2b t3b t4b t5b} $net]}] }
 proc ip_above {net} { return [expr {$::y_ip + 1.3 + 0.6 * [lsearch {t0 t1 t2 t3 t4 t5} $net]}] }
 set x 3.0
-ntie [expr {$x - 0.3}] [expr {$y_ip - 0.3}] [expr {$x + 0.3}] [expr {$y_ip + 0.3}]
-stack13 $x $y_ip
+end_tie ntie $x $y_ip
 track vdd $y_ip $x
 for {set k 0} {$k < 6} {incr k} {
     set x [expr {$x + 2.0}]
     small ip$k sg13_lv_pmos $x $y_ip 1.0 0.13 t${k}b vdd t$k [ip_below t${k}b] [ip_below vdd] [ip_above t$k]
 }
 set x [expr {$x + 2.0}]
-ntie [expr {$x - 0.3}] [expr {$y_ip - 0.3}] [expr {$x + 0.3}] [expr {$y_ip + 0.3}]
-stack13 $x $y_ip
+end_tie ntie $x $y_ip
 rect nwell 1.5 [expr {$y_ip - 1.1}] [expr {$x + 1.5}] [expr {$y_ip + 1.1}]
 
 # ------------------------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all setup rtl layout layout-png rules test bench demo check signoff gbw trip ramp logic flow clean
+.PHONY: all setup rtl layout layout-png rules test bench demo demo-intro check signoff gbw trip ramp logic flow clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -61,9 +61,18 @@ test: setup
 bench: rtl layout
 	signoff sim signoff/filter.toml $(BENCH) --corner $(CORNER)
 
-# whole filter at the typical corner
-demo: setup rtl layout
-	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0
+# whole filter at the typical corner, its judged figures as a table at the end
+demo: demo-intro setup rtl layout
+	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0 --out build/demo
+	@echo
+	@echo "filter_tones at tt (transistors, op-amps from their merged extraction):"
+	@awk -F, 'NR > 1 {printf "  %-14s %10s %s\n", $$1, $$3, $$4}' build/demo/spec/values.csv
+
+demo-intro:
+	@echo "make demo draws and extracts the op-amp (about a minute), then simulates the whole filter"
+	@echo "at tt (1.2 V, 27 C) from power-up, through the start-up calibration, to 38 us with seven"
+	@echo "input tones, the logic co-simulated in Icarus. The transient takes about 20 minutes on one"
+	@echo "core and prints nothing until it ends."
 
 # every configuration, whole
 signoff: setup rtl layout

@@ -15,7 +15,8 @@ xspare_ibias_2 spare_ibias_2 spare_ibias_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as
 * input-referred to the positive input, whose source is the noise input
 vin inp vref dc 0 ac 1
 xdut inp n1 v1 ibias itrim 0 0 0 0 0 vdd vdd 0 opamp
-rdc v1 n1 1g
+* rdc sets the DC level and makes no noise; at 1 GOhm the switches' leakage at 85 C pulled v1 far from vref
+rdc v1 n1 10meg noisy=0
 xca n1 v1 cap_cmim w=10u l=110u
 xvg1 b1 n1 vdd 0 vdd 0 tgate
 xvgr1 b1 vref 0 vdd vdd 0 tgate
@@ -36,6 +37,13 @@ irp 0 rp dc 0 ac 1
 xrp rp 0 0 rppd w=1u l=20u
 
 .control
+op
+let level = v(v1) - v(vref)
+if abs(level) > 0.03
+  echo "error: the output sits $&level V from vref"
+  quit 1
+end
+
 * each swept noise run adds a spectrum plot and an integral plot, so the op-amp's spectrum is noise1
 noise v(v1) vin dec 20 10k 1meg
 setplot noise1

@@ -5,7 +5,9 @@ opamp loop gain in each filter phase and in the calibration step
 * and T = (Tv Ti - 1)/(Tv + Ti + 2). The probe sees the real switch and capacitor loads on both sides.
 * Branch capacitors are single cap_cmim instances of the filter's unit counts (CA 11, CB 9, cin 2,
 * cfb 2, ccp 6, cdamp 5 units), and a 54 fF cap_cmim stands in for the sign buffer's coupling capacitor.
-* rdc (1 GOhm) only sets the DC level of the floating virtual ground and is gone above 1 kHz.
+* rdc (10 MOhm) only sets the DC level of the floating virtual ground and is gone above 100 kHz.
+* At 1 GOhm the off switches' leakage at 85 C pulled the outputs 0.44 V below vref, so the
+* operating point is checked before the loops are measured.
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
@@ -19,7 +21,7 @@ xspare_ib1_2 spare_ib1_2 spare_ib1_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58
 x1 vref n1_1 o1 ib1 it1 0 0 0 0 0 vdd vdd 0 opamp
 vt1 v1_1 o1 dc 0 ac 1
 ii1 0 o1 dc 0 ac 0
-rdc1 v1_1 n1_1 1g
+rdc1 v1_1 n1_1 10meg
 xca1 n1_1 v1_1 cap_cmim w=10u l=110u
 xvg1_1 b1_1 n1_1 vdd 0 vdd 0 tgate
 xvgr1_1 b1_1 vref 0 vdd vdd 0 tgate
@@ -53,7 +55,7 @@ xspare_ib2_2 spare_ib2_2 spare_ib2_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58
 x2 vref n1_2 o2 ib2 it2 0 0 0 0 0 vdd vdd 0 opamp
 vt2 v1_2 o2 dc 0 ac 1
 ii2 0 o2 dc 0 ac 0
-rdc2 v1_2 n1_2 1g
+rdc2 v1_2 n1_2 10meg
 xca2 n1_2 v1_2 cap_cmim w=10u l=110u
 xvg1_2 b1_2 n1_2 0 vdd vdd 0 tgate
 xvgr1_2 b1_2 vref vdd 0 vdd 0 tgate
@@ -101,7 +103,7 @@ xspare_ib4_2 spare_ib4_2 spare_ib4_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58
 x4 vref n2_4 o4 ib4 it4 0 0 0 0 0 vdd vdd 0 opamp
 vt4 vout_4 o4 dc 0 ac 1
 ii4 0 o4 dc 0 ac 0
-rdc4 vout_4 n2_4 1g
+rdc4 vout_4 n2_4 10meg
 xcb4 n2_4 vout_4 cap_cmim w=10u l=90u
 xload4 vout_4 0 cap_cmim w=25.8u l=25.8u
 xvg2_4 b3_4 n2_4 vdd 0 vdd 0 tgate
@@ -133,7 +135,7 @@ xspare_ib5_2 spare_ib5_2 spare_ib5_2 0 0 sg13_lv_nmos w=72u l=20u ng=72 as=12.58
 x5 vref n2_5 o5 ib5 it5 0 0 0 0 0 vdd vdd 0 opamp
 vt5 vout_5 o5 dc 0 ac 1
 ii5 0 o5 dc 0 ac 0
-rdc5 vout_5 n2_5 1g
+rdc5 vout_5 n2_5 10meg
 xcb5 n2_5 vout_5 cap_cmim w=10u l=90u
 xload5 vout_5 0 cap_cmim w=25.8u l=25.8u
 xvg2_5 b3_5 n2_5 0 vdd vdd 0 tgate
@@ -198,6 +200,13 @@ let force = v(o7)
 if abs(force - v(vref)) > 0.02
   echo "error: trim reference converter not in regulation, force node at $&force V"
   quit 1
+end
+foreach node v1_1 v1_2 v1_3 vout_4 vout_5 vout_6
+  let level = v($node) - v(vref)
+  if abs(level) > 0.03
+    echo "error: $node sits $&level V from vref"
+    quit 1
+  end
 end
 
 * voltage injection

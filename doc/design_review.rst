@@ -193,3 +193,12 @@ that the row names.
        whose gates sit on itrim, are in the schematic.
      - LVS of the drawn op-amp
      - met
+   * - 19
+     - At 85 C the off switches leak about 0.4 nA into the 1 GOhm resistor that sets the DC level of
+       the virtual ground in opamp_pm and opamp_noise, so four loops were measured with their outputs
+       0.44 V below vref.
+     - major
+     - 10 MOhm (noiseless in the noise bench), and both benches stop when an output sits more than
+       30 mV from vref.
+     - opamp_pm and opamp_noise at every corner, the model bench that reads their loops
+     - met: worst phase margin unchanged (loop 6 has no such resistor); op-amp noise 16.0, 13.9 and 19.8 nV/rtHz

@@ -168,3 +168,29 @@ drawn op-amp at each corner, and the target compares each corner with its own ev
 The first calib_trip sweep covered +-0.3 mV, but at the fast corner the systematic offset at mid code
 is 0.7 mV, so the sign never flipped and the measurement failed. The sweep now covers +-1.2 mV in the
 same 20 uV steps.
+
+The DC level of the floating virtual grounds in opamp_pm and opamp_noise was set by a 1 GOhm resistor
+across the integrating capacitor. At the fast corner (85 C) the off switches leak about 0.4 nA into
+that node, which pulled the outputs of the four loops that have such a resistor 0.44 V below vref, so
+their loop gain, phase margin and noise were taken at the wrong operating point. Both benches now use
+10 MOhm, noiseless in the noise bench, and stop when an output sits more than 30 mV from vref. The
+worst phase margin is unchanged (loop 6, which has no such resistor), and the op-amp noise moved from
+16.2, 14.1 and 20.1 to 16.0, 13.9 and 19.8 nV/rtHz at tt, slow and fast. The crossings at 85 C were
+run before this change and were not run again.
+
+Model
+-----
+
+A command bench gets no ngspice start-up file from signoff, so the first decks of the model bench
+found no MOS models. The bench writes its own .spiceinit with the kit's osdi lines into each run
+folder (model/spice.py).
+
+With stdout and stderr merged, an ngspice note on stderr split a printed figure in the middle of its
+digits. The model bench keeps the two apart and logs stderr after stdout.
+
+The slew rate was first to be the largest |dv/dt| of each op-amp output after a step of the series
+probe source of opamp_pm. The probe source itself drags the output at over 1000 V/us during its
+0.2 ns edge, and OA2's loops rebound against the step faster than they slew. The slew rate is now the
+largest slope in the step's own direction from 2 ns after each edge, the smaller of the two edges,
+and the bench refuses a figure above 0.6 of the step's linear slope 0.4 V 2 pi ugf, which a linear
+loop of 55 to 76 degrees of margin would reach. The first such limit of 0.5 fired at fast on OA2.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plot of the tone gains from a filter_tones run against the ideal response."""
+"""Datasheet plots from the run folders of one signoff run of signoff/filter.toml."""
 
 import argparse
 import re
@@ -15,8 +15,15 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from filter import coefficients  # noqa: E402
+from measure.tones import load_columns  # noqa: E402
+from model import filter as model  # noqa: E402
 
 LINE = re.compile(r"^gain_(\d+)k_db = (-?[\d.]+)$")
+CORNERS = (("tt", "o", "C0"), ("slow", "v", "C1"), ("fast", "^", "C2"))
+
+
+def fail(message):
+    raise SystemExit(f"error: {message}")
 
 
 def tone_gains(post_log):
@@ -26,38 +33,97 @@ def tone_gains(post_log):
         if match:
             gains[float(match.group(1)) * 1e3] = float(match.group(2))
     if len(gains) < 7:
-        raise SystemExit(f"error: {post_log} holds {len(gains)} tone gains, not 7")
+        fail(f"{post_log} holds {len(gains)} tone gains, not 7")
     return dict(sorted(gains.items()))
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a filter_tones run holding one folder a corner (tt, slow, fast)")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "response.png"))
-    args = parser.parse_args(argv)
+def one_file(folder, pattern):
+    found = sorted(Path(folder).glob(pattern))
+    if not found:
+        fail(f"no {pattern} under {folder}")
+    return found[0]
 
+
+def response(spec, out):
+    """Tone gains of the transistors at each corner on the model's response at the same corner."""
     units = coefficients.units_in_netlist(ROOT / "cells" / "filter.spice")
     k = (units["cin"] / units["ca"], units["cfb"] / units["ca"], units["ccp"] / units["cb"], units["cdamp"] / units["cb"])
     frequency = np.logspace(4, np.log10(5e6), 400)
-    ideal = 20 * np.log10(abs(coefficients.response(*k, frequency)))
 
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.semilogx(frequency, ideal, color="0.6", label="ideal op-amps")
-    for corner, marker in (("tt", "o"), ("slow", "v"), ("fast", "^")):
-        post = Path(args.run) / corner / "post.log"
-        if not post.is_file():
-            raise SystemExit(f"error: {post} is missing")
-        gains = tone_gains(post)
-        axes.semilogx(list(gains), list(gains.values()), marker, label=f"{corner}, transistors")
+    axes.semilogx(frequency, 20 * np.log10(abs(coefficients.response(*k, frequency))), color="0.75",
+                  label="ideal op-amps")
+    for corner, marker, color in CORNERS:
+        biquad = model.biquad_from(model.load_parameters(one_file(spec / "model" / corner, "**/params.json")))
+        count = 4096
+        impulse = np.zeros(count)
+        impulse[0] = 1e-3
+        spectrum = np.fft.rfft(biquad.run(impulse)) / 1e-3
+        bins = np.arange(1, len(spectrum)) * model.CLOCK_HZ / count
+        axes.semilogx(bins, 20 * np.log10(abs(spectrum[1:])), color=color, linewidth=0.8,
+                      label=f"{corner}, model")
+        gains = tone_gains(one_file(spec / "filter_tones" / corner, "**/post.log"))
+        axes.semilogx(list(gains), list(gains.values()), marker, color=color, label=f"{corner}, transistors")
     axes.axhline(-3.01, color="0.8", linestyle=":")
+    axes.set_xlim(1e4, 5e6)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
     axes.set_ylim(-35, 3)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8)
+    axes.legend(fontsize=7, ncol=2)
     figure.tight_layout()
-    figure.savefig(args.out)
-    print(f"wrote {args.out}")
+    figure.savefig(out / "response.png")
+
+
+def calibration(spec, out):
+    """Output and virtual grounds from enable to the running filter, tt, first mismatch sample."""
+    waveform = one_file(spec / "filter_enable" / "tt", "**/enable.txt")
+    data = load_columns(waveform, 5)
+    time, vout, vref, n1, n2 = data.T
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.2), dpi=100, sharex=True)
+    upper.plot(time * 1e6, (vout - vref) * 1e3, linewidth=0.6)
+    upper.set_ylabel("vout - vref (mV)")
+    upper.grid(True, alpha=0.3)
+    lower.plot(time * 1e6, (n1 - vref) * 1e3, linewidth=0.6, label="n1 - vref (OA1)")
+    lower.plot(time * 1e6, (n2 - vref) * 1e3, linewidth=0.6, label="n2 - vref (OA2)")
+    lower.set_ylim(-20, 20)
+    lower.set_ylabel("mV")
+    lower.set_xlabel("time (us)")
+    lower.grid(True, alpha=0.3)
+    lower.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "calibration.png")
+
+
+def spectrum(spec, out):
+    """The model's output spectrum for the SFDR tone at tt."""
+    biquad = model.biquad_from(model.load_parameters(one_file(spec / "model" / "tt", "**/params.json")))
+    result = model.sfdr(biquad)
+    bins = np.arange(len(result["spectrum_db"])) * model.CLOCK_HZ / (2 * (len(result["spectrum_db"]) - 1))
+
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    axes.plot(bins[1:] / 1e6, result["spectrum_db"][1:], linewidth=0.4)
+    axes.set_xlim(0, model.CLOCK_HZ / 2e6)
+    axes.set_ylim(-160, 5)
+    axes.set_xlabel("frequency (MHz)")
+    axes.set_ylabel("dBc")
+    axes.set_title(f"model, tt: {result['tone_hz'] / 1e3:.2f} kHz at -6 dBFS, SFDR {result['sfdr_db']:.1f} dB",
+                   fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "spectrum.png")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", help="spec folder of a signoff run, such as build/signoff/filter/spec")
+    parser.add_argument("--out", default=str(ROOT / "doc"))
+    args = parser.parse_args(argv)
+    spec, out = Path(args.spec), Path(args.out)
+    for plot in (response, calibration, spectrum):
+        plot(spec, out)
+        print(f"wrote {out / (plot.__name__ + '.png')}")
 
 
 if __name__ == "__main__":

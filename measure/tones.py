@@ -120,6 +120,23 @@ def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ):
     }
 
 
+def gains_and_corner(samples, rate, amplitude, tones, reference):
+    """Gain of each tone (dB) and the -3 dB corner (Hz) of the tones from 400 to 600 kHz against the reference tone."""
+    if reference not in tones:
+        raise MeasureError(f"the reference {reference:g} Hz is not among the tones")
+    amplitudes = tone_amplitudes(np.asarray(samples, dtype=float), rate, tones)
+    gains_db = {}
+    for tone in tones:
+        # Distortion leaves up to 30 uV on the empty bins of the transistor run, so a tone 40 dB down is taken as absent.
+        if not amplitudes[tone] > 1e-2 * amplitude:
+            raise MeasureError(f"the {tone:g} Hz tone is missing from the output")
+        gains_db[tone] = 20 * np.log10(amplitudes[tone] / amplitude)
+    near_corner = {tone: gain for tone, gain in gains_db.items() if 400e3 <= tone <= 600e3}
+    if len(near_corner) < 3:
+        raise MeasureError(f"{len(near_corner)} tones from 400 to 600 kHz, where the corner needs three")
+    return gains_db, corner(near_corner, gains_db[reference])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="wrdata file of vout (default: $SIGNOFF_DIR/vout.txt)")

@@ -26,12 +26,12 @@ def held_output(gains, phases=None, amplitude=0.03, level=0.65, stop=41.2e-6, st
     return time, vout
 
 
-def ideal_gains():
+def ideal_gains(frequencies=tones.TONES_HZ):
     k1 = UNITS["cin"] / UNITS["ca"]
     k4 = UNITS["cfb"] / UNITS["ca"]
     k5 = UNITS["ccp"] / UNITS["cb"]
     k6 = UNITS["cdamp"] / UNITS["cb"]
-    return {tone: abs(coefficients.response(k1, k4, k5, k6, tone)) for tone in tones.TONES_HZ}
+    return {tone: abs(coefficients.response(k1, k4, k5, k6, tone)) for tone in frequencies}
 
 
 def test_known_filter_is_measured():
@@ -92,6 +92,61 @@ def test_window_outside_waveform_fails():
     with pytest.raises(tones.MeasureError):
         tones.figures(time, vout, 0.03, FIRST, PERIOD, 200)
 
+
+
+# four tones on a 100-sample record, as the model bench's transistor run takes them
+
+MODEL_TONES_HZ = (100e3, 400e3, 500e3, 600e3)
+MODEL_REFERENCE_HZ = 100e3
+
+
+def model_record(gains, amplitude=0.03):
+    time, vout = held_output(gains, amplitude=amplitude)
+    return tones.sample(time, vout, FIRST, PERIOD, 100)
+
+
+def test_four_tones_give_the_corner_of_the_exact_response():
+    gains = ideal_gains(MODEL_TONES_HZ)
+    exact_db = {tone: 20 * np.log10(gain) for tone, gain in gains.items()}
+    expected = tones.corner({tone: exact_db[tone] for tone in (400e3, 500e3, 600e3)}, exact_db[MODEL_REFERENCE_HZ])
+    gains_db, corner_hz = tones.gains_and_corner(model_record(gains), 1 / PERIOD, 0.03, MODEL_TONES_HZ, MODEL_REFERENCE_HZ)
+    for tone in MODEL_TONES_HZ:
+        assert gains_db[tone] == pytest.approx(exact_db[tone], abs=0.005)
+    assert corner_hz == pytest.approx(expected, abs=100)
+    # against 100 kHz instead of 50 kHz the ideal set crosses a little higher than 499.132 kHz
+    assert CORNER_KHZ * 1e3 < corner_hz < CORNER_KHZ * 1e3 + 5e3
+
+
+def test_four_tones_see_a_factor_of_two_in_amplitude():
+    gains = ideal_gains(MODEL_TONES_HZ)
+    plain_db, plain_hz = tones.gains_and_corner(model_record(gains), 1 / PERIOD, 0.03, MODEL_TONES_HZ, MODEL_REFERENCE_HZ)
+    double_db, double_hz = tones.gains_and_corner(model_record(gains, amplitude=0.06), 1 / PERIOD, 0.03,
+                                                  MODEL_TONES_HZ, MODEL_REFERENCE_HZ)
+    for tone in MODEL_TONES_HZ:
+        assert double_db[tone] - plain_db[tone] == pytest.approx(20 * np.log10(2), abs=0.01)
+    assert double_hz == pytest.approx(plain_hz, abs=1)
+
+
+def test_tone_missing_from_the_record_fails():
+    gains = ideal_gains(MODEL_TONES_HZ)
+    del gains[500e3]
+    with pytest.raises(tones.MeasureError, match="missing"):
+        tones.gains_and_corner(model_record(gains), 1 / PERIOD, 0.03, MODEL_TONES_HZ, MODEL_REFERENCE_HZ)
+
+
+def test_tone_missing_from_the_list_fails():
+    gains = ideal_gains(MODEL_TONES_HZ)
+    record = model_record(gains)
+    with pytest.raises(tones.MeasureError, match="three"):
+        tones.gains_and_corner(record, 1 / PERIOD, 0.03, (100e3, 400e3, 600e3), MODEL_REFERENCE_HZ)
+    with pytest.raises(tones.MeasureError, match="reference"):
+        tones.gains_and_corner(record, 1 / PERIOD, 0.03, (400e3, 500e3, 600e3), MODEL_REFERENCE_HZ)
+
+
+def test_four_tones_must_fall_on_bins():
+    record = model_record(ideal_gains(MODEL_TONES_HZ))
+    with pytest.raises(tones.MeasureError, match="bin"):
+        tones.gains_and_corner(record, 1 / PERIOD, 0.03, (100e3, 400e3, 450e3, 500e3, 600e3), MODEL_REFERENCE_HZ)
 
 def write(path, text):
     path.write_text(text)

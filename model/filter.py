@@ -1,0 +1,394 @@
+#!/usr/bin/env python3
+"""Model of the switched-capacitor biquad, one charge-conservation step each half period."""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from filter import coefficients  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+CLOCK_HZ = coefficients.CLOCK_HZ
+UNIT_F = coefficients.UNIT_FF * 1e-15
+BAND_HZ = 500e3
+FULL_SCALE_PEAK = 0.25
+# clockgen_check measures 1.2 to 2.2 ns between the phases, so each phase settles for about 48 ns
+NONOVERLAP_S = 2e-9
+PHASE_S = 0.5 / CLOCK_HZ - NONOVERLAP_S
+MID_CODE = 32
+TRIM_BITS = 6
+
+SOURCES = ("cin", "cfb", "ccp", "cdamp", "oa1_int", "oa1_hold", "oa2_int", "oa2_hold")
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Phase:
+    """An op-amp in one phase: loop gain-bandwidth, feedback factor and slew rate."""
+
+    ugf_hz: float
+    beta: float
+    slew_v_s: float
+
+    @property
+    def tau(self):
+        return 1 / (2 * math.pi * self.ugf_hz)
+
+
+@dataclass
+class Amplifier:
+    """Incremental DC gain against output level, the phases it works in and its input noise."""
+
+    level: np.ndarray
+    gain: np.ndarray
+    integrating: Phase
+    holding: Phase
+    noise_v_rthz: float = 0.0
+    offset: float = 0.0
+    error: np.ndarray = field(init=False, repr=False)
+
+    def __post_init__(self):
+        # input error g(v) = integral of dv / A(v) from vref, so that a falling gain bends the transfer
+        self.level = np.asarray(self.level, dtype=float)
+        self.gain = np.asarray(self.gain, dtype=float)
+        steps = np.diff(self.level) * 0.5 * (1 / self.gain[1:] + 1 / self.gain[:-1])
+        error = np.concatenate([[0.0], np.cumsum(steps)])
+        self.error = error - np.interp(0.0, self.level, error)
+
+    def input_error(self, v):
+        if not self.level[0] <= v <= self.level[-1]:
+            raise ModelError(f"output {v * 1e3:.1f} mV from vref leaves the swept range "
+                             f"{self.level[0] * 1e3:.0f} to {self.level[-1] * 1e3:.0f} mV")
+        return np.interp(v, self.level, self.error)
+
+    def gain_at(self, v):
+        return np.interp(v, self.level, self.gain)
+
+
+def settle(start, final, seconds, phase):
+    """Output after a phase: a slew at SR while the error exceeds SR tau, then a single-pole tail."""
+    step = final - start
+    linear = phase.slew_v_s * phase.tau
+    if abs(step) <= linear:
+        return final - step * math.exp(-seconds / phase.tau)
+    slewing = (abs(step) - linear) / phase.slew_v_s
+    if seconds <= slewing:
+        return start + math.copysign(phase.slew_v_s * seconds, step)
+    return final - math.copysign(linear * math.exp(-(seconds - slewing) / phase.tau), step)
+
+
+def held_output(amplifier, feedback, total, charge, driven, noise=0.0):
+    """Output that meets charge conservation on a virtual ground held at offset + noise - g(v).
+
+    total * vn - feedback * v - driven = charge, with total = feedback / beta.
+    """
+    v = (total * (amplifier.offset + noise) - driven - charge) / feedback
+    for _ in range(20):
+        vn = amplifier.offset + noise - amplifier.input_error(v)
+        mismatch = total * vn - feedback * v - driven - charge
+        slope = -total / amplifier.gain_at(v) - feedback
+        correction = mismatch / slope
+        v -= correction
+        if abs(correction) < 1e-12:
+            return v
+    raise ModelError("the charge balance of a phase does not converge")
+
+
+class Biquad:
+    """The filter about vref: OA1 integrates on CA in phase 2, OA2 on CB with cdamp in phase 1."""
+
+    def __init__(self, oa1, oa2, units=None, unit_f=UNIT_F, temperature_c=27.0, clock_hz=CLOCK_HZ,
+                 phase_s=None):
+        units = units or coefficients.units_in_netlist(ROOT / "cells" / "filter.spice")
+        self.c = {name: count * unit_f for name, count in units.items()}
+        self.oa1, self.oa2 = oa1, oa2
+        self.kelvin = temperature_c + 273.15
+        self.clock_hz = clock_hz
+        self.phase_s = PHASE_S if phase_s is None else phase_s
+
+    def run(self, vin, noise=None):
+        """vout in phase 2 of each period for vin sampled at the end of phase 2 (both about vref)."""
+        c = self.c
+        oa1, oa2 = self.oa1, self.oa2
+        count = len(vin)
+        noise = noise or {}
+        kicks = {name: np.zeros(count) if name not in noise else np.asarray(noise[name], dtype=float)
+                 for name in SOURCES}
+
+        # feedback capacitors and every capacitor on each virtual ground, from the measured betas
+        fb2 = c["cb"] + c["cdamp"]
+        total1_int, total1_hold = c["ca"] / oa1.integrating.beta, c["ca"] / oa1.holding.beta
+        total2_int, total2_hold = fb2 / oa2.integrating.beta, c["cb"] / oa2.holding.beta
+
+        v1 = v2 = 0.0
+        q_ca = q_cb = 0.0
+        vn1 = vn2 = 0.0
+        vout = np.empty(count)
+        for k in range(count):
+            # phase 2: OA2 holds on CB and drives cfb, OA1 takes the cin and cfb charge
+            node = q_cb + (total2_hold - c["cb"]) * vn2
+            final = held_output(oa2, c["cb"], total2_hold, node, 0.0, kicks["oa2_hold"][k])
+            v2 = settle(v2, final, self.phase_s, oa2.holding)
+            vn2 = (node + c["cb"] * v2) / total2_hold
+            q_cb = c["cb"] * (vn2 - v2)
+            vout[k] = v2
+
+            node = q_ca + (total1_hold - c["ca"]) * vn1 + kicks["cin"][k] + kicks["cfb"][k]
+            driven = c["cin"] * vin[k] + c["cfb"] * v2
+            final = held_output(oa1, c["ca"], total1_int, node, driven, kicks["oa1_int"][k])
+            v1 = settle(v1, final, self.phase_s, oa1.integrating)
+            vn1 = (node + c["ca"] * v1 + driven) / total1_int
+            q_ca = c["ca"] * (vn1 - v1)
+            sampled_v1 = v1
+
+            # phase 1: OA1 holds on CA, OA2 takes the ccp charge with cdamp across CB
+            node = q_ca + (total1_hold - c["ca"]) * vn1
+            final = held_output(oa1, c["ca"], total1_hold, node, 0.0, kicks["oa1_hold"][k])
+            v1 = settle(v1, final, self.phase_s, oa1.holding)
+            vn1 = (node + c["ca"] * v1) / total1_hold
+            q_ca = c["ca"] * (vn1 - v1)
+
+            node = q_cb + (total2_hold - c["cb"]) * vn2 - c["ccp"] * sampled_v1 + kicks["ccp"][k] + kicks["cdamp"][k]
+            final = held_output(oa2, fb2, total2_int, node, 0.0, kicks["oa2_int"][k])
+            v2 = settle(v2, final, self.phase_s, oa2.integrating)
+            vn2 = (node + fb2 * v2) / total2_int
+            q_cb = c["cb"] * (vn2 - v2)
+        return vout
+
+    def source_sigma(self):
+        """Standard deviation of each noise source once a period (C for branches, V for op-amps)."""
+        kt = BOLTZMANN * self.kelvin
+        sigma = {}
+        # every branch is reset in one phase and opened off the virtual ground in the other: 2 kT C a period
+        for name in ("cin", "cfb", "ccp", "cdamp"):
+            sigma[name] = math.sqrt(2 * kt * self.c[name])
+        # op-amp noise sampled through a single-pole loop: en^2 times a noise bandwidth of pi/2 ugf
+        for name, amplifier in (("oa1", self.oa1), ("oa2", self.oa2)):
+            for phase_name, phase in (("int", amplifier.integrating), ("hold", amplifier.holding)):
+                sigma[f"{name}_{phase_name}"] = amplifier.noise_v_rthz * math.sqrt(math.pi / 2 * phase.ugf_hz)
+        return sigma
+
+    def transfer(self, source, count=4096, kick=1e-4, quiet=None):
+        """Output spectrum per unit of one noise source, from an impulse about the quiet state."""
+        # a branch kicks as the charge of kick volts on its capacitor, an op-amp as kick volts
+        size = kick * self.c.get(source, 1.0)
+        impulse = np.zeros(count)
+        impulse[0] = size
+        if quiet is None:
+            quiet = self.run(np.zeros(count))
+        moved = self.run(np.zeros(count), {source: impulse})
+        return np.fft.rfft((moved - quiet) / size)
+
+    def noise(self, band_hz=BAND_HZ, count=4096):
+        """In-band output noise of each source and in all (Vrms)."""
+        sigma = self.source_sigma()
+        quiet = self.run(np.zeros(count))
+        result = {}
+        for source in SOURCES:
+            spectrum = self.transfer(source, count, quiet=quiet)
+            result[source] = folded_noise(sigma[source], spectrum, self.clock_hz, band_hz)
+        result["total"] = math.sqrt(sum(value**2 for value in result.values()))
+        return result
+
+    def noise_record(self, count, rng):
+        """Random samples of every source for a time-domain run."""
+        return {name: rng.normal(0.0, sigma, count) for name, sigma in self.source_sigma().items()}
+
+
+def folded_noise(sigma, spectrum, clock_hz, band_hz):
+    """Rms in 0 to band_hz of a white sequence of deviation sigma through a transfer sampled on rfft bins.
+
+    The variance spreads evenly over 0 to clock/2, so the band takes sigma^2 times the mean of |H|^2 over
+    the band's bins times band / (clock / 2).
+    """
+    spectrum = np.asarray(spectrum)
+    count = 2 * (len(spectrum) - 1)
+    bins = np.arange(len(spectrum)) * clock_hz / count
+    weight = np.full(len(spectrum), 2.0 / count)
+    weight[0] = weight[-1] = 1.0 / count
+    inside = bins <= band_hz * (1 + 1e-12)
+    if not inside.any():
+        raise ModelError(f"a band of {band_hz:g} Hz holds no bin of a {count}-sample spectrum")
+    power = sigma**2 * np.sum(np.abs(spectrum[inside]) ** 2 * weight[inside])
+    return math.sqrt(power)
+
+
+# calibration
+
+def calibrate(offset, step, decision_error=0.0, bits=TRIM_BITS):
+    """Trim code and residual of the sign search: a higher code pulls the offset down by step a code."""
+    code = 1 << (bits - 1)
+    trial = code
+    for _ in range(bits):
+        rose = offset - (code - MID_CODE) * step + decision_error > 0
+        if not rose:
+            code &= ~trial
+        trial >>= 1
+        code |= trial
+    residual = offset - (code - MID_CODE) * step
+    if not -abs(decision_error) < residual <= step + abs(decision_error):
+        raise ModelError(f"offset {offset * 1e3:.3f} mV is beyond the trim range "
+                         f"({-(MID_CODE - 1) * step * 1e3:.2f} to {MID_CODE * step * 1e3:.2f} mV)")
+    return code, residual
+
+
+# figures
+
+def tone_gains(biquad, tones_hz, amplitude, settle_periods=180, count=100):
+    """Gain of each tone (dB) from a record of count samples after the filter has settled."""
+    total = settle_periods + count
+    instants = np.arange(total) / biquad.clock_hz
+    vin = sum(amplitude * np.sin(2 * np.pi * tone * instants) for tone in tones_hz)
+    vout = biquad.run(vin)[settle_periods:]
+    spectrum = np.fft.rfft(vout) / count * 2
+    gains = {}
+    for tone in tones_hz:
+        index = tone * count / biquad.clock_hz
+        if abs(index - round(index)) > 1e-9:
+            raise ModelError(f"{tone:g} Hz is not a bin of a {count}-sample record")
+        gains[tone] = 20 * math.log10(abs(spectrum[round(index)]) / amplitude)
+    return gains
+
+
+def sfdr(biquad, count=65536, cycles=655, level_dbfs=-6.0, seed=1, settle_periods=1000, noise=True):
+    """SFDR and noise floor (dBc a bin) of a coherent tone near 100 kHz, every noise source on."""
+    if math.gcd(count, cycles) != 1:
+        raise ModelError(f"{cycles} cycles in {count} samples repeat the same sample phases")
+    amplitude = FULL_SCALE_PEAK * 10 ** (level_dbfs / 20)
+    tone_hz = cycles * biquad.clock_hz / count
+    total = count + settle_periods
+    instants = np.arange(total) / biquad.clock_hz
+    rng = np.random.default_rng(seed)
+    kicks = biquad.noise_record(total, rng) if noise else None
+    vout = biquad.run(amplitude * np.sin(2 * np.pi * tone_hz * instants), kicks)
+    record = vout[settle_periods:]
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
+    signal = power[cycles]
+    others = np.delete(power[1:], cycles - 1)
+    spectrum_db = 10 * np.log10(power / signal + 1e-30)
+    return {
+        "tone_hz": tone_hz,
+        "sfdr_db": 10 * math.log10(signal / others.max()),
+        "floor_db": 10 * math.log10(np.median(others) / signal),
+        "spectrum_db": spectrum_db,
+    }
+
+
+# parameters
+
+def load_parameters(path):
+    """Parameters that the model bench measured, as a dict; a missing, empty or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such parameter file")
+    text = path.read_text()
+    if not text.strip():
+        raise ModelError(f"{path}: the parameter file is empty")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: not a JSON parameter file ({error})") from None
+    if not isinstance(data, dict):
+        raise ModelError(f"{path}: the parameters must be a JSON object")
+
+    def number(value, name, positive=True):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is not a finite number")
+        if positive and value <= 0:
+            raise ModelError(f"{path}: {name} must be above zero")
+        return float(value)
+
+    def entry(table, key, where):
+        if not isinstance(table, dict) or key not in table:
+            raise ModelError(f"{path}: {where}{key} is missing")
+        return table[key]
+
+    result = {"vref": number(entry(data, "vref", ""), "vref"),
+              "temp": number(entry(data, "temp", ""), "temp", positive=False),
+              "vn_100k_nv": number(entry(data, "vn_100k_nv", ""), "vn_100k_nv"),
+              "trim_step_mv": number(entry(data, "trim_step_mv", ""), "trim_step_mv")}
+    sweep = entry(data, "a0", "")
+    levels, gains = entry(sweep, "vout", "a0."), entry(sweep, "a0", "a0.")
+    if not isinstance(levels, list) or not isinstance(gains, list) or len(levels) != len(gains) or len(levels) < 5:
+        raise ModelError(f"{path}: a0.vout and a0.a0 must be lists of equal length, at least 5")
+    levels = [number(v, "a0.vout") for v in levels]
+    gains = [number(v, "a0.a0") for v in gains]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise ModelError(f"{path}: a0.vout must rise")
+    if not levels[0] < result["vref"] < levels[-1]:
+        raise ModelError(f"{path}: the A0 sweep does not cross vref")
+    result["a0"] = {"vout": levels, "a0": gains}
+    configs = entry(data, "configs", "")
+    result["configs"] = {}
+    for name in ("oa1_int", "oa1_hold", "oa2_int", "oa2_hold"):
+        config = entry(configs, name, "configs.")
+        result["configs"][name] = {key: number(entry(config, key, f"configs.{name}."), f"configs.{name}.{key}")
+                                   for key in ("ugf_mhz", "gb_mhz", "beta", "sr_v_us")}
+    return result
+
+
+def biquad_from(parameters, offsets=(0.0, 0.0)):
+    vref = parameters["vref"]
+    level = np.array(parameters["a0"]["vout"]) - vref
+    gain = np.array(parameters["a0"]["a0"])
+
+    def phase(name):
+        config = parameters["configs"][name]
+        return Phase(config["ugf_mhz"] * 1e6, config["beta"], config["sr_v_us"] * 1e6)
+
+    amplifiers = [Amplifier(level, gain, phase(f"{name}_int"), phase(f"{name}_hold"),
+                            parameters["vn_100k_nv"] * 1e-9, offset)
+                  for name, offset in zip(("oa1", "oa2"), offsets)]
+    return Biquad(*amplifiers, temperature_c=parameters["temp"])
+
+
+def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, record=65536):
+    """Every figure of the model from one parameter set."""
+    biquad = biquad_from(parameters)
+    gains = tone_gains(biquad, tones_hz, amplitude)
+    noise = biquad.noise()
+    spurs = sfdr(biquad, count=record)
+    swing = np.abs(biquad.oa1.level) <= FULL_SCALE_PEAK + 1e-9
+    return {
+        "gains_db": gains,
+        "noise_uvrms": noise["total"] * 1e6,
+        "noise_ktc_uvrms": math.sqrt(sum(noise[n] ** 2 for n in ("cin", "cfb", "ccp", "cdamp"))) * 1e6,
+        "noise_opamp_uvrms": math.sqrt(sum(noise[n] ** 2 for n in SOURCES[4:])) * 1e6,
+        "dr_db": 20 * math.log10(FULL_SCALE_PEAK / math.sqrt(2) / noise["total"]),
+        "sfdr_db": spurs["sfdr_db"],
+        "sfdr_floor_db": spurs["floor_db"],
+        "sfdr_tone_khz": spurs["tone_hz"] / 1e3,
+        "a0_db": float(20 * np.log10(biquad.oa1.gain_at(0.0))),
+        "a0_min_db": float(20 * np.log10(biquad.oa1.gain[swing].min())),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters", help="JSON parameter file written by the model bench")
+    parser.add_argument("--record", type=int, default=65536, help="samples of the SFDR record")
+    args = parser.parse_args(argv)
+    try:
+        result = figures(load_parameters(args.parameters), record=args.record)
+    except ModelError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for tone, gain in result.pop("gains_db").items():
+        print(f"gain_{int(tone / 1e3)}k_db = {gain:.4f}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,277 @@
+"""Op-amp parameters at one corner for the filter model, from the extracted op-amp."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import spice  # noqa: E402
+
+RUN_SECONDS = 600
+
+A0_MIN_POINTS = 17
+A0_SPAN_V = 0.3
+RAIL_MARGIN_V = 0.15
+
+CONFIGS = ["oa1_int", "oa1_hold", "oa1_cal", "oa2_int", "oa2_hold", "oa2_cal"]
+INVERTING_INPUTS = ["n1_1", "n1_2", "n1_3", "n2_4", "n2_5", "n2_6"]
+GB_FREQUENCY_MHZ = 5
+
+# probe step: vt rises at STEP_DELAY_S and falls PULSE_WIDTH_S later, and the output moves against it
+STEP_V = 0.4
+STEP_DELAY_S = 20e-9
+STEP_EDGE_S = 0.2e-9
+PULSE_WIDTH_S = 300e-9
+TRAN_STEP_S = 0.1e-9
+TRAN_STOP_S = 600e-9
+PULSE = f"pulse({-STEP_V / 2:g} {STEP_V / 2:g} {STEP_DELAY_S:g} {STEP_EDGE_S:g} {STEP_EDGE_S:g} " \
+        f"{PULSE_WIDTH_S:g} {2 * PULSE_WIDTH_S:g})"
+STEP_TOLERANCE_V = 0.02
+START_TOLERANCE_V = 0.05
+
+# The probe source sits in series with the output, so the source itself kicks the output during
+# its edge and a little after. We skip 2 ns after each edge before looking for the slew.
+SLEW_GUARD_S = 2e-9
+
+# The step response of a linear two-pole loop of 55 to 76 degrees margin peaks at 0.69 to 0.76 of
+# the one-pole slope STEP_V * 2 pi ugf, so a slope above 0.6 of it is taken as linear settling.
+SLEW_LIMIT_FRACTION = 0.6
+
+PROBE_LINE = re.compile(r"^(vt[1-6]) \S+ \S+ dc 0 ac 1$")
+FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
+
+
+class ParameterError(Exception):
+    pass
+
+
+# decks
+
+def compose(body, header, netlist):
+    lines = body.splitlines()
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def pm_circuit(text):
+    lines = text.splitlines()
+    stripped = [line.strip() for line in lines]
+    if ".control" not in stripped:
+        raise ParameterError("opamp_pm: no .control line")
+    return lines[1:stripped.index(".control")]
+
+
+def step_probes(lines):
+    out = []
+    names = []
+    for line in lines:
+        match = PROBE_LINE.match(line.strip())
+        if match:
+            names.append(match.group(1))
+            line = f"{line.strip()} {PULSE}"
+        out.append(line)
+    if names != [f"vt{k}" for k in range(1, 7)]:
+        raise ParameterError(f"opamp_pm: expected probes vt1 to vt6 in order, found {names}")
+    return out
+
+
+def slew_deck(pm_text):
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "", f"ac lin 1 {GB_FREQUENCY_MHZ}meg {GB_FREQUENCY_MHZ}meg"]
+    for k, node in enumerate(INVERTING_INPUTS, 1):
+        control.append(f"let gb = mag(v(o{k}) / v({node})) * {GB_FREQUENCY_MHZ}")
+        control.append(f'echo "gb{k}_mhz = $&gb"')
+    outputs = " ".join(f"v(o{k})" for k in range(1, 7))
+    control += ["", f"tran {TRAN_STEP_S:g} {TRAN_STOP_S:g}",
+                f"wrdata slew.txt {outputs} v(vref)", ".endc", ".end"]
+    title = "opamp GB and slew rate in each loop of opamp_pm"
+    return "\n".join([title] + step_probes(pm_circuit(pm_text)) + [""] + control) + "\n"
+
+
+# running
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    try:
+        code, log = spice.execute(folder / f"{name}.sp", folder, RUN_SECONDS)
+    except spice.SpiceError as error:
+        raise ParameterError(f"{name}: {error}") from None
+    if code != 0:
+        raise ParameterError(f"{name}: ngspice exited with {code}\n{spice.tail(log)}")
+    check_errors(name, log)
+    return log.split("\n* stderr\n")[0]
+
+
+def check_errors(name, text):
+    if spice.error_lines(text):
+        raise ParameterError(f"{name}: ngspice reported an error\n{spice.tail(text)}")
+
+
+# parsing
+
+def number(name, text, deck):
+    try:
+        value = float(text)
+    except ValueError:
+        raise ParameterError(f"{deck}: {name} is not a number: {text!r}") from None
+    if not math.isfinite(value):
+        raise ParameterError(f"{deck}: {name} is {value}")
+    return value
+
+
+def figures(deck, text, counts):
+    """Values of each expected figure in print order; counts gives how often each must appear."""
+    found = {name: [] for name in counts}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match.group(1) in counts:
+            found[match.group(1)].append(number(match.group(1), match.group(2).strip(), deck))
+    for name, count in counts.items():
+        if len(found[name]) != count:
+            raise ParameterError(f"{deck}: {name} printed {len(found[name])} times, "
+                                 f"expected {count}\n{spice.tail(text)}")
+    return found
+
+
+def a0_points(deck, text):
+    vout = []
+    gain = []
+    for line in text.splitlines():
+        if not line.strip().startswith("a0_point"):
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        fields = match.group(2).split() if match else []
+        if len(fields) != 2:
+            raise ParameterError(f"{deck}: a0_point needs two numbers: {line!r}")
+        vout.append(number("a0_point output", fields[0], deck))
+        gain.append(number("a0_point gain", fields[1], deck))
+
+    supply = figures(deck, text, {"vdd_v": 1})["vdd_v"][0]
+    reference = figures(deck, text, {"vref_v": 1})["vref_v"][0]
+    if len(vout) < A0_MIN_POINTS:
+        raise ParameterError(f"{deck}: {len(vout)} gain points, expected at least {A0_MIN_POINTS}")
+    if np.any(np.diff(vout) <= 0):
+        raise ParameterError(f"{deck}: the output does not rise through the sweep")
+    low = max(reference - A0_SPAN_V, RAIL_MARGIN_V)
+    high = min(reference + A0_SPAN_V, supply - RAIL_MARGIN_V)
+    if vout[0] > low + 0.01 or vout[-1] < high - 0.01:
+        raise ParameterError(f"{deck}: the sweep covers {vout[0]:.3f} to {vout[-1]:.3f} V, "
+                             f"short of {low:.3f} to {high:.3f} V")
+    return {"vout": vout, "a0": gain}
+
+
+def read_waveforms(path):
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    expected = ["time"] + [f"v(o{k})" for k in range(1, 7)] + ["v(vref)"]
+    if names != expected:
+        raise ParameterError(f"opamp_slew: {path.name} holds {names}, expected {expected}")
+    data = np.loadtxt(lines[1:], ndmin=2)
+    if data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
+        raise ParameterError(f"opamp_slew: {path.name} is garbled")
+    return data
+
+
+# slew
+
+def slew_rates(time, voltage):
+    """Largest slope (V/us) after each probe edge: the falling output, then the rising one."""
+    slope = np.diff(voltage) / np.diff(time) / 1e6
+    edges = [(-1, STEP_DELAY_S + STEP_EDGE_S, STEP_DELAY_S + STEP_EDGE_S + PULSE_WIDTH_S),
+             (1, STEP_DELAY_S + 2 * STEP_EDGE_S + PULSE_WIDTH_S, TRAN_STOP_S)]
+    rates = []
+
+    # only slopes in the step's own direction count, because the output rebounds from the kick
+    # against it, and at 1 pF of load faster than it slews
+    for sign, start, stop in edges:
+        inside = (time[:-1] >= start + SLEW_GUARD_S) & (time[1:] <= stop)
+        if not np.any(inside):
+            raise ParameterError(f"opamp_slew: no samples between {start:g} and {stop:g} s")
+        rates.append(float(np.max(sign * slope[inside])))
+    return rates
+
+
+def check_steps(name, time, voltage, reference):
+    """The output starts at vref + 0.2 V and moves by STEP_V on each edge."""
+    def level(at):
+        return float(np.interp(at, time, voltage))
+
+    if abs(voltage[0] - (reference + STEP_V / 2)) > START_TOLERANCE_V:
+        raise ParameterError(f"opamp_slew: {name} starts at {voltage[0]:.3f} V, not near "
+                             f"{reference + STEP_V / 2:.3f} V")
+    second = STEP_DELAY_S + STEP_EDGE_S + PULSE_WIDTH_S
+    fall = level(STEP_DELAY_S) - level(second)
+    rise = level(TRAN_STOP_S) - level(second)
+    for edge, size in [("falling", fall), ("rising", rise)]:
+        if abs(size - STEP_V) > STEP_TOLERANCE_V:
+            raise ParameterError(f"opamp_slew: {name} {edge} step is {size:.3f} V, not {STEP_V} V")
+
+
+def check_slewed(name, rate_v_us, ugf_mhz):
+    linear = STEP_V * 2 * math.pi * ugf_mhz
+    if rate_v_us >= SLEW_LIMIT_FRACTION * linear:
+        raise ParameterError(f"opamp_slew: {name} peaks at {rate_v_us:.1f} V/us against "
+                             f"{linear:.1f} V/us of linear settling, so it did not slew")
+
+
+# measurement
+
+def measure(header, netlist, folder, root):
+    # the decks run inside folder, so every path they include must be absolute
+    header = Path(header).resolve()
+    netlist = Path(netlist).resolve()
+    folder = Path(folder).resolve()
+    root = Path(root).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        spice.start_up(folder)
+    except spice.SpiceError as error:
+        raise ParameterError(str(error)) from None
+
+    def bench(name, path):
+        return run(folder, name, compose(Path(path).read_text(), header, netlist))
+
+    # gain against output
+    text = bench("a0_sweep", root / "model/a0_sweep.sp")
+    a0 = a0_points("a0_sweep", text)
+
+    # loop unity-gain frequency
+    pm_text = (root / "benches/opamp_pm.sp").read_text()
+    text = bench("opamp_pm", root / "benches/opamp_pm.sp")
+    ugf = figures("opamp_pm", text, {"ugf_mhz": 7, "pm_deg": 7})["ugf_mhz"][:6]
+
+    # GB and slew rate
+    text = run(folder, "opamp_slew", compose(slew_deck(pm_text), header, netlist))
+    gb = figures("opamp_slew", text, {f"gb{k}_mhz": 1 for k in range(1, 7)})
+    data = read_waveforms(folder / "slew.txt")
+    time = data[:, 0]
+    reference = float(data[0, 7])
+    configs = {}
+    for k, name in enumerate(CONFIGS, 1):
+        check_steps(name, time, data[:, k], reference)
+        rates = slew_rates(time, data[:, k])
+        check_slewed(name, max(rates), ugf[k - 1])
+        gb_mhz = gb[f"gb{k}_mhz"][0]
+        configs[name] = {"ugf_mhz": ugf[k - 1], "gb_mhz": gb_mhz, "beta": ugf[k - 1] / gb_mhz,
+                         "sr_v_us": min(rates)}
+
+    # noise and trim
+    text = bench("opamp_noise", root / "benches/opamp_noise.sp")
+    noise = figures("opamp_noise", text, {"vn_100k": 1})["vn_100k"][0]
+    text = bench("opamp_trim", root / "benches/opamp_trim.sp")
+    trim = figures("opamp_trim", text, {"step_mv": 1, "halfspan_mv": 1})
+
+    return {"a0": a0, "configs": configs, "vn_100k_nv": noise,
+            "trim_step_mv": trim["step_mv"][0], "trim_halfspan_mv": trim["halfspan_mv"][0]}
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 4:
+        sys.exit("usage: python3 model/params.py HEADER NETLIST FOLDER")
+    try:
+        result = measure(*sys.argv[1:], Path(__file__).resolve().parent.parent)
+    except ParameterError as error:
+        sys.exit(f"error: {error}")
+    print(json.dumps(result, indent=2))

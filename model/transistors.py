@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""Four-tone run of the whole filter at transistor level, for the model to be judged against."""
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure import tones  # noqa: E402
+from model import spice  # noqa: E402
+
+STDCELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+VVP = Path("build/rtl/calib_cosim.vvp")
+TONES_HZ = (100e3, 400e3, 500e3, 600e3)
+REFERENCE_HZ = 100e3
+AMPLITUDE = 0.03
+FIRST = 18.048e-6
+PERIOD = 100e-9
+COUNT = 100
+SECONDS = 3600
+DECK = "tones.sp"
+LOG = "tones.log"
+WAVEFORM = "vout.txt"
+
+
+class ToneError(Exception):
+    pass
+
+
+def kit_root():
+    try:
+        return spice.kit_root().parent
+    except spice.SpiceError as error:
+        raise ToneError(str(error)) from None
+
+
+def logic_text(root, folder):
+    """The co-simulated logic with $ROOT written out, checked to name the built Icarus program."""
+    vvp = root / VVP
+    if not vvp.is_file():
+        raise ToneError(f"{vvp} is missing (make rtl)")
+    text = (root / "benches" / "calib_logic.spice").read_text().replace("$ROOT", str(root))
+    named = re.findall(r'(?im)^\.model\s.*sim_args\s*=\s*\[\s*"([^"]+)"', text)
+    if named != [str(vvp)]:
+        raise ToneError(f"benches/calib_logic.spice names {named} as its Icarus program, not {vvp}")
+
+    # ngspice lowers the case of a sim_args path, and then hangs where Icarus finds no file,
+    # so a root with capitals is reached through a link in the run folder.
+    if str(vvp) != str(vvp).lower():
+        link = folder / "calib_cosim.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(vvp)
+        text = text.replace(f'"{vvp}"', '"./calib_cosim.vvp"')
+    return text
+
+
+def compose(header, netlist, folder, root):
+    root = Path(root).resolve()
+    stimulus = (root / "model" / "tones.sp").read_text().split("\n", 1)[1]
+    stdcells = kit_root() / STDCELLS
+    if not stdcells.is_file():
+        raise ToneError(f"{stdcells} is missing")
+    lines = [
+        "* tones: whole filter at transistor level, four tones",
+        f".include {Path(header).resolve()}",
+        f".include {Path(netlist).resolve()}",
+        f".include {stdcells}",
+        f".include {root / 'cells' / 'filter.spice'}",
+        logic_text(root, folder),
+        stimulus,
+    ]
+    deck = folder / DECK
+    deck.write_text("\n".join(lines))
+    return deck
+
+
+def simulate(deck, folder, seconds=SECONDS):
+    """Exit code and log of ngspice in batch on the deck."""
+    try:
+        spice.start_up(folder)
+        return spice.execute(deck, folder, seconds)
+    except spice.SpiceError as error:
+        raise ToneError(str(error)) from None
+
+
+def tail(log):
+    try:
+        return spice.tail(Path(log).read_text(errors="replace"), 30)
+    except OSError:
+        return f"(no log at {log})"
+
+
+def printed(text, name, log):
+    found = re.findall(rf"(?m)^{name} = (\S+)\s*$", text)
+    if len(found) != 1:
+        raise ToneError(f"ngspice printed {len(found)} '{name} = ' lines where one was expected\n{tail(log)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise ToneError(f"{name} = {found[0]} is not a number\n{tail(log)}") from None
+
+
+def tone_run(header, netlist, folder, root) -> dict:
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise ToneError(f"{path} is missing")
+    deck = compose(header, netlist, folder, root)
+    (folder / WAVEFORM).unlink(missing_ok=True)
+
+    code, text = simulate(deck, folder)
+    log = folder / LOG
+    if code != 0:
+        raise ToneError(f"ngspice ended with exit code {code}\n{tail(log)}")
+    errors = spice.error_lines(text)
+    if errors:
+        raise ToneError(f"ngspice: {errors[0]}\n{tail(log)}")
+    if not (folder / WAVEFORM).is_file():
+        raise ToneError(f"ngspice wrote no {WAVEFORM}\n{tail(log)}")
+    power_mw = printed(text, "power_mw", log)
+    done_us = printed(text, "done_us", log)
+
+    try:
+        time, vout = tones.load_waveform(folder / WAVEFORM)
+        samples = tones.sample(time, vout, FIRST, PERIOD, COUNT)
+        gains_db, corner_hz = tones.gains_and_corner(samples, 1 / PERIOD, AMPLITUDE, TONES_HZ, REFERENCE_HZ)
+    except tones.MeasureError as error:
+        raise ToneError(str(error)) from None
+
+    return {
+        "corner_khz": corner_hz / 1e3,
+        **{f"gain_{tone / 1e3:.0f}k_db": gains_db[tone] for tone in TONES_HZ},
+        "power_mw": power_mw,
+        "done_us": done_us,
+    }
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 3:
+        print("usage: transistors.py HEADER NETLIST FOLDER", file=sys.stderr)
+        return 2
+    try:
+        results = tone_run(*argv, ROOT)
+    except ToneError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

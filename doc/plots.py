@@ -99,7 +99,7 @@ def calibration(spec, out):
 def spectrum(spec, out):
     """The model's output spectrum for the SFDR tone at tt."""
     biquad = model.biquad_from(model.load_parameters(one_file(spec / "model" / "tt", "**/params.json")))
-    result = model.sfdr(biquad)
+    result = model.sfdr(biquad, count=model.record_length(biquad, biquad.noise()["total"]))
     bins = np.arange(len(result["spectrum_db"])) * model.CLOCK_HZ / (2 * (len(result["spectrum_db"]) - 1))
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)

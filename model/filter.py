@@ -19,6 +19,7 @@ CLOCK_HZ = coefficients.CLOCK_HZ
 UNIT_F = coefficients.UNIT_FF * 1e-15
 BAND_HZ = 500e3
 FULL_SCALE_PEAK = 0.25
+SFDR_TONE_HZ = 100e3
 # clockgen_check measures 1.2 to 2.2 ns between the phases, so each phase settles for about 48 ns
 NONOVERLAP_S = 2e-9
 PHASE_S = 0.5 / CLOCK_HZ - NONOVERLAP_S
@@ -260,28 +261,48 @@ def tone_gains(biquad, tones_hz, amplitude, settle_periods=180, count=100):
     return gains
 
 
-def sfdr(biquad, count=65536, cycles=655, level_dbfs=-6.0, seed=1, settle_periods=1000, noise=True):
-    """SFDR and noise floor (dBc a bin) of a coherent tone near 100 kHz, every noise source on."""
+def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_periods=1000, noise=True):
+    """SFDR of a coherent tone near 100 kHz, and the noise floor of the same record (dBc a bin).
+
+    The spurs are read from a record without noise, which is what averaging many noisy records
+    would give. A second record with every noise source on gives the mean in-band bin of noise,
+    which must lie below the spurs for them to be seen in a measurement of that length. By default
+    the tone takes the odd number of cycles nearest 100 kHz, so that every sample phase differs.
+    """
+    if cycles is None:
+        cycles = 2 * round((SFDR_TONE_HZ * count / biquad.clock_hz - 1) / 2) + 1
     if math.gcd(count, cycles) != 1:
         raise ModelError(f"{cycles} cycles in {count} samples repeat the same sample phases")
     amplitude = FULL_SCALE_PEAK * 10 ** (level_dbfs / 20)
     tone_hz = cycles * biquad.clock_hz / count
     total = count + settle_periods
-    instants = np.arange(total) / biquad.clock_hz
-    rng = np.random.default_rng(seed)
-    kicks = biquad.noise_record(total, rng) if noise else None
-    vout = biquad.run(amplitude * np.sin(2 * np.pi * tone_hz * instants), kicks)
-    record = vout[settle_periods:]
-    power = np.abs(np.fft.rfft(record - record.mean())) ** 2
-    signal = power[cycles]
-    others = np.delete(power[1:], cycles - 1)
-    spectrum_db = 10 * np.log10(power / signal + 1e-30)
-    return {
-        "tone_hz": tone_hz,
-        "sfdr_db": 10 * math.log10(signal / others.max()),
-        "floor_db": 10 * math.log10(np.median(others) / signal),
-        "spectrum_db": spectrum_db,
-    }
+    vin = amplitude * np.sin(2 * np.pi * tone_hz * np.arange(total) / biquad.clock_hz)
+
+    def power(kicks):
+        record = biquad.run(vin, kicks)[settle_periods:]
+        return np.abs(np.fft.rfft(record - record.mean())) ** 2
+
+    clean = power(None)
+    signal = clean[cycles]
+    spurs = np.delete(clean[1:], cycles - 1)
+    result = {"tone_hz": tone_hz, "sfdr_db": 10 * math.log10(signal / spurs.max()),
+              "spectrum_db": 10 * np.log10(clean / signal + 1e-30)}
+    if noise:
+        noisy = power(biquad.noise_record(total, np.random.default_rng(seed)))
+        band = np.arange(len(noisy)) * biquad.clock_hz / count <= BAND_HZ
+        band[[0, cycles]] = False
+        result["floor_db"] = 10 * math.log10((noisy[band] - clean[band]).mean() / signal)
+        result["spectrum_db"] = 10 * np.log10(noisy / noisy[cycles] + 1e-30)
+    return result
+
+
+def record_length(biquad, noise_vrms, level_dbfs=-6.0, floor_db=-90.0, shortest=65536):
+    """Shortest power of two, from shortest up, whose mean in-band bin of noise lies floor_db under the tone."""
+    signal = (FULL_SCALE_PEAK * 10 ** (level_dbfs / 20)) ** 2 / 2
+    count = shortest
+    while 10 * math.log10(noise_vrms**2 / (signal * count * BAND_HZ / biquad.clock_hz)) > floor_db:
+        count *= 2
+    return count
 
 
 # parameters
@@ -352,12 +373,13 @@ def biquad_from(parameters, offsets=(0.0, 0.0)):
     return Biquad(*amplifiers, temperature_c=parameters["temp"])
 
 
-def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, record=65536):
+def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, record=None):
     """Every figure of the model from one parameter set."""
     biquad = biquad_from(parameters)
     gains = tone_gains(biquad, tones_hz, amplitude)
     noise = biquad.noise()
-    spurs = sfdr(biquad, count=record)
+    count = record or record_length(biquad, noise["total"])
+    spurs = sfdr(biquad, count=count)
     swing = np.abs(biquad.oa1.level) <= FULL_SCALE_PEAK + 1e-9
     return {
         "gains_db": gains,
@@ -368,6 +390,7 @@ def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, r
         "sfdr_db": spurs["sfdr_db"],
         "sfdr_floor_db": spurs["floor_db"],
         "sfdr_tone_khz": spurs["tone_hz"] / 1e3,
+        "sfdr_record": count,
         "a0_db": float(20 * np.log10(biquad.oa1.gain_at(0.0))),
         "a0_min_db": float(20 * np.log10(biquad.oa1.gain[swing].min())),
     }
@@ -376,7 +399,7 @@ def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, r
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="JSON parameter file written by the model bench")
-    parser.add_argument("--record", type=int, default=65536, help="samples of the SFDR record")
+    parser.add_argument("--record", type=int, help="samples of the SFDR record (default: enough for a 90 dB floor)")
     args = parser.parse_args(argv)
     try:
         result = figures(load_parameters(args.parameters), record=args.record)

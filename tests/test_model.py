@@ -168,6 +168,24 @@ def test_falling_gain_makes_spurs():
     assert 60 < curved["sfdr_db"] < flat["sfdr_db"] - 20
 
 
+def test_noise_floor_falls_with_the_record():
+    filter_model = biquad(gain=1e4, ugf=30e6, noise=16e-9)
+    total = filter_model.noise()["total"]
+    signal = (model.FULL_SCALE_PEAK / 2) ** 2 / 2
+    for count in (4096, 16384):
+        result = model.sfdr(filter_model, count=count)
+        expected = 10 * np.log10(total**2 / (signal * count * model.BAND_HZ / model.CLOCK_HZ))
+        assert result["floor_db"] == pytest.approx(expected, abs=0.5)
+    assert result["tone_hz"] == pytest.approx(100e3, rel=1e-2)
+
+
+def test_record_is_long_enough_for_a_90_db_floor():
+    filter_model = biquad()
+    assert model.record_length(filter_model, 100e-6) == 65536
+    assert model.record_length(filter_model, 300e-6) == 262144
+    assert model.record_length(filter_model, 300e-6, floor_db=-100) == 4194304
+
+
 def test_repeating_sample_phases_are_refused():
     with pytest.raises(model.ModelError, match="repeat"):
         model.sfdr(biquad(), count=4096, cycles=40)

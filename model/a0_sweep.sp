@@ -2,6 +2,8 @@ opamp open-loop DC gain against output voltage
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
+* the op-amp has its own supply source, so that its current is read apart from the bias cell's
+vdda vdda 0 {vdd}
 * op-amps are biased by the bias cell, as in the filter
 venbias enbias 0 {vdd}
 xbias_ibias enbias vref ibias spare_ibias_1 itrim spare_ibias_2 ok_ibias vdd 0 bias
@@ -20,7 +22,7 @@ vt5 t5 0 {vdd}
 vdrive drive 0 dc {vref} ac 1
 rin drive inn 10meg
 rfb inn out 10meg
-xdut vref inn out ibias itrim t0 t1 t2 t3 t4 t5 vdd 0 opamp
+xdut vref inn out ibias itrim t0 t1 t2 t3 t4 t5 vdda 0 opamp
 xload out 0 cap_cmim w=25.8u l=25.8u
 
 .control
@@ -31,6 +33,10 @@ set supply = "$&supply"
 set reference = "$&reference"
 echo "vdd_v = $supply"
 echo "vref_v = $reference"
+let opamp = -i(vdda) * 1e6
+let bias = -i(vdd) * 1e6
+echo "opamp_supply_ua = $&opamp"
+echo "bias_supply_ua = $&bias"
 
 * 31 outputs from 0.15 V above ground to 0.15 V below the supply
 * plots change with every analysis, so the index travels as a variable

@@ -73,6 +73,8 @@ def run(settings):
         **result,
         "vn_100k_nv": measured["vn_100k_nv"],
         "trim_step_mv": measured["trim_step_mv"],
+        "opamp_supply_ua": measured["opamp_supply_ua"],
+        "bias_supply_ua": measured["bias_supply_ua"],
     }
     for name in CONFIGS:
         for key in ("ugf_mhz", "gb_mhz", "beta", "sr_v_us"):

@@ -236,6 +236,7 @@ def measure(header, netlist, folder, root):
     # gain against output
     text = bench("a0_sweep", root / "model/a0_sweep.sp")
     a0 = a0_points("a0_sweep", text)
+    supply = figures("a0_sweep", text, {"opamp_supply_ua": 1, "bias_supply_ua": 1})
 
     # loop unity-gain frequency
     pm_text = (root / "benches/opamp_pm.sp").read_text()
@@ -264,6 +265,7 @@ def measure(header, netlist, folder, root):
     trim = figures("opamp_trim", text, {"step_mv": 1, "halfspan_mv": 1})
 
     return {"a0": a0, "configs": configs, "vn_100k_nv": noise,
+            "opamp_supply_ua": supply["opamp_supply_ua"][0], "bias_supply_ua": supply["bias_supply_ua"][0],
             "trim_step_mv": trim["step_mv"][0], "trim_halfspan_mv": trim["halfspan_mv"][0]}
 
 

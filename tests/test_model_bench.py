@@ -41,7 +41,8 @@ def measured():
     configs = {name: dict(CASE["configs"]["oa1_int"]) for name in bench.CONFIGS}
     configs.update(CASE["configs"])
     return {"a0": CASE["a0"], "configs": configs, "vn_100k_nv": CASE["vn_100k_nv"],
-            "trim_step_mv": CASE["trim_step_mv"], "trim_halfspan_mv": CASE["trim_halfspan_mv"]}
+            "trim_step_mv": CASE["trim_step_mv"], "trim_halfspan_mv": CASE["trim_halfspan_mv"],
+            "opamp_supply_ua": 140.0, "bias_supply_ua": 60.0}
 
 
 def test_the_bench_prints_both_corners_and_every_parameter(monkeypatch, tmp_path, capsys):

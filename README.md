@@ -82,6 +82,33 @@ Planted faults: a Metal2 strap left across the nulling resistor (phase margin 33
 Cc drawn at half area (36.7 deg at fast) are caught by phase_margin, a search that keeps a bit on the
 wrong sign by logic_bench, and an input-pair unit wired to the wrong drain by the op-amp's LVS.
 
+The half-area Cc is also the fault that moves the model. We ran the model bench once at tt on a copy
+with `tests/faults/half_cc.patch` applied and once on a copy with only its `signoff/filter.toml` part
+(so both simulate Magic's own extraction, one device a finger), with `signoff sim signoff/filter.toml
+model --corner tt`. Each took 29.6 minutes on one core. The parameters and the transistor corners
+below are from those runs. Their SFDR record was read with noise before the model took its spurs
+from a record without noise, so the model figures are from `python3 model/filter.py` on each run's
+params.json with the model of this revision.
+
+| Figure (tt) | Cc as drawn | Cc at half area |
+|---|---|---|
+| GB read in OA1's integrating loop (MHz) | 61.1 | 118.5 |
+| ugf of that loop (MHz) | 33.5 | 56.4 |
+| Slew rate, OA1 integrating, OA2 integrating (V/us) | 30.8, 32.8 | 46.9, 50.4 |
+| A0 at vref (dB) | 56.95 | 56.95 |
+| Model corner, 4 tones (kHz) | 497.45 | 497.31 |
+| Transistor corner, 4 tones (kHz) | 503.03 | 502.25 |
+| corner_error_pct | 1.11 | 0.98 |
+| In-band output noise with kT/C, model (uVrms) | 136.9 | 190.2 |
+| of which the op-amps (uVrms) | 113.1 | 173.9 |
+| Dynamic range, model (dB) | 62.2 | 59.4 |
+| SFDR, model (dB) | 85.8 | 84.6 |
+
+GB doubles in every configuration, as the half area says. The settling was already complete within
+a phase, so the corner hardly moves, and the figure that moves is the noise. Each op-amp's sampled
+noise grows with the bandwidth of its loop, so the dynamic range falls by 2.9 dB. The fault still
+fails phase_margin in CI.
+
 ## Getting started
 
 The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog 13, Magic,
@@ -135,6 +162,39 @@ In each decision the trial bit is set, the op-amp is put in unity gain for 2 cyc
 sign buffer auto-zeroes, and then it runs open loop for 14 cycles with both inputs on vref. A rising
 output keeps the bit. A final 2-cycle zero step discharges the integrating capacitors, and then run
 rises and the filter starts.
+
+### Model
+
+`model/filter.py` is a behavioural model of the biquad in plain numpy. Each half period is one step
+of charge conservation on the integrating node of the op-amp that integrates in that phase (OA1 on CA
+with cin and cfb in phase 2, OA2 on CB with ccp and cdamp in phase 1). The virtual ground sits at
+the op-amp's offset plus its noise minus g(v), where g(v) is the integral of dv/A0(v) from vref, so the
+output-dependent gain of the A0 sweep bends the transfer and makes the harmonics. The output moves
+from where it stood toward that solution with the time constant 1/(2 pi ugf) of its loop, at most at
+the slew rate, and the holding op-amp settles the same way in its own loop. With ideal op-amps the
+model gives exactly H(z) of the coefficient script, and with a constant A0 it gives the closed form
+of the finite-gain biquad (`tests/test_model.py`).
+
+Noise is folded into the band from the model's own impulse responses. Each branch leaves a charge of
+variance 2kTC a period on its integrating node, and each op-amp's input noise at 100 kHz is sampled
+in each phase with the noise bandwidth pi/2 ugf of its loop. The op-amp figure uses the 100 kHz
+density over the whole bandwidth and beta as ugf/GB, so it is an estimate on the high side. The SFDR
+tone takes the odd number of cycles nearest 100 kHz in a record long enough that the mean in-band
+bin of noise lies 90 dB under the tone (65,536 samples at every corner so far). The spurs are read
+from the same record without noise, and the floor from it with every noise source on. The
+calibration search of `rtl/calib.sv` is `model.calibrate`, which leaves a residual between zero and
+one trim step, widened by the decision error.
+
+The model bench (`model/bench.py`, bench `model` in `signoff/filter.toml`) makes all its parameters
+at the corner it runs at, through the header and netlists that signoff hands it, with the op-amp as
+its merged extraction: A0 against output voltage from an inverting stage that keeps both inputs on
+vref (`model/a0_sweep.sp`), the loop unity-gain frequency of each configuration from
+`benches/opamp_pm.sp` as it is, GB at 5 MHz and the slew rate from the same circuit with a 0.4 V step
+on each probe source, the input noise from `benches/opamp_noise.sp` and the trim step from
+`benches/opamp_trim.sp`. It then runs the whole filter on transistors at the same corner with four
+tones of 30 mV (100, 400, 500 and 600 kHz) on a 10 us record after calibration (`model/tones.sp`),
+and takes both corners with the same 4-tone method against the 100 kHz gain. corner_error_pct is the
+magnitude of their difference over the transistors' corner.
 
 ### Layout
 

@@ -80,7 +80,126 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C. The corners simulated are tt (1.
 Performance
 -----------
 
-@PERFORMANCE@
+Figures from ``signoff run signoff/filter.toml --release`` of the revision named in the README (SIGNOFF PASS), all at vref = 0.65 V. The source column says where each figure comes from.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 8 8 8 25
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+     - Source
+   * - -3 dB corner, seven tones after calibration
+     - 503.1
+     - 502.2
+     - 503.5
+     - kHz
+     - extracted (filter_tones)
+   * - Gain at 50 kHz
+     - -0.042
+     - -0.016
+     - -0.041
+     - dB
+     - extracted (filter_tones)
+   * - Rejection at 2.5 MHz against 50 kHz
+     - 25.5
+     - 25.1
+     - 25.7
+     - dB
+     - extracted (filter_tones)
+   * - Supply power, transistors
+     - 0.790
+     - 0.488
+     - 1.196
+     - mW
+     - extracted (filter_tones)
+   * - Enable to output within 1%
+     - 15.35
+     - 15.25
+     - 15.25
+     - us
+     - extracted (filter_enable, two mismatch samples)
+   * - Offset after calibration, worst op-amp
+     - 0.26
+     - 0.25
+     - 0.22
+     - mV
+     - extracted (filter_enable, two mismatch samples)
+   * - Op-amp input noise at 100 kHz
+     - 16.0
+     - 13.9
+     - 19.8
+     - nV/rtHz
+     - extracted, .noise estimate (opamp_noise)
+   * - Worst phase margin, seven loops
+     - 60.6
+     - 62.0
+     - 59.0
+     - deg
+     - extracted (opamp_pm)
+   * - Op-amp offset sigma before trim, 30 samples
+     - 0.71
+     - 0.67
+     - 0.77
+     - mV
+     - extracted (opamp_offset)
+   * - Trim reach from mid code, weaker side
+     - 4.99
+     - 5.18
+     - 4.94
+     - mV
+     - extracted (opamp_trim)
+   * - Filter output noise to 500 kHz, phase 1 and phase 2 frozen
+     - 22.2, 20.9
+     - 16.9, 14.0
+     - 52.4, 62.1
+     - uVrms
+     - extracted, .noise estimate (filter_noise)
+   * - -3 dB corner, four tones, 100 kHz reference
+     - 502.9
+     - 502.8
+     - 504.5
+     - kHz
+     - extracted (model bench)
+   * - -3 dB corner, four tones, 100 kHz reference
+     - 497.5
+     - 497.8
+     - 497.3
+     - kHz
+     - model
+   * - Model corner against the transistors
+     - 1.08
+     - 1.00
+     - 1.42
+     - %
+     - model and extracted (model bench)
+   * - SFDR, tone near 100 kHz at -6 dBFS
+     - 85.8
+     - 84.1
+     - 88.5
+     - dB
+     - model
+   * - In-band output noise with kT/C, to 500 kHz
+     - 137
+     - 109
+     - 178
+     - uVrms
+     - model
+   * - of which kT/C of the four branches
+     - 77
+     - 68
+     - 84
+     - uVrms
+     - model
+   * - Dynamic range, full-scale sine over in-band noise
+     - 62.2
+     - 64.2
+     - 60.0
+     - dB
+     - model
 
 The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C).
 The filter noise from .noise freezes the switches in one phase, so it leaves out the folding of the
@@ -106,7 +225,71 @@ reads nothing else. A0 is the incremental gain with both inputs on vref, GB is r
 loop's own load, ugf is the loop's unity-gain frequency, which sets the settling time constant, and
 the slew rate is the smaller of the two edges of a 0.4 V output step in the same loop.
 
-@PARAMETERS@
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - A0 at vref
+     - 57.0
+     - 57.9
+     - 56.7
+     - dB
+   * - Lowest A0 within vref +- 0.25 V
+     - 54.3
+     - 55.2
+     - 54.7
+     - dB
+   * - GB, every configuration
+     - 61.0 to 61.2
+     - 48.1 to 48.3
+     - 76.4 to 76.6
+     - MHz
+   * - Loop ugf, OA1 integrating and holding
+     - 33.5, 45.0
+     - 27.5, 37.0
+     - 40.4, 53.7
+     - MHz
+   * - Loop ugf, OA2 integrating and holding
+     - 34.1, 41.8
+     - 28.6, 34.4
+     - 41.0, 49.7
+     - MHz
+   * - Slew rate, OA1 integrating, OA2 integrating
+     - 31.0, 32.9
+     - 19.5, 20.1
+     - 43.1, 47.3
+     - V/us
+   * - Input noise at 100 kHz
+     - 16.0
+     - 13.9
+     - 19.8
+     - nV/rtHz
+   * - Trim step
+     - 0.160
+     - 0.166
+     - 0.159
+     - mV
+   * - SFDR record
+     - 65,536
+     - 65,536
+     - 131,072
+     - samples
+   * - Mean in-band noise bin of that record
+     - -91.3
+     - -93.3
+     - -92.0
+     - dBc
+
+The loop's ugf over its GB (0.53 to 0.60 in the integrating phases) lies below the capacitive
+feedback factor, because the second pole lowers the crossover. The model uses that ratio as beta, so
+the time constant 1/(2 pi ugf) is the loop's own. A phase lasts about 48 ns, 8 to 12 time constants,
+and no step of a full-scale signal slews, so the op-amps' finite gain is what moves the model's
+corner, by about 0.4% below the capacitor set's 499.5 kHz on the same four tones. The transistors'
+corner lies about 0.7% above it. That part is not in the model, and its cause was not found.
 
 The op-amp noise is the larger part of the in-band noise, because each op-amp's input noise is
 sampled with a bandwidth of about 50 MHz, and OA1's noise in phase 2 reaches the output with the
@@ -143,7 +326,44 @@ Calibration
 The bias starts within 0.2 us of en (or of the supply passing the monitor threshold with en high),
 so done rises about 13 us after en, and the output is settled within 1% about 2.3 us later.
 
-@CALIBRATION@
+The trim DAC moves the offset by one step a code, and the search leaves each op-amp between zero and
+one step above zero offset, widened by the decision error. ``python3 doc/plots.py`` runs the model's
+search (``model.calibrate``) on 10,000 offsets drawn with each corner's sigma, with the step that the
+model bench measured and the decision error of ``make trip`` (7.3, 6.2 and 6.8 uV, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sigma before trim
+     - Trim step
+     - Residual, model
+     - Residual rms, model
+     - After calibration, transistors
+   * - tt
+     - 0.71 mV
+     - 0.160 mV
+     - -0.007 to 0.168 mV
+     - 0.092 mV
+     - 0.22 to 0.26 mV
+   * - slow
+     - 0.67 mV
+     - 0.166 mV
+     - -0.006 to 0.172 mV
+     - 0.097 mV
+     - 0.11 to 0.25 mV
+   * - fast
+     - 0.77 mV
+     - 0.159 mV
+     - -0.007 to 0.166 mV
+     - 0.092 mV
+     - 0.13 to 0.22 mV
+
+The reach from mid code is 4.94 mV or more on the weaker side, over six sigma at every corner. The
+offsets after calibration on transistors (filter_enable, two mismatch samples a corner, both
+op-amps) are up to 0.1 mV above the model's residual, because the model leaves out the spread of the
+DAC's steps and the switch charge that differs between the decision and the running filter. All stay
+under the 1 mV limit.
 
 .. figure:: calibration.png
 
@@ -155,7 +375,34 @@ so done rises about 13 us after en, and the output is settled within 1% about 2.
 Power
 -----
 
-@POWER@
+At tt (1.2 V, 27 C, 10 MHz). The op-amp and bias cell currents are the operating point of the model
+bench's gain sweep, the total is filter_tones, and the logic is the flow bench's power at the kit's
+typical Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+     - Share
+   * - Two op-amps, 299.5 uA each
+     - 0.719 mW
+     - 89%
+   * - Bias cell, 49.9 uA
+     - 0.060 mW
+     - 7%
+   * - Clock generator, switches, sign buffers and kit cells (the rest of filter_tones)
+     - 0.011 mW
+     - 1%
+   * - Calibration logic, routed (flow bench)
+     - 0.020 mW
+     - 2%
+   * - Total
+     - 0.810 mW
+     - 
+
+The limit is 1.1 mW at 1.2 V and 27 C. At fast the transistors draw 1.20 mW, which the specification
+does not judge.
 
 Op-amp layout
 -------------

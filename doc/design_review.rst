@@ -3,7 +3,7 @@ Design review
 
 Before design work the plan was read against the requirements alone, by working concrete cases through
 it by hand, and a second such reading added the cases R1 to R5. A third reading, of the first landing
-and of the plan for layout and model, added the cases 11 to 18. The table keeps each case that held,
+and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
 quoted in the state column that say extracted are from the last CI run named in the README, with the
 drawn op-amp extracted; the others are from the schematic runs of the first landing or from the runs
@@ -82,7 +82,7 @@ that the row names.
      - Only needed nodes are saved, gear integration, windows no longer than the measurement needs.
        The first runs are timed and the times are recorded.
      - README, speed table
-     - open: one whole-filter run takes 13 to 14 minutes of one core on the schematic and 18 minutes on the merged extraction, against a budget of 8; the whole CI takes 28 minutes on 8 cores
+     - open: one whole-filter run takes 13 to 14 minutes of one core on the schematic and 18 minutes on the merged extraction, against a budget of 8; with the model bench's three runs the release run of signoff/filter.toml takes 28 minutes on 8 cores (README)
    * - 9
      - The worked example cannot reproduce the published Cc and GB from (24) and (25) alone.
      - major
@@ -110,8 +110,9 @@ that the row names.
      - major
      - filter_enable prints vos_mv once for each op-amp as a magnitude. The model's corner error
        must likewise be printed as a magnitude.
-     - tests/test_settle.py, with unequal offsets in both orders
-     - fixed
+     - tests/test_settle.py, with unequal offsets in both orders; tests/test_model_bench.py, with the
+       model's corner on either side of the transistors'
+     - fixed: corner_error_pct is abs(model - transistors) / transistors, 1.00 to 1.42% extracted
    * - R3
      - With cal and zero low the first inverter's gate has no DC path and drifts to its threshold,
        where two buffers draw tens of microamps.
@@ -179,13 +180,13 @@ that the row names.
      - The filter is signed off on Magic's extraction with its parallel fingers merged
        (layout/merge_fingers.py, every capacitor kept), through the ``extracted`` key.
      - the run times in the README
-     - met for the CI (28 minutes): one device a finger did not finish filter_tones in 25 minutes; merged, it takes 18 minutes at tt alone, still above the 8 minute budget of row 8
+     - met for the CI (README): one device a finger did not finish filter_tones in 25 minutes; merged, it takes 18 minutes at tt alone, still above the 8 minute budget of row 8; the model's own four-tone run on a 10 us record takes 9.7 minutes at tt alone
    * - 17
      - A second-stage sink at half width moves no figure of the model.
      - major
      - The model-moving fault is Cc drawn at half area, which doubles GB and fails phase_margin.
      - tests/faults/half_cc.patch; a model run with and without it
-     - the fault is planted; the model run waits for the model (signoff/pending)
+     - met: phase_margin fails at 36.7 degrees at fast; at tt the model reads GB 118.5 against 61.1 MHz and its in-band noise rises from 137 to 190 uVrms, while its corner moves by 0.14 kHz (README)
    * - 18
      - A dummy that shares a row end's drain keeps one terminal on nd or n1 and is not dropped by LVS.
      - minor

@@ -175,8 +175,8 @@ that node, which pulled the outputs of the four loops that have such a resistor 
 their loop gain, phase margin and noise were taken at the wrong operating point. Both benches now use
 10 MOhm, noiseless in the noise bench, and stop when an output sits more than 30 mV from vref. The
 worst phase margin is unchanged (loop 6, which has no such resistor), and the op-amp noise moved from
-16.2, 14.1 and 20.1 to 16.0, 13.9 and 19.8 nV/rtHz at tt, slow and fast. The crossings at 85 C were
-run before this change and were not run again.
+16.2, 14.1 and 20.1 to 16.0, 13.9 and 19.8 nV/rtHz at tt, slow and fast. Both benches were run
+again at the five crossings, with the same worst margins and 0.1 to 0.2 nV/rtHz less noise.
 
 Model
 -----

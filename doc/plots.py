@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the run folders of one signoff run of signoff/filter.toml."""
+"""Datasheet plots and the calibration residual from the run folders of one signoff run of signoff/filter.toml."""
 
 import argparse
+import csv
 import re
 import sys
 from pathlib import Path
@@ -19,6 +20,8 @@ from measure.tones import load_columns  # noqa: E402
 from model import filter as model  # noqa: E402
 
 LINE = re.compile(r"^gain_(\d+)k_db = (-?[\d.]+)$")
+# largest distance of the sign flip from zero offset in `make trip` (schematic), for both op-amps
+DECISION_ERROR_V = {"tt": 7.3e-6, "slow": 6.2e-6, "fast": 6.8e-6}
 CORNERS = (("tt", "o", "C0"), ("slow", "v", "C1"), ("fast", "^", "C2"))
 
 
@@ -50,9 +53,10 @@ def response(spec, out):
     k = (units["cin"] / units["ca"], units["cfb"] / units["ca"], units["ccp"] / units["cb"], units["cdamp"] / units["cb"])
     frequency = np.logspace(4, np.log10(5e6), 400)
 
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
-    axes.semilogx(frequency, 20 * np.log10(abs(coefficients.response(*k, frequency))), color="0.75",
-                  label="ideal op-amps")
+    figure, (axes, zoom) = plt.subplots(1, 2, figsize=(7.5, 3.6), dpi=100, gridspec_kw={"width_ratios": [3, 2]})
+    ideal = 20 * np.log10(abs(coefficients.response(*k, frequency)))
+    axes.semilogx(frequency, ideal, color="0.75", label="ideal op-amps")
+    zoom.plot(frequency / 1e3, ideal, color="0.75")
     for corner, marker, color in CORNERS:
         biquad = model.biquad_from(model.load_parameters(one_file(spec / "model" / corner, "**/params.json")))
         count = 4096
@@ -60,24 +64,29 @@ def response(spec, out):
         impulse[0] = 1e-3
         spectrum = np.fft.rfft(biquad.run(impulse)) / 1e-3
         bins = np.arange(1, len(spectrum)) * model.CLOCK_HZ / count
-        axes.semilogx(bins, 20 * np.log10(abs(spectrum[1:])), color=color, linewidth=0.8,
-                      label=f"{corner}, model")
         gains = tone_gains(one_file(spec / "filter_tones" / corner, "**/post.log"))
-        axes.semilogx(list(gains), list(gains.values()), marker, color=color, label=f"{corner}, transistors")
-    axes.axhline(-3.01, color="0.8", linestyle=":")
+        for plot, scale in ((axes.semilogx, 1.0), (zoom.plot, 1e3)):
+            plot(bins / scale, 20 * np.log10(abs(spectrum[1:])), color=color, linewidth=0.8, label=f"{corner}, model")
+            plot(np.array(list(gains)) / scale, list(gains.values()), marker, color=color,
+                 label=f"{corner}, transistors")
+    for panel in (axes, zoom):
+        panel.axhline(-3.01, color="0.8", linestyle=":")
+        panel.grid(True, which="both", alpha=0.3)
     axes.set_xlim(1e4, 5e6)
+    axes.set_ylim(-35, 3)
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("gain (dB)")
-    axes.set_ylim(-35, 3)
-    axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
+    zoom.set_xlim(380, 620)
+    zoom.set_ylim(-5.5, -1)
+    zoom.set_xlabel("frequency (kHz)")
     figure.tight_layout()
     figure.savefig(out / "response.png")
 
 
 def calibration(spec, out):
     """Output and virtual grounds from enable to the running filter, tt, first mismatch sample."""
-    waveform = one_file(spec / "filter_enable" / "tt", "**/enable.txt")
+    waveform = one_file(spec / "filter_enable", "tt*/enable.txt")
     data = load_columns(waveform, 5)
     time, vout, vref, n1, n2 = data.T
 
@@ -97,22 +106,45 @@ def calibration(spec, out):
 
 
 def spectrum(spec, out):
-    """The model's output spectrum for the SFDR tone at tt."""
+    """The model's output spectrum for the SFDR tone at tt, with and without its noise."""
     biquad = model.biquad_from(model.load_parameters(one_file(spec / "model" / "tt", "**/params.json")))
     result = model.sfdr(biquad, count=model.record_length(biquad, biquad.noise()["total"]))
-    bins = np.arange(len(result["spectrum_db"])) * model.CLOCK_HZ / (2 * (len(result["spectrum_db"]) - 1))
+    count = 2 * (len(result["spectrum_db"]) - 1)
+    bins = np.arange(1, len(result["spectrum_db"])) * model.CLOCK_HZ / count / 1e6
 
     figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(bins[1:] / 1e6, result["spectrum_db"][1:], linewidth=0.4)
+    axes.plot(bins, result["noisy_spectrum_db"][1:], linewidth=0.4, color="0.7", label="every noise source on")
+    axes.plot(bins, result["spectrum_db"][1:], linewidth=0.6, color="C0", label="without noise")
     axes.set_xlim(0, model.CLOCK_HZ / 2e6)
     axes.set_ylim(-160, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("dBc")
-    axes.set_title(f"model, tt: {result['tone_hz'] / 1e3:.2f} kHz at -6 dBFS, SFDR {result['sfdr_db']:.1f} dB",
-                   fontsize=9)
+    axes.set_title(f"model, tt: {result['tone_hz'] / 1e3:.2f} kHz at -6 dBFS, {count} samples, "
+                   f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
     axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=7, loc="upper right")
     figure.tight_layout()
     figure.savefig(out / "spectrum.png")
+
+
+def residuals(spec, out, count=10000):
+    """Offsets after the model's sign search, for offsets drawn with each corner's sigma."""
+    sigmas = {}
+    for row in csv.DictReader(open(spec / "values.csv")):
+        if row["row"].startswith("offset_sigma_"):
+            sigmas[row["row"][len("offset_sigma_"):]] = float(row["value"]) * 1e-3
+    for corner, _, _ in CORNERS:
+        if corner not in sigmas:
+            fail(f"{spec / 'values.csv'} has no offset_sigma_{corner} row")
+        parameters = model.load_parameters(one_file(spec / "model" / corner, "**/params.json"))
+        step = parameters["trim_step_mv"] * 1e-3
+        offsets = np.random.default_rng(1).normal(0.0, sigmas[corner], count)
+        error = DECISION_ERROR_V[corner]
+        left = np.array([model.calibrate(offset, step, sign * error)[1] for offset in offsets
+                         for sign in (-1, 1)])
+        print(f"{corner}: sigma {sigmas[corner] * 1e3:.3f} mV, step {step * 1e3:.3f} mV, largest offset "
+              f"{np.abs(offsets).max() * 1e3:.2f} mV, residual {left.min() * 1e3:.3f} to {left.max() * 1e3:.3f} mV, "
+              f"rms {np.sqrt(np.mean(left**2)) * 1e3:.3f} mV")
 
 
 def main(argv=None):
@@ -124,6 +156,7 @@ def main(argv=None):
     for plot in (response, calibration, spectrum):
         plot(spec, out)
         print(f"wrote {out / (plot.__name__ + '.png')}")
+    residuals(spec, out)
 
 
 if __name__ == "__main__":

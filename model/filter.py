@@ -292,7 +292,7 @@ def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_perio
         band = np.arange(len(noisy)) * biquad.clock_hz / count <= BAND_HZ
         band[[0, cycles]] = False
         result["floor_db"] = 10 * math.log10((noisy[band] - clean[band]).mean() / signal)
-        result["spectrum_db"] = 10 * np.log10(noisy / noisy[cycles] + 1e-30)
+        result["noisy_spectrum_db"] = 10 * np.log10(noisy / noisy[cycles] + 1e-30)
     return result
 
 

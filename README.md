@@ -35,23 +35,23 @@ generators, and its extraction replaces the schematic of both op-amps in every b
 
 ## Results
 
-The figures below are from the last CI run of this revision (`.ci/run` on a fresh clone, which runs
-`make check` and with it `signoff run` on `signoff/filter.toml` and `signoff/opamp.toml`), taken from
-their `build/signoff/*/spec/table.md`. In every bench that holds an op-amp, the op-amp is the Magic
-extraction of the drawn layout (capacitance only) with its parallel fingers merged, which enters
-through the `extracted` key, so signoff's own table calls it a netlist and marks the rows "on the
-schematic". Every other block (bias, clock generator, switches, sign buffers, kit logic cells) is
-simulated from its schematic netlist with estimated wire loads. The filter's verdict is `SIGNOFF
-OPEN`: every binding row is met except the model's agreement, because the model is not built yet
-(`signoff/pending`). The op-amp's verdict is `SIGNOFF PASS`.
+The figures below are from `signoff run signoff/filter.toml --release` and `signoff run
+signoff/opamp.toml --release` on commit 80f202c, taken from their `build/signoff/*/spec/table.md`
+and the run folders. Every bench of that run is also in `make check`, which CI runs. In every bench
+that holds an op-amp, the op-amp is the Magic extraction of the drawn layout (capacitance only) with
+its parallel fingers merged, which enters through the `extracted` key, so signoff's own table calls
+it a netlist and marks the rows "on the schematic". Every other block (bias, clock generator,
+switches, sign buffers, kit logic cells) is simulated from its schematic netlist with estimated wire
+loads. Model figures come from the Python model with the parameters that the model bench measured on
+that netlist at the same corner. Both verdicts are `SIGNOFF PASS`, and `signoff/pending` is empty.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
 | Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.55 | 25.15 | 25.71 | met |
-| -3 dB corner from tones (kHz) | 475 to 525 | 503.0 | 502.1 | 503.7 | met, extracted op-amps |
-| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.041 | -0.016 | -0.042 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.2 | 503.5 | met, extracted op-amps |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.042 | -0.016 | -0.041 | met |
 | Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met, transistors only (see below) |
-| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.2 | 14.1 | 20.1 | met, extracted; stretch missed at tt and fast |
+| Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.0 | 13.9 | 19.8 | met, extracted; stretch missed at tt and fast |
 | Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 22.2, 20.9 | 16.9, 14.0 | 52.4, 62.1 | printed |
 | Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 60.6 | 62.0 | 59.0 | met, extracted (worst of seven loops) |
 | Op-amp offset sigma before trim, 30 samples (mV) | none | 0.712 | 0.670 | 0.767 | printed |
@@ -62,17 +62,25 @@ OPEN`: every binding row is met except the model's agreement, because the model 
 | Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.09 | 0, 0.12 | 0, 0.12 | met |
 | Supply at which ok rises with vref at 0.7 V, 30 samples (V) | at most 1.14 (own row) | 1.104 to 1.128 | 1.103 to 1.127 | 1.106 to 1.130 | met |
 | Rising edges of ok on a 1 ms ramp with 20 mV of 1 MHz ripple | exactly 1 (own row) | 1 | 1 | 1 | met |
-| Model corner against transistors (%) | at most 3 | | | | not built |
+| Model corner against transistors, four tones (%) | at most 3 | 1.08 | 1.00 | 1.42 | met (model 497.5, 497.8, 497.3 kHz; transistors 502.9, 502.8, 504.5 kHz) |
+| SFDR, tone near 100 kHz at -6 dBFS, model (dB) | at least 60 (stretch) | 85.8 | 84.1 | 88.5 | met |
+| In-band output noise with kT/C, model (uVrms) | none | 137 | 109 | 178 | printed by the model bench |
+| Dynamic range, model (dB) | none | 62.2 | 64.2 | 60.0 | printed by the model bench |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
 | Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty) |
 | Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
-| Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.2 | 14.1 | 20.1 | met (signoff/opamp.toml) |
+| Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.0 | 13.9 | 19.8 | met (signoff/opamp.toml) |
 
-The tone figures of the same netlists moved by up to 0.12 kHz and 0.001 dB between the last two CI
-runs, so they are good to about that. The offset sigmas moved from 0.763, 0.764 and 0.767 mV on the schematic to the figures above. The
-merged extraction draws one mismatch sample for each merged device instead of one for each finger
-group of the schematic, so the 30 fixed seeds give other op-amps, and a 30-sample sigma carries
-about 13% of spread.
+The model's corner lies 0.4% below the capacitor set's 499.5 kHz on the same four tones, because of
+the op-amps' finite gain (57 dB at vref), while the transistors' corner lies about 0.7% above it.
+What raises the transistors' corner is not in the model and was not found. The tone figures of the
+same netlists moved by up to 0.12 kHz and 0.001 dB between CI runs, so they are good to about that.
+The op-amp noise moved from 16.2, 14.1 and 20.1 nV/rtHz when the noise bench's DC path was made
+noiseless and put at the right operating point at 85 C (doc/failures.rst). The offset sigmas come
+from the merged extraction, which draws one mismatch sample for each merged device instead of one
+for each finger group of the schematic, so a 30-sample sigma carries about 13% of spread. The
+model's figures, its parameters at each corner and the calibration residual are in
+doc/datasheet.rst.
 
 The power row counts the transistors only, because the co-simulated logic draws no current in
 ngspice. The routed logic adds 20.1 uW at the kit's typical Liberty (1.2 V, 25 C) and the 10 MHz clock
@@ -121,7 +129,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner, printing its figures |
+| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 20 minutes on one core, and ends with a table of the judged figures |
 | `make check` | installs the Python packages, runs the unit tests, draws the op-amp and measures our two layout rules on it, and then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow` (one bench at one
@@ -180,7 +188,7 @@ variance 2kTC a period on its integrating node, and each op-amp's input noise at
 in each phase with the noise bandwidth pi/2 ugf of its loop. The op-amp figure uses the 100 kHz
 density over the whole bandwidth and beta as ugf/GB, so it is an estimate on the high side. The SFDR
 tone takes the odd number of cycles nearest 100 kHz in a record long enough that the mean in-band
-bin of noise lies 90 dB under the tone (65,536 samples at every corner so far). The spurs are read
+bin of noise lies 90 dB under the tone (65,536 samples at tt and slow, 131,072 at fast). The spurs are read
 from the same record without noise, and the floor from it with every noise source on. The
 calibration search of `rtl/calib.sv` is `model.calibrate`, which leaves a residual between zero and
 one trim step, widened by the decision error.
@@ -233,11 +241,33 @@ With Magic's extraction as it comes, one device a finger, filter_tones did not f
 tt or at slow (the two run together, with other jobs on the machine), so the filter is signed off on
 the same extraction with its parallel fingers merged: 274 transistors become 42 devices and all 285
 capacitors stay. filter_tones then took 18.2 minutes at tt alone. It is still slower than the
-schematic, and why the extracted netlist slows the run despite its fewer devices was not found. In
-the last CI run, with every core busy, filter_tones took 23.8, 24.9 and 24.1 minutes at tt, slow and
-fast and filter_enable about 10 to 13 minutes, so the bench time-outs are now 45 and 30 minutes. The
-whole `.ci/run` took 26.9 minutes of wall time (172 minutes of CPU) on 8 cores, within the 30 minutes
-aimed for, and the run before it 27.7 minutes.
+schematic, and why the extracted netlist slows the run despite its fewer devices was not found. The
+bench time-outs are 45 minutes for filter_tones and the model bench and 30 for filter_enable.
+
+The model bench at one corner spends about 3 minutes on its op-amp decks (the slew-rate transient is
+1.5 of them) and the rest on the 28 us four-tone run of the whole filter, which took 9.7 minutes at
+tt alone. With every core busy in the release run, the model bench took 14.9, 15.6 and 15.2 minutes
+at tt, slow and fast, filter_tones 19.6, 20.7 and 20.0 minutes and filter_enable 9.2 to 9.6
+minutes. The model itself, once the parameters are measured, runs at one corner in about 18 seconds
+of one core (`python3 model/filter.py params.json`), of which each 65,536-sample SFDR record (with
+and without noise) takes about 7 seconds and the noise transfers 2 seconds. A 262,144-sample record
+took 29 seconds.
+
+`signoff run signoff/filter.toml --release -j 8` took 28.0 minutes of wall time (187 minutes of
+CPU) on 8 cores, and @CI@
+
+### Release
+
+Each configuration was run once with `--release` outside CI, on commit 80f202c with an empty
+`signoff/pending`:
+
+| Command | Last line | Time |
+|---|---|---|
+| `signoff run signoff/filter.toml --release -j 8` | `SIGNOFF PASS filter: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt` | 28.0 minutes |
+| `signoff run signoff/opamp.toml --release -j 2` | `SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals` | 0.5 minutes |
+
+No row stands out of reach. The stretch rows are printed and gate nothing: SFDR is met at every
+corner, and the op-amp noise stretch of 15 nV/rtHz is met only at slow.
 
 ### Runs kept outside CI
 
@@ -249,16 +279,20 @@ aimed for, and the run before it 27.7 minutes.
 | Our LU.b and wide-line spacing measurement on the drawn op-amp | `make rules` (in `make check`) | no violation; the kit's deck agrees on these rules |
 | Whole filter calibrating during a 100 us supply ramp with en high, slow corner (schematic, nominal devices) | `make ramp` | ok released calibration near 1.03 V, done at 103.2 us, offsets after calibration 0.26 and 0.28 mV; run without mismatch, because signoff draws mismatch only for rows with samples |
 | Bias, switch, clock and sign buffer at slow and hot, fast and cold, fast and hot at 1.14 V (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
+| The model bench at tt with Cc at half area, and without, both on Magic's own extraction | `signoff sim signoff/filter.toml model --corner tt` on two copies | GB read 118.5 against 61.1 MHz, model noise 190 against 137 uVrms; see Results |
 
 The crossings were run once with `make -j2 crossings`, the op-amp as its merged extraction and the
 other blocks as schematics, and once with `CROSSINGS_FLAGS=--schematic`. The bias benches ran on
 the bias cell with hysteresis, the others on the revision before it (one opamp_pm rerun at ss, bcs,
-85 C with the new bias cell gave the same margins). Worst figure of each bench:
+85 C with the new bias cell gave the same margins). opamp_pm and opamp_noise were run again at every
+crossing, extracted and schematic, once their DC level was fixed (doc/design_review.rst, case 19):
+the worst margins came out the same and the noise 0.1 to 0.2 nV/rtHz lower. Worst figure of each
+bench:
 
 | Bench | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V | Bar |
 |---|---|---|---|---|---|---|
 | opamp_pm, worst of seven loops, extracted (schematic) (deg) | 55.4 (60.0) | 56.1 (60.6) | 65.3 (69.6) | 66.2 (70.4) | 64.9 (69.1) | at least 55 |
-| opamp_noise at 100 kHz, extracted (nV/rtHz) | 14.3 | 19.9 | 13.2 | 18.9 | 18.9 | at most 25 |
+| opamp_noise at 100 kHz, extracted (nV/rtHz) | 14.1 | 19.7 | 13.1 | 18.7 | 18.7 | at most 25 |
 | opamp_trim reach / step (mV) | 5.20 / 0.167 | 5.31 / 0.170 | 4.63 / 0.149 | 4.87 / 0.156 | 4.94 / 0.159 | reach at least 0 |
 | calib_trip trip point, both op-amps (uV) | -4.3 | -6.5 | 3.9 | 7.4 | -1.7 | within one 20 uV step |
 | tgate_check worst on-resistance (Ohm) | 1783 | 1301 | 556 | 580 | 705 | at most 2000 |
@@ -286,6 +320,7 @@ and settling measurements (`measure/`) have their own unit tests.
 | filter/ | the coefficient and capacitor-unit script |
 | benches/ | one ngspice deck a bench, the logic co-simulation fixture and the logic bench |
 | measure/ | post-processing that benches run |
+| model/ | the Python model of the filter, the model bench and its decks |
 | flow/ | the ORFS configuration of the logic and its script |
 | layout/ | the Magic script of the op-amp, its extraction and finger merging, our rule measurement and the layout picture |
 | signoff/ | filter.toml and opamp.toml, the locked limits copies and the pending list |

@@ -254,7 +254,11 @@ and without noise) takes about 7 seconds and the noise transfers 2 seconds. A 26
 took 29 seconds.
 
 `signoff run signoff/filter.toml --release -j 8` took 28.0 minutes of wall time (187 minutes of
-CPU) on 8 cores, and @CI@
+CPU) on 8 cores. The whole `.ci/run` on a fresh clone with an empty HOME (commit 83e37dd) took
+29.5 minutes of wall time (194 minutes of CPU), just within the 30 minutes aimed for, with the
+model bench at 14.7, 16.0 and 15.9 minutes and filter_tones at 19.6 to 21.4 minutes. In that run
+the transistors' four-tone corner came out 502.75, 502.82 and 504.55 kHz and corner_error_pct 1.05,
+1.00 and 1.44%, within 0.1 kHz of the release run.
 
 ### Release
 

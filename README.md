@@ -129,7 +129,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 20 minutes on one core, and ends with a table of the judged figures |
+| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 16 minutes on one core (15.9 minutes in all on this machine), and ends with a table of the judged figures |
 | `make check` | installs the Python packages, runs the unit tests, draws the op-amp and measures our two layout rules on it, and then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow` (one bench at one

@@ -106,16 +106,12 @@ def corner(gains_db, reference_db):
 
 def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ):
     samples = sample(time, vout, first, period, count)
-    amplitudes = tone_amplitudes(samples, 1.0 / period, tones)
-    gains_db = {tone: 20 * np.log10(amplitudes[tone] / amplitude) for tone in tones}
-    if not all(np.isfinite(list(gains_db.values()))):
-        raise MeasureError("a tone is missing from the output")
+    gains_db, corner_hz = gains_and_corner(samples, 1.0 / period, amplitude, tones, PASSBAND_HZ)
     reference = gains_db[PASSBAND_HZ]
-    near_corner = {tone: gain for tone, gain in gains_db.items() if 400e3 <= tone <= 600e3}
     return {
         "gain_50k_db": reference,
         "rejection_db": reference - gains_db[STOPBAND_HZ],
-        "corner_khz": corner(near_corner, reference) / 1e3,
+        "corner_khz": corner_hz / 1e3,
         **{f"gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains_db.items() if tone != PASSBAND_HZ},
     }
 

@@ -55,10 +55,10 @@ def run(settings):
     parameters = model.load_parameters(parameter_file(settings, measured, folder))
 
     # the model
-    result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE)
+    result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE,
+                           reference_hz=transistors.REFERENCE_HZ)
     gains = result.pop("gains_db")
-    near = {tone: gain for tone, gain in gains.items() if 400e3 <= tone <= 600e3}
-    model_khz = tones.corner(near, gains[transistors.REFERENCE_HZ]) / 1e3
+    model_khz = result.pop("corner_khz")
 
     # the whole filter on transistors at the same corner
     (folder / "tones").mkdir(exist_ok=True)

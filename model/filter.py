@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from filter import coefficients  # noqa: E402
+from measure import tones  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 CLOCK_HZ = coefficients.CLOCK_HZ
@@ -245,20 +246,20 @@ def calibrate(offset, step, decision_error=0.0, bits=TRIM_BITS):
 
 # figures
 
-def tone_gains(biquad, tones_hz, amplitude, settle_periods=180, count=100):
-    """Gain of each tone (dB) from a record of count samples after the filter has settled."""
-    total = settle_periods + count
-    instants = np.arange(total) / biquad.clock_hz
+def tone_record(biquad, tones_hz, amplitude, settle_periods=180, count=100):
+    """count output samples of the tones after the filter has settled, about vref."""
+    instants = np.arange(settle_periods + count) / biquad.clock_hz
     vin = sum(amplitude * np.sin(2 * np.pi * tone * instants) for tone in tones_hz)
-    vout = biquad.run(vin)[settle_periods:]
-    spectrum = np.fft.rfft(vout) / count * 2
-    gains = {}
-    for tone in tones_hz:
-        index = tone * count / biquad.clock_hz
-        if abs(index - round(index)) > 1e-9:
-            raise ModelError(f"{tone:g} Hz is not a bin of a {count}-sample record")
-        gains[tone] = 20 * math.log10(abs(spectrum[round(index)]) / amplitude)
-    return gains
+    return biquad.run(vin)[settle_periods:]
+
+
+def tone_gains(biquad, tones_hz, amplitude, reference_hz=None):
+    """Gain of each tone (dB) and the -3 dB corner (Hz), measured as on the transistors' record."""
+    try:
+        return tones.gains_and_corner(tone_record(biquad, tones_hz, amplitude), biquad.clock_hz, amplitude,
+                                      tones_hz, reference_hz or min(tones_hz))
+    except tones.MeasureError as error:
+        raise ModelError(str(error)) from None
 
 
 def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_periods=1000, noise=True):
@@ -373,16 +374,17 @@ def biquad_from(parameters, offsets=(0.0, 0.0)):
     return Biquad(*amplifiers, temperature_c=parameters["temp"])
 
 
-def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, record=None):
+def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, reference_hz=100e3, record=None):
     """Every figure of the model from one parameter set."""
     biquad = biquad_from(parameters)
-    gains = tone_gains(biquad, tones_hz, amplitude)
+    gains, corner_hz = tone_gains(biquad, tones_hz, amplitude, reference_hz)
     noise = biquad.noise()
     count = record or record_length(biquad, noise["total"])
     spurs = sfdr(biquad, count=count)
     swing = np.abs(biquad.oa1.level) <= FULL_SCALE_PEAK + 1e-9
     return {
         "gains_db": gains,
+        "corner_khz": corner_hz / 1e3,
         "noise_uvrms": noise["total"] * 1e6,
         "noise_ktc_uvrms": math.sqrt(sum(noise[n] ** 2 for n in ("cin", "cfb", "ccp", "cdamp"))) * 1e6,
         "noise_opamp_uvrms": math.sqrt(sum(noise[n] ** 2 for n in SOURCES[4:])) * 1e6,

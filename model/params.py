@@ -95,13 +95,13 @@ def slew_deck(pm_text):
 def run(folder, name, text):
     (folder / f"{name}.sp").write_text(text)
     try:
-        code, log = spice.execute(folder / f"{name}.sp", folder, RUN_SECONDS)
+        code, out, err = spice.execute(folder / f"{name}.sp", folder, RUN_SECONDS)
     except spice.SpiceError as error:
         raise ParameterError(f"{name}: {error}") from None
     if code != 0:
-        raise ParameterError(f"{name}: ngspice exited with {code}\n{spice.tail(log)}")
-    check_errors(name, log)
-    return log.split("\n* stderr\n")[0]
+        raise ParameterError(f"{name}: ngspice exited with {code}\n{spice.tail(out + err)}")
+    check_errors(name, out + "\n" + err)
+    return out
 
 
 def check_errors(name, text):

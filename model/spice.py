@@ -43,7 +43,7 @@ def start_up(folder):
 
 
 def execute(deck, folder, seconds):
-    """Run ngspice in batch on a deck in folder; exit code and the log, stdout ahead of stderr.
+    """Run ngspice in batch on a deck in folder; exit code, stdout and stderr, logged stdout first.
 
     stderr is kept apart, because interleaved with stdout it can split a printed figure.
     """
@@ -60,9 +60,8 @@ def execute(deck, folder, seconds):
                           for part in (expired.stdout, expired.stderr))
         log.write_text(partial)
         raise SpiceError(f"{Path(deck).name}: ngspice had not finished after {seconds} s\n{tail(partial)}") from None
-    text = result.stdout + "\n* stderr\n" + result.stderr
-    log.write_text(text)
-    return result.returncode, text
+    log.write_text(result.stdout + "\n* stderr\n" + result.stderr)
+    return result.returncode, result.stdout, result.stderr
 
 
 def error_lines(text):

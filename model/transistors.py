@@ -77,12 +77,13 @@ def compose(header, netlist, folder, root):
 
 
 def simulate(deck, folder, seconds=SECONDS):
-    """Exit code and log of ngspice in batch on the deck."""
+    """Exit code and output of ngspice in batch on the deck, stdout ahead of stderr."""
     try:
         spice.start_up(folder)
-        return spice.execute(deck, folder, seconds)
+        code, out, err = spice.execute(deck, folder, seconds)
     except spice.SpiceError as error:
         raise ToneError(str(error)) from None
+    return code, out + "\n" + err
 
 
 def tail(log):

@@ -76,7 +76,8 @@ def test_finite_gain_moves_the_corner_as_the_closed_form_says():
 
 def test_tone_gains_of_the_ideal_filter():
     tones = (100e3, 400e3, 500e3, 600e3)
-    gains = model.tone_gains(biquad(), tones, 0.03)
+    gains, corner_hz = model.tone_gains(biquad(), tones, 0.03)
+    assert corner_hz == pytest.approx(499.45e3, abs=50)
     for tone in tones:
         expected = 20 * np.log10(abs(coefficients.response(K1, K4, K5, K6, tone)))
         assert gains[tone] == pytest.approx(expected, abs=1e-6)
@@ -108,9 +109,9 @@ def test_slewing_ramps_at_the_slew_rate():
 
 
 def test_slow_settling_lowers_the_corner_gain():
-    tones = (100e3, 500e3)
-    fast = model.tone_gains(biquad(), tones, 0.03)
-    slow = model.tone_gains(biquad(ugf=8e6), tones, 0.03)
+    tones = (100e3, 400e3, 500e3, 600e3)
+    fast, _ = model.tone_gains(biquad(), tones, 0.03)
+    slow, _ = model.tone_gains(biquad(ugf=8e6), tones, 0.03)
     assert abs(slow[500e3] - fast[500e3]) > 0.05
 
 

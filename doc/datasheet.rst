@@ -208,7 +208,7 @@ the band, so its figure is the one to design the next stage with.
 
 The supply monitor raises ok once the supply passes about 1.03 V with vref at 0.65 V (1.10 to 1.13 V
 with vref at 0.7 V over 30 mismatch samples at each corner) and drops it again about 55 to 62 mV
-lower, so 20 mV of supply ripple cannot make it chatter (monitor_threshold and monitor_ripple
+lower, so 20 mV of supply ripple cannot make it chatter (schematic of the bias cell, monitor_threshold and monitor_ripple
 benches).
 
 .. figure:: response.png
@@ -324,7 +324,8 @@ Calibration
      - 0.2 us
 
 The bias starts within 0.2 us of en (or of the supply passing the monitor threshold with en high),
-so done rises about 13 us after en, and the output is settled within 1% about 2.3 us later.
+so done rises about 13 us after en, and the output is settled within 1% about 2.3 us later
+(filter_enable of the release run, extracted).
 
 The trim DAC moves the offset by one step a code, and the search leaves each op-amp between zero and
 one step above zero offset, widened by the decision error. ``python3 doc/plots.py`` runs the model's

@@ -258,7 +258,9 @@ CPU) on 8 cores. The whole `.ci/run` on a fresh clone with an empty HOME (commit
 29.5 minutes of wall time (194 minutes of CPU), just within the 30 minutes aimed for, with the
 model bench at 14.7, 16.0 and 15.9 minutes and filter_tones at 19.6 to 21.4 minutes. In that run
 the transistors' four-tone corner came out 502.75, 502.82 and 504.55 kHz and corner_error_pct 1.05,
-1.00 and 1.44%, within 0.1 kHz of the release run.
+1.00 and 1.44%, within 0.1 kHz of the release run. A second `.ci/run` on a fresh clone after a
+last clean-up of the model code (commit 8a9bf95) passed the same way in 31.6 minutes, over the aim
+by 1.6 minutes, with corner_error_pct 1.10, 1.00 and 1.42%.
 
 ### Release
 

@@ -54,7 +54,7 @@ layout-png: layout
 	$(PYTHON) layout/plot.py build/gds/opamp.gds --out doc/opamp_layout.png
 
 # unit tests of the scripts
-test: setup
+test: setup layout
 	$(PYTHON) -m pytest -q tests
 
 # one bench at one corner while designing

@@ -105,9 +105,30 @@ def merge(text, name=None, ports=None):
                  f"ps={total['ps'] * 1e6:.6g}u", f"pd={total['pd'] * 1e6:.6g}u"]
         words += [f"{k}={v}" for k, v in others.items()]
         out.append(" ".join(words))
-    out = tie_floating(out)
+    out = tie_floating(fixed_order(out))
     before = sum(len(fingers) for fingers in groups.values())
     return "\n".join(out) + "\n", before, count
+
+
+def fixed_order(lines):
+    """Capacitors sorted by their nodes and value, and numbered in that order.
+
+    Magic writes the extracted capacitors in another order on each build, and a new matrix order
+    moved the corner by 0.2 kHz at reltol 1e-3, so the same layout must give the same file.
+    """
+    places = [k for k, line in enumerate(lines) if line[:1] in ("C", "c")]
+    capacitors = []
+    for k in places:
+        words = lines[k].split()
+        if len(words) < 4:
+            raise MergeError(f"capacitor line too short: {lines[k]!r}")
+        first, second = sorted(words[1:3])
+        capacitors.append((first, second, number(words[3]), words[3:]))
+    capacitors.sort(key=lambda item: item[:3])
+    out = list(lines)
+    for count, (k, (first, second, _, rest)) in enumerate(zip(places, capacitors)):
+        out[k] = " ".join([f"C{count}", first, second] + rest)
+    return out
 
 
 def tie_floating(lines):

@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -37,7 +38,7 @@ def test_other_gate_stays_apart_and_capacitors_are_kept():
     text, _, _ = merge_fingers.merge(CASE)
     second = devices(text)[1]
     assert second[2] == "b" and parameters(second)["ng"] == "1"
-    assert "Cw0 a b 1.5e-15" in text.splitlines()
+    assert "C0 a b 1.5e-15" in text.splitlines()
 
 
 def test_missing_parameter_fails():
@@ -77,3 +78,44 @@ def test_node_with_capacitors_only_is_tied():
     text, _, _ = merge_fingers.merge(CASE.replace("Cw0 a b 1.5e-15", "Cw0 a poly 1.5e-15\nCw1 poly vss 2e-15"))
     assert "Rfloat0 poly 0 1e15" in text.splitlines()
     assert not any(line.startswith("Rfloat") and " a " in line for line in text.splitlines())
+
+
+def test_capacitor_order_is_fixed():
+    capacitors = ["Cw0 a b 1.5e-15", "Cw1 g vss 2e-15", "Cw2 a g 0.5f", "Cw3 a g 0.25f"]
+    forward = CASE.replace("Cw0 a b 1.5e-15", "\n".join(capacitors))
+    backward = CASE.replace("Cw0 a b 1.5e-15", "\n".join(reversed(capacitors)))
+    first, _, _ = merge_fingers.merge(forward)
+    second, _, _ = merge_fingers.merge(backward)
+    assert first == second
+    lines = [line for line in first.splitlines() if line.startswith("C")]
+    assert lines == ["C0 a b 1.5e-15", "C1 a g 0.25f", "C2 a g 0.5f", "C3 g vss 2e-15"]
+
+
+def test_garbled_capacitor_fails():
+    with pytest.raises(merge_fingers.MergeError, match="capacitor line"):
+        merge_fingers.merge(CASE.replace("Cw0 a b 1.5e-15", "Cw0 a"))
+
+
+def extract_once(gds, folder):
+    """One Magic extraction of the op-amp and its merge, in a folder of its own."""
+    (folder / "build" / "gds").mkdir(parents=True)
+    (folder / "build" / "extracted").mkdir(parents=True)
+    (folder / "build" / "gds" / "opamp.gds").write_bytes(gds.read_bytes())
+    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "magic" / "ihp-sg13g2.magicrc"
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), str(ROOT / "layout" / "extract.tcl")],
+                   cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=300)
+    merged = folder / "merged.spice"
+    subprocess.run([sys.executable, str(ROOT / "layout" / "merge_fingers.py"),
+                    str(folder / "build" / "extracted" / "opamp_magic.spice"), str(merged)],
+                   capture_output=True, check=True)
+    return merged.read_text()
+
+
+def test_two_extractions_give_the_same_netlist(tmp_path):
+    # needs the drawn op-amp (make layout) and Magic, and fails without them
+    gds = ROOT / "build" / "gds" / "opamp.gds"
+    assert gds.is_file(), "build/gds/opamp.gds is missing; run make layout first"
+    first = extract_once(gds, tmp_path / "first")
+    second = extract_once(gds, tmp_path / "second")
+    assert first.count("\nC") > 100
+    assert first == second

@@ -30,8 +30,10 @@ XM5 out n1 vdd vdd sg13_lv_pmos w=115u l=0.35u ng=23 as=20.4p ad=20.4p ps=128.16
 XM6 out ibias vss vss sg13_lv_nmos w=95u l=2.8u ng=19 as=17p ad=17p ps=106.8u pd=106.8u
 
 * compensation, Cc 2.2 pF set by OA2 in the unity-gain step
-* Rz about 1.7/gm5 puts the zero in the left half-plane, where it lifts the fast-corner margin
-XRz n1 nz vss rppd w=1u l=2.4u
+* Rz about 2.5/gm5 puts the zero in the left half-plane near 130 MHz, above every loop's crossover,
+* where it cancels part of the output pole; at 1.7/gm5 OA2's calibration step kept only 55.4 deg
+* at ss transistors with bcs passives and -40 C
+XRz n1 nz vss rppd w=1u l=3.6u
 * four 19.2u units, since the kit's generator cuts a cap_cmim above 30u a side
 XCc1 nz out cap_cmim w=19.2u l=19.2u
 XCc2 nz out cap_cmim w=19.2u l=19.2u

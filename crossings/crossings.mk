@@ -6,6 +6,10 @@ CROSSING_BENCHES := opamp_pm opamp_noise opamp_trim tgate_check clockgen_check s
 CROSSINGS_FLAGS ?=
 CROSSINGS_OUT ?= build/crossings
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(CROSSINGS_OUT)/$(b).$(c).log))
+# trim reach and offset sigma with vref at 0.55 V, where the trim coverage is lowest
+LOW_VREF := tt_vref055 slow_vref055 fast_vref055
+LOW_VREF_BENCHES := opamp_trim opamp_offset
+CROSSING_LOGS += $(foreach b,$(LOW_VREF_BENCHES),$(foreach c,$(LOW_VREF),$(CROSSINGS_OUT)/$(b).$(c).log))
 
 .PHONY: crossings crossings-again
 

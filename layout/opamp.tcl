@@ -346,11 +346,13 @@ rect nwell [expr {$x_p1 - 17.5}] [expr {$y_p - 4.3}] [expr {$x_p2 + 9.8}] [expr 
 # nulling resistor and Cc, four cap_cmim units with their bottom plates (Metal5) abutted on out
 
 set y_rz 160.0
-place rz rppd 80.0 $y_rz w 1.0 l 2.4 guard 0 bar 0
-via via2 80.0 [expr {$y_rz + 1.44}]
-via via2 80.0 [expr {$y_rz - 1.44}]
-track n1 [expr {$y_rz + 1.44}] 80.0
-track nz [expr {$y_rz - 1.44}] 80.0
+set l_rz 3.6
+set y_rz_end [expr {$l_rz / 2 + 0.24}]
+place rz rppd 80.0 $y_rz w 1.0 l $l_rz guard 0 bar 0
+via via2 80.0 [expr {$y_rz + $y_rz_end}]
+via via2 80.0 [expr {$y_rz - $y_rz_end}]
+track n1 [expr {$y_rz + $y_rz_end}] 80.0
+track nz [expr {$y_rz - $y_rz_end}] 80.0
 
 set y_cc 178.0
 set x_cc0 [expr {$trunk(nz) + 2.0 - 3 * 20.4 - 10.2}]

@@ -7,7 +7,8 @@ theta = 2.0
 theta_max = 4.0
 gb_min_mhz = 65
 q = 0.7071067811865476
-rz_ratio = 1.7
+# the drawn Rz, rppd 1u by 3.6u
+rz_ratio = 2.5
 veb1 = 0.1
 veb3 = 0.165
 veb5 = 0.15

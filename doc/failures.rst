@@ -43,6 +43,14 @@ with those terms, which brought GB within 4.2% and the slew rate within 9% (firs
 falling edge the tail node follows the output, so its 0.12 pF joins the slew-rate denominator, and the
 second attempt brought the slew rate within 3.9% at every corner.
 
+With the drawn op-amp extracted, OA2's calibration step kept 55.4 degrees at ss transistors with bcs
+passives and -40 C, and one of 10 mismatch samples there gave 54.9, under the 55 degree limit. The
+margin was nearly used up because the extraction costs about 4.5 degrees and fast capacitors another 5.
+Rz was lengthened from 2.4 to 3.6 um (about 2.5/gm5), which moves the left half-plane zero from
+about 280 to 130 MHz, still above every loop's crossover of 33 to 57 MHz. The worst loop now keeps
+64.1 degrees at that crossing on nominal devices and 61.7 over 10 mismatch samples, and at least
+68.3 at tt, slow and fast. Cc was left at 2.2 pF, so GB and the slew rate are unchanged.
+
 Bias
 ----
 
@@ -177,6 +185,20 @@ their loop gain, phase margin and noise were taken at the wrong operating point.
 worst phase margin is unchanged (loop 6, which has no such resistor), and the op-amp noise moved from
 16.2, 14.1 and 20.1 to 16.0, 13.9 and 19.8 nV/rtHz at tt, slow and fast. Both benches were run
 again at the five crossings, with the same worst margins and 0.1 to 0.2 nV/rtHz less noise.
+
+filter_noise had the same fault with 1e10 shunts: at tt its held outputs sat 77 to 147 mV from vref,
+and more at fast. The shunts are now 10 MOhm (noiseless) and the bench stops when an output sits more
+than 30 mV from vref. The frozen-phase output noise to 500 kHz moved from 22.2 and 20.9 to 17.6 and
+15.1 uVrms at tt, from 16.9 and 14.0 to 15.1 and 12.3 at slow, and from 52.4 and 62.1 to 27.5 and
+26.6 at fast (phase 1 and 2, `signoff sim` of each corner).
+
+The first supply rejection bench froze each phase's switches, as filter_noise does, and drove the
+supply with an AC source. It gave 20.8 dB at 100 kHz at tt, 12 dB worse than the held-out run of the
+whole filter with 10 mV of ripple (242 uV, 32.3 dB). With a phase frozen, the ripple that the off
+switches' n-well junctions couple into a virtual ground is integrated without end, while the running
+filter moves a charge of that coupling times the change of the supply once a period, which falls by
+2 sin(pi f / fclk), or 24 dB at 100 kHz, and the filter's own loop corrects what is left. The bench
+is now a transient of the running core with ripple on the supply, which gives 230 uV (32.8 dB) at tt.
 
 Model
 -----

@@ -3,17 +3,17 @@
 
 * bias, clock and calibration logic
 xbias en vref ibias1 ibias2 itrim1 itrim2 ok vdd vss bias
-xclock clk run p1 p1b p2 p2b ck vdd vss clockgen
+xclock clk run p1 p1b p2 p2b p1a p1ab p2a p2ab ck vdd vss clockgen
 xlogic ck en ok sign1 sign2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
 + trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 cal zero run done vdd vss calib_logic
 
-xcore vin vout vref p1 p1b p2 p2b zero cal ibias1 ibias2 itrim1 itrim2
+xcore vin vout vref p1 p1b p2 p2b p1a p1ab p2a p2ab zero cal ibias1 ibias2 itrim1 itrim2
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
 + sign1 sign2 n1 v1 n2 vdd vss filter_core
 .ends filter
 
 * biquad, switches, op-amps and sign buffers
-.subckt filter_core vin vout vref p1 p1b p2 p2b zero cal ibias1 ibias2 itrim1 itrim2
+.subckt filter_core vin vout vref p1 p1b p2 p2b p1a p1ab p2a p2ab zero cal ibias1 ibias2 itrim1 itrim2
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
 + sign1 sign2 n1 v1 n2 vdd vss
 
@@ -43,6 +43,8 @@ XCca_10 n1 v1 cap_cmim w=10u l=10u
 XCca_11 n1 v1 cap_cmim w=10u l=10u
 
 * input and feedback branches, 2 units each, charge n1 in phase 2
+* The switches on b1 and b3 open on the advanced phases, before the signal side, so the signal
+* side's channel charge finds no path onto CA or CB.
 XCcin_1 b1 a1 cap_cmim w=10u l=10u
 XCcin_2 b1 a1 cap_cmim w=10u l=10u
 XCcfb_1 b1 a2 cap_cmim w=10u l=10u
@@ -51,8 +53,8 @@ xs_in vin a1 p2 p2b vdd vss tgate
 xs_inref a1 vref p1 p1b vdd vss tgate
 xs_fb vout a2 p2 p2b vdd vss tgate
 xs_fbref a2 vref p1 p1b vdd vss tgate
-xs_vg1 b1 n1 p2 p2b vdd vss tgate
-xs_vg1ref b1 vref p1 p1b vdd vss tgate
+xs_vg1 b1 n1 p2a p2ab vdd vss tgate
+xs_vg1ref b1 vref p1a p1ab vdd vss tgate
 
 * second integrator, 9 units
 XCcb_1 n2 vout cap_cmim w=10u l=10u
@@ -81,8 +83,8 @@ xs_cp v1 a3 p2 p2b vdd vss tgate
 xs_cpref a3 vref p1 p1b vdd vss tgate
 xs_damp vout a4 p1 p1b vdd vss tgate
 xs_dampref a4 vref p2 p2b vdd vss tgate
-xs_vg2 b3 n2 p1 p1b vdd vss tgate
-xs_vg2ref b3 vref p2 p2b vdd vss tgate
+xs_vg2 b3 n2 p1a p1ab vdd vss tgate
+xs_vg2ref b3 vref p2a p2ab vdd vss tgate
 
 * calibration switches
 * eight gates in parallel give about 220 Ohm at slow (Rcal CA 0.37 ns, Rcal CB 0.30 ns), so the open-loop ramp is barely slowed

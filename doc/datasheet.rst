@@ -29,7 +29,7 @@ runs open loop, and then starts the filter.
                                 |                       |
                       signbuf1 (auto-zeroed)   signbuf2 (auto-zeroed)
                                 |sign1                  |sign2
-    clk -- clockgen -- p1 p1b p2 p2b (held low until run)
+    clk -- clockgen -- p1 p1b p2 p2b p1a p1ab p2a p2ab (held low until run)
                |ck              |                       |
                +--------- calib (SAR, SystemVerilog) ---+
                 ^          | trim1[5:0] trim2[5:0] cal zero run done

@@ -86,6 +86,14 @@ With equal 0.3 um NMOS and PMOS auto-zero switches, charge injection moved the s
 Three delay inverters of L 0.5 um gave only 0.78 ns of non-overlap at tt. L of 1 um gives 1.17 to
 2.17 ns over every corner and crossing tried, the least at ff, 1.26 V and -40 C.
 
+The first delay of the advanced phases was a pair of inverters of L 1.5 um. It gave 1.47 to 1.55 ns
+at tt, slow and fast, but 2.08 ns at ss, bcs, 85 C and 1.05 ns at ff, wcs, -40 C, because the delay
+of long devices moves mostly with temperature and the 1 to 2 ns window leaves no room for that. An
+rppd resistor into an NMOS gate capacitor, followed by a skewed inverter and two buffers, gives 1.20
+to 1.80 ns over the same eight corners. With a 0.3 um NMOS in the skewed inverter the transient
+operating point of clockgen_check failed at slow. Its NMOS is now 0.5 um, which converged at every
+corner. The cause was not found.
+
 The first transmission gate (N 2/0.3 um, P 6/0.3 um) measured 4.4 kOhm at the slow corner against
 a 2 kOhm budget. It is now N 5/0.3 um and P 12/0.3 um, 1.78 kOhm at slow.
 

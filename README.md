@@ -17,7 +17,7 @@ search trims both offsets below 1 mV at start-up, with no comparator. It runs fr
                               |                       |
                     signbuf1 (auto-zeroed)   signbuf2 (auto-zeroed)
                               |sign1                  |sign2
-  clk -- clockgen -- p1 p1b p2 p2b (held low until run)
+  clk -- clockgen -- p1 p1b p2 p2b p1a p1ab p2a p2ab (held low until run)
              |ck              |                       |
              +--------- calib (SAR, SystemVerilog) ---+
               ^          | trim1[5:0] trim2[5:0] cal zero run done
@@ -88,7 +88,9 @@ ngspice. The routed logic adds 20.1 uW at the kit's typical Liberty (1.2 V, 25 C
 
 Planted faults: a Metal2 strap left across the nulling resistor (phase margin 33.4 deg at fast) and
 Cc drawn at half area (36.7 deg at fast) are caught by phase_margin, a search that keeps a bit on the
-wrong sign by logic_bench, and an input-pair unit wired to the wrong drain by the op-amp's LVS.
+wrong sign by logic_bench, and an input-pair unit wired to the wrong drain by the op-amp's LVS. The
+advanced clock drivers fed from the late NAND (`tests/faults/late_vg.patch`) are caught by
+clock_advance, with an advance of 0.001 to 0.006 ns at tt.
 
 The half-area Cc is also the fault that moves the model. We ran the model bench once at tt on a copy
 with `tests/faults/half_cc.patch` applied and once on a copy with only its `signoff/filter.toml` part
@@ -161,6 +163,37 @@ and K6 = 0.5593 for a maximally flat magnitude with its -3 dB point at 500.0 kHz
 150 fF cap_cmim units near those values. The chosen set is cin = cfb = 2, CA = 11, ccp = 6, CB = 9 and
 cdamp = 5 units, whose ideal corner is 499.1 kHz with 26.3 dB of rejection at 2.5 MHz. OA1 integrates
 in phase 2 (clk low) and OA2 in phase 1, so vout is valid during phase 2.
+
+### Clock generator
+
+The clock generator makes two non-overlapping phases from clk, each as a late pair (p1 and p1b, p2
+and p2b) and an advanced pair (p1a and p1ab, p2a and p2ab). Both pairs of a phase turn on together,
+and the advanced pair turns off 1.2 to 1.8 ns earlier. The switches on the virtual-ground side of
+each branch (b1 to n1 and to vref, b3 to n2 and to vref) run on the advanced phases, and the
+signal-side switches on the late ones. Once the virtual-ground side is open, the channel charge that
+the signal-side switch releases has no path onto CA or CB. The advanced switches only ever see vref
+or a virtual ground, so their own charge does not depend on the signal.
+
+The late pair of each phase comes from a NAND of the phase request and a copy of it delayed through
+an rppd resistor and an NMOS gate capacitor. The advanced pair comes from the same NAND with its
+second input tied high, followed by the same stages at half width, because it drives two switches
+against four. The non-overlap delay still starts from p1 and p2, the last signals of each phase to
+turn off.
+
+The figures below are from `signoff sim signoff/filter.toml clockgen_check` at each corner and
+`signoff sim crossings/filter.toml clockgen_check` at the five crossings, on the schematic with the
+switch loads of the filter. The rows clock_advance and clock_nonoverlap are our own.
+
+| Figure | tt | slow | fast | Crossings | Row |
+|---|---|---|---|---|---|
+| Advance of the four turn-off edges (ns) | 1.41 to 1.42 | 1.79 to 1.80 | 1.20 to 1.21 | 1.41 to 1.56 | 1 to 2 |
+| Rise skew of late against advanced, largest (ns) | 0.016 | 0.017 | 0.015 | 0.021 | none |
+| Non-overlap, both ways (ns) | 1.62 | 1.72 | 1.56 | 1.19 to 2.21 | 1 to 3 |
+| Supply current with the 10 MHz clock (uA) | 11.2 | 9.5 | 14.1 | 9.5 to 14.4 | none |
+
+The linearity that the advanced phases buy has not been measured on the transistors yet, since no
+whole-filter SFDR bench exists. The model still takes each phase as 48 ns of settling, although the
+integrating switch now opens up to 1.8 ns before the end of its phase.
 
 ### Calibration
 
@@ -292,8 +325,9 @@ other blocks as schematics, and once with `CROSSINGS_FLAGS=--schematic`. The bia
 the bias cell with hysteresis, the others on the revision before it (one opamp_pm rerun at ss, bcs,
 85 C with the new bias cell gave the same margins). opamp_pm and opamp_noise were run again at every
 crossing, extracted and schematic, once their DC level was fixed (doc/design_review.rst, case 19):
-the worst margins came out the same and the noise 0.1 to 0.2 nV/rtHz lower. Worst figure of each
-bench:
+the worst margins came out the same and the noise 0.1 to 0.2 nV/rtHz lower. clockgen_check was run
+again at every crossing once the clock generator had its advanced phases, with the bench's switch
+loads cut from 20 a phase to those of the filter. Worst figure of each bench:
 
 | Bench | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V | Bar |
 |---|---|---|---|---|---|---|
@@ -302,7 +336,8 @@ bench:
 | opamp_trim reach / step (mV) | 5.20 / 0.167 | 5.31 / 0.170 | 4.63 / 0.149 | 4.87 / 0.156 | 4.94 / 0.159 | reach at least 0 |
 | calib_trip trip point, both op-amps (uV) | -4.3 | -6.5 | 3.9 | 7.4 | -1.7 | within one 20 uV step |
 | tgate_check worst on-resistance (Ohm) | 1783 | 1301 | 556 | 580 | 705 | at most 2000 |
-| clockgen_check non-overlap (ns) | 1.69 | 2.17 | 1.17 | 1.54 | 1.74 | above 0 |
+| clockgen_check non-overlap (ns) | 1.72 | 2.20 | 1.19 | 1.56 | 1.76 | 1 to 3 |
+| clockgen_check advance, four edges (ns) | 1.55 to 1.56 | 1.41 to 1.43 | 1.47 to 1.48 | 1.42 to 1.43 | 1.46 to 1.47 | 1 to 2 |
 | signbuf_check wrong signs / parked current (nA) | 0 / 0.08 | 0 / 0.70 | 0 / 1.6 | 0 / 23 | 0 / 20 | no wrong sign |
 | bias_check supply at which ok rises (V) | 1.035 | 1.037 | 1.034 | 1.037 | 1.037 | below 1.14 |
 | bias_startup after the ramp / after en (us) | 0 / 0.06 | 0 / 0.16 | 0 / 0.11 | 0 / 0.11 | 0 / 0.13 | at most 2 |

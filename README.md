@@ -73,7 +73,8 @@ that netlist at the same corner. Both verdicts are `SIGNOFF PASS`, and `signoff/
 
 The model's corner lies 0.4% below the capacitor set's 499.5 kHz on the same four tones, because of
 the op-amps' finite gain (57 dB at vref), while the transistors' corner lies about 0.7% above it.
-What raises the transistors' corner is not in the model and was not found. The tone figures of the
+What raises the transistors' corner is not in the model. One run at tt with the advanced clock
+phases put it at 499.9 kHz, which points to the signal-side switch charge (see Clock generator). The tone figures of the
 same netlists moved by up to 0.12 kHz and 0.001 dB between CI runs, so they are good to about that.
 The op-amp noise moved from 16.2, 14.1 and 20.1 nV/rtHz when the noise bench's DC path was made
 noiseless and put at the right operating point at 85 C (doc/failures.rst). The offset sigmas come
@@ -191,8 +192,13 @@ switch loads of the filter. The rows clock_advance and clock_nonoverlap are our 
 | Non-overlap, both ways (ns) | 1.62 | 1.72 | 1.56 | 1.19 to 2.21 | 1 to 3 |
 | Supply current with the 10 MHz clock (uA) | 11.2 | 9.5 | 14.1 | 9.5 to 14.4 | none |
 
-The linearity that the advanced phases buy has not been measured on the transistors yet, since no
-whole-filter SFDR bench exists. The model still takes each phase as 48 ns of settling, although the
+One filter_tones run at tt with the advanced phases (`signoff sim signoff/filter.toml filter_tones
+--corner tt --samples 0`, merged extraction, 16.8 minutes on one core) gave 25.58 dB of rejection,
+a corner of 499.9 kHz, -0.027 dB of passband gain and 0.792 mW, against 25.55 dB, 503.1 kHz,
+-0.042 dB and 0.790 mW before. The corner came down by 3.2 kHz to near the capacitor set's 499.1 kHz,
+which points to the signal-side switch charge as what raised it. The other corners were not run. The linearity
+that the advanced phases buy has not been measured on the transistors yet, since no whole-filter
+SFDR bench exists. The model still takes each phase as 48 ns of settling, although the
 integrating switch now opens up to 1.8 ns before the end of its phase.
 
 ### Calibration

@@ -24,9 +24,9 @@ rin vrefs vin 1k
 
 * bias, clock and core as in the filter, trim code 32, calibration switches open
 xbias en vref ibias1 ibias2 itrim1 itrim2 ok vdd vss bias
-xclock clk run p1 p1b p2 p2b ck vdd vss clockgen
+xclock clk run p1 p1b p2 p2b p1a p1ab p2a p2ab ck vdd vss clockgen
 cck ck vss 50f
-xcore vin vout vref p1 p1b p2 p2b vss vss ibias1 ibias2 itrim1 itrim2
+xcore vin vout vref p1 p1b p2 p2b p1a p1ab p2a p2ab vss vss ibias1 ibias2 itrim1 itrim2
 + vss vss vss vss vss vdd vss vss vss vss vss vdd
 + sign1 sign2 n1 v1 n2 vdd vss filter_core
 

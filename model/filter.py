@@ -29,6 +29,11 @@ TRIM_BITS = 6
 
 SOURCES = ("cin", "cfb", "ccp", "cdamp", "oa1_int", "oa1_hold", "oa2_int", "oa2_hold")
 
+# cfb and cdamp are the input branch's circuit on vout, and ccp samples v1 before it transfers
+BRANCH_KINDS = {"cin": "transfer", "cfb": "transfer", "ccp": "sampling", "cdamp": "transfer"}
+CHARGE_TERMS = 4
+NO_CHARGE = (0.0, 0.0, 0.0, 0.0)
+
 
 class ModelError(Exception):
     pass
@@ -89,16 +94,27 @@ def settle(start, final, seconds, phase):
     return final - math.copysign(linear * math.exp(-(seconds - slewing) / phase.tau), step)
 
 
-def held_output(amplifier, feedback, total, charge, driven, noise=0.0):
+def cubic(terms, v):
+    q0, q1, q2, q3 = terms
+    return q0 + v * (q1 + v * (q2 + v * q3))
+
+
+def cubic_slope(terms, v):
+    _, q1, q2, q3 = terms
+    return q1 + v * (2 * q2 + v * 3 * q3)
+
+
+def held_output(amplifier, feedback, total, charge, driven, noise=0.0, across=NO_CHARGE):
     """Output that meets charge conservation on a virtual ground held at offset + noise - g(v).
 
-    total * vn - feedback * v - driven = charge, with total = feedback / beta.
+    total * vn - feedback * v - driven - cubic(across, v) = charge, with total = feedback / beta,
+    where across holds the switch charge of a branch that follows the output.
     """
     v = (total * (amplifier.offset + noise) - driven - charge) / feedback
     for _ in range(20):
         vn = amplifier.offset + noise - amplifier.input_error(v)
-        mismatch = total * vn - feedback * v - driven - charge
-        slope = -total / amplifier.gain_at(v) - feedback
+        mismatch = total * vn - feedback * v - driven - cubic(across, v) - charge
+        slope = -total / amplifier.gain_at(v) - feedback - cubic_slope(across, v)
         correction = mismatch / slope
         v -= correction
         if abs(correction) < 1e-12:
@@ -107,12 +123,20 @@ def held_output(amplifier, feedback, total, charge, driven, noise=0.0):
 
 
 class Biquad:
-    """The filter about vref: OA1 integrates on CA in phase 2, OA2 on CB with cdamp in phase 1."""
+    """The filter about vref: OA1 integrates on CA in phase 2, OA2 on CB with cdamp in phase 1.
+
+    charge maps a branch to q0 to q3 of its switch charge over its capacitance (V) against the
+    level it samples, so that the branch moves C (v + q(v)) where an ideal one moves C v.
+    """
 
     def __init__(self, oa1, oa2, units=None, unit_f=UNIT_F, temperature_c=27.0, clock_hz=CLOCK_HZ,
-                 phase_s=None):
+                 phase_s=None, charge=None):
         units = units or coefficients.units_in_netlist(ROOT / "cells" / "filter.spice")
         self.c = {name: count * unit_f for name, count in units.items()}
+        charge = charge or {}
+        self.error = {name: tuple(float(q) for q in charge.get(name, NO_CHARGE)) for name in BRANCH_KINDS}
+        if any(len(terms) != CHARGE_TERMS for terms in self.error.values()):
+            raise ModelError(f"the switch charge of a branch needs q0 to q{CHARGE_TERMS - 1}")
         self.oa1, self.oa2 = oa1, oa2
         self.kelvin = temperature_c + 273.15
         self.clock_hz = clock_hz
@@ -120,7 +144,7 @@ class Biquad:
 
     def run(self, vin, noise=None):
         """vout in phase 2 of each period for vin sampled at the end of phase 2 (both about vref)."""
-        c = self.c
+        c, error = self.c, self.error
         oa1, oa2 = self.oa1, self.oa2
         count = len(vin)
         noise = noise or {}
@@ -129,6 +153,7 @@ class Biquad:
 
         # feedback capacitors and every capacitor on each virtual ground, from the measured betas
         fb2 = c["cb"] + c["cdamp"]
+        damping = tuple(c["cdamp"] * q for q in error["cdamp"])
         total1_int, total1_hold = c["ca"] / oa1.integrating.beta, c["ca"] / oa1.holding.beta
         total2_int, total2_hold = fb2 / oa2.integrating.beta, c["cb"] / oa2.holding.beta
 
@@ -146,7 +171,8 @@ class Biquad:
             vout[k] = v2
 
             node = q_ca + (total1_hold - c["ca"]) * vn1 + kicks["cin"][k] + kicks["cfb"][k]
-            driven = c["cin"] * vin[k] + c["cfb"] * v2
+            driven = (c["cin"] * (vin[k] + cubic(error["cin"], vin[k]))
+                      + c["cfb"] * (v2 + cubic(error["cfb"], v2)))
             final = held_output(oa1, c["ca"], total1_int, node, driven, kicks["oa1_int"][k])
             v1 = settle(v1, final, self.phase_s, oa1.integrating)
             vn1 = (node + c["ca"] * v1 + driven) / total1_int
@@ -160,10 +186,12 @@ class Biquad:
             vn1 = (node + c["ca"] * v1) / total1_hold
             q_ca = c["ca"] * (vn1 - v1)
 
-            node = q_cb + (total2_hold - c["cb"]) * vn2 - c["ccp"] * sampled_v1 + kicks["ccp"][k] + kicks["cdamp"][k]
-            final = held_output(oa2, fb2, total2_int, node, 0.0, kicks["oa2_int"][k])
+            sampled = c["ccp"] * (sampled_v1 + cubic(error["ccp"], sampled_v1))
+            node = q_cb + (total2_hold - c["cb"]) * vn2 - sampled + kicks["ccp"][k] + kicks["cdamp"][k]
+            # cdamp samples the output it drives, so its charge enters the balance that sets that output
+            final = held_output(oa2, fb2, total2_int, node, 0.0, kicks["oa2_int"][k], damping)
             v2 = settle(v2, final, self.phase_s, oa2.integrating)
-            vn2 = (node + fb2 * v2) / total2_int
+            vn2 = (node + fb2 * v2 + cubic(damping, v2)) / total2_int
             q_cb = c["cb"] * (vn2 - v2)
         return vout
 
@@ -288,6 +316,8 @@ def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_perio
     spurs = np.delete(clean[1:], cycles - 1)
     result = {"tone_hz": tone_hz, "sfdr_db": 10 * math.log10(signal / spurs.max()),
               "spectrum_db": 10 * np.log10(clean / signal + 1e-30)}
+    for order in (2, 3):
+        result[f"h{order}_dbc"] = result["spectrum_db"][alias(order * cycles, count)]
     if noise:
         noisy = power(biquad.noise_record(total, np.random.default_rng(seed)))
         band = np.arange(len(noisy)) * biquad.clock_hz / count <= BAND_HZ
@@ -295,6 +325,12 @@ def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_perio
         result["floor_db"] = 10 * math.log10((noisy[band] - clean[band]).mean() / signal)
         result["noisy_spectrum_db"] = 10 * np.log10(noisy / noisy[cycles] + 1e-30)
     return result
+
+
+def alias(cycles, count):
+    """Bin of a tone of the given cycles in a record of count samples, folded into 0 to count / 2."""
+    folded = cycles % count
+    return min(folded, count - folded)
 
 
 def record_length(biquad, noise_vrms, level_dbfs=-6.0, floor_db=-90.0, shortest=65536):
@@ -350,6 +386,13 @@ def load_parameters(path):
     if not levels[0] < result["vref"] < levels[-1]:
         raise ModelError(f"{path}: the A0 sweep does not cross vref")
     result["a0"] = {"vout": levels, "a0": gains}
+    charge = entry(data, "branch_charge", "")
+    result["branch_charge"] = {}
+    for kind in sorted(set(BRANCH_KINDS.values())):
+        terms = entry(charge, kind, "branch_charge.")
+        if not isinstance(terms, list) or len(terms) != CHARGE_TERMS:
+            raise ModelError(f"{path}: branch_charge.{kind} must list q0 to q{CHARGE_TERMS - 1}")
+        result["branch_charge"][kind] = [number(v, f"branch_charge.{kind}", positive=False) for v in terms]
     configs = entry(data, "configs", "")
     result["configs"] = {}
     for name in ("oa1_int", "oa1_hold", "oa2_int", "oa2_hold"):
@@ -371,7 +414,8 @@ def biquad_from(parameters, offsets=(0.0, 0.0)):
     amplifiers = [Amplifier(level, gain, phase(f"{name}_int"), phase(f"{name}_hold"),
                             parameters["vn_100k_nv"] * 1e-9, offset)
                   for name, offset in zip(("oa1", "oa2"), offsets)]
-    return Biquad(*amplifiers, temperature_c=parameters["temp"])
+    charge = {name: parameters["branch_charge"][kind] for name, kind in BRANCH_KINDS.items()}
+    return Biquad(*amplifiers, temperature_c=parameters["temp"], charge=charge)
 
 
 def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, reference_hz=100e3, record=None):
@@ -390,6 +434,8 @@ def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, r
         "noise_opamp_uvrms": math.sqrt(sum(noise[n] ** 2 for n in SOURCES[4:])) * 1e6,
         "dr_db": 20 * math.log10(FULL_SCALE_PEAK / math.sqrt(2) / noise["total"]),
         "sfdr_db": spurs["sfdr_db"],
+        "h2_dbc": spurs["h2_dbc"],
+        "h3_dbc": spurs["h3_dbc"],
         "sfdr_floor_db": spurs["floor_db"],
         "sfdr_tone_khz": spurs["tone_hz"] / 1e3,
         "sfdr_record": count,

@@ -1,4 +1,4 @@
-"""Op-amp parameters at one corner for the filter model, from the extracted op-amp."""
+"""Op-amp and branch-charge parameters at one corner for the filter model, from the extracted op-amp."""
 
 import json
 import math
@@ -40,6 +40,22 @@ SLEW_GUARD_S = 2e-9
 # The step response of a linear two-pole loop of 55 to 76 degrees margin peaks at 0.69 to 0.76 of
 # the one-pole slope STEP_V * 2 pi ugf, so a slope above 0.6 of it is taken as linear settling.
 SLEW_LIMIT_FRACTION = 0.6
+
+# model/branch_charge.sp holds one level in each 300 ns block after three blocks at the first level.
+# Samples are taken late in each phase, when p2 has run from about 5 to 40 ns of a period and p1
+# from 55 to 90 ns.
+BLOCK_S = 300e-9
+PERIOD_S = 100e-9
+LEAD_BLOCKS = 3
+LEVEL_COUNT = 9
+LATE_P2_S = 40e-9
+LATE_P1_S = 90e-9
+BRANCH_UNITS = 2
+INTEGRATOR_UNITS = 11
+CHARGE_ORDER = 3
+CHARGE_NAMES = ["time", "v(level)", "v(p1)", "v(p2)", "v(v1)", "v(n1)", "v(v2)", "v(n2)", "v(vref)"]
+LEAD_TOLERANCE_V = 0.1e-3
+FIT_TOLERANCE_V = 0.1e-3
 
 PROBE_LINE = re.compile(r"^(vt[1-6]) \S+ \S+ dc 0 ac 1$")
 FIGURE_LINE = re.compile(r"^(\w+)\s*=\s*(.*)$")
@@ -162,16 +178,22 @@ def a0_points(deck, text):
     return {"vout": vout, "a0": gain}
 
 
-def read_waveforms(path):
+def read_table(path, expected, deck):
     lines = path.read_text().splitlines()
-    names = lines[0].split()
-    expected = ["time"] + [f"v(o{k})" for k in range(1, 7)] + ["v(vref)"]
+    names = lines[0].split() if lines else []
     if names != expected:
-        raise ParameterError(f"opamp_slew: {path.name} holds {names}, expected {expected}")
-    data = np.loadtxt(lines[1:], ndmin=2)
+        raise ParameterError(f"{deck}: {path.name} holds {names}, expected {expected}")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except ValueError:
+        raise ParameterError(f"{deck}: {path.name} is garbled") from None
     if data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
-        raise ParameterError(f"opamp_slew: {path.name} is garbled")
+        raise ParameterError(f"{deck}: {path.name} is garbled")
     return data
+
+
+def read_waveforms(path):
+    return read_table(path, ["time"] + [f"v(o{k})" for k in range(1, 7)] + ["v(vref)"], "opamp_slew")
 
 
 # slew
@@ -214,6 +236,102 @@ def check_slewed(name, rate_v_us, ugf_mhz):
     if rate_v_us >= SLEW_LIMIT_FRACTION * linear:
         raise ParameterError(f"opamp_slew: {name} peaks at {rate_v_us:.1f} V/us against "
                              f"{linear:.1f} V/us of linear settling, so it did not slew")
+
+
+# branch charge
+
+def branch_transfers(data, kind):
+    """Level, charge error and mean integrator voltage of each transfer, all about vref.
+
+    A transfer branch moves C (v - vn) onto its integrator in p2, and a sampling branch moves
+    C (v + vn) off it in p1, where vn is the virtual ground's distance from vref when the transfer
+    ends. The error is what moves beyond that, over C. The integrator's charge is read from the
+    voltage across its 11 units late in the phase before and after each transfer.
+    """
+    if kind == "transfer":
+        out, node, sign = 4, 5, 1
+        before, end, sampled = LATE_P1_S, PERIOD_S + LATE_P2_S, PERIOD_S + LATE_P2_S
+    else:
+        out, node, sign = 6, 7, -1
+        before, end, sampled = LATE_P2_S, LATE_P1_S, LATE_P2_S
+    time = data[:, 0]
+    across = data[:, out] - data[:, node]
+    ground = data[:, node] - data[:, 8]
+    level = data[:, 1] - data[:, 8]
+
+    levels, errors, held = [], [], []
+    for block in range(LEAD_BLOCKS - 1, LEAD_BLOCKS + LEVEL_COUNT):
+        for period in range(2):
+            start = block * BLOCK_S + period * PERIOD_S
+            first, last = start + before, start + before + PERIOD_S
+            moved = sign * INTEGRATOR_UNITS / BRANCH_UNITS * (np.interp(first, time, across) -
+                                                              np.interp(last, time, across))
+            sample = np.interp(start + sampled, time, level)
+            levels.append(sample)
+            errors.append(moved - sample + sign * np.interp(start + end, time, ground))
+
+            inside = (time > first) & (time < last)
+            span = np.concatenate([[first], time[inside], [last]])
+            values = np.interp(span, time, across)
+            held.append(np.sum(np.diff(span) * (values[1:] + values[:-1]) / 2) / PERIOD_S)
+    return np.array(levels), np.array(errors), np.array(held)
+
+
+def check_charge_record(data):
+    """The record spans every block, p2 and p1 are on where samples are taken, and the level steps."""
+    time = data[:, 0]
+    blocks = LEAD_BLOCKS + LEVEL_COUNT
+    if abs(time[-1] - blocks * BLOCK_S) > PERIOD_S / 10:
+        raise ParameterError(f"branch_charge: the record ends at {time[-1] * 1e6:.3f} us, "
+                             f"not after {blocks} blocks of {BLOCK_S * 1e9:.0f} ns")
+    supply = max(np.max(data[:, 2]), np.max(data[:, 3]))
+    periods = np.arange(blocks * round(BLOCK_S / PERIOD_S)) * PERIOD_S
+    for name, on, off, offset in [("p2", 3, 2, LATE_P2_S), ("p1", 2, 3, LATE_P1_S)]:
+        high = np.interp(periods + offset, time, data[:, on])
+        low = np.interp(periods + offset, time, data[:, off])
+        if np.min(high) < 0.9 * supply or np.max(low) > 0.1 * supply:
+            raise ParameterError(f"branch_charge: {name} is not alone on {offset * 1e9:.0f} ns into each period")
+    steps = np.interp(np.arange(LEAD_BLOCKS, blocks) * BLOCK_S + LATE_P2_S, time, data[:, 1])
+    if np.any(np.diff(steps) <= 1e-3):
+        raise ParameterError("branch_charge: the level does not rise from block to block")
+
+
+def charge_fit(levels, errors, held):
+    """q0 to q3 of the charge error over C against level, apart from the integrator's own creep.
+
+    Between transfers the voltage across each integrator creeps by about 0.04% of itself a period,
+    at tt, slow and fast alike, so it is not junction leakage. That belongs to the integrator and
+    not to the branch, so the mean of that voltage over each transfer is fitted alongside the
+    polynomial.
+    """
+    columns = np.column_stack([levels**k for k in range(CHARGE_ORDER + 1)] + [held])
+    solution, *_ = np.linalg.lstsq(columns, errors, rcond=None)
+    residual = errors - columns @ solution
+    rms = float(np.sqrt(np.mean(residual**2)))
+    if rms > FIT_TOLERANCE_V:
+        raise ParameterError(f"branch_charge: the fit leaves {rms * 1e3:.3f} mV rms, "
+                             f"more than {FIT_TOLERANCE_V * 1e3:.3f} mV")
+    return [float(value) for value in solution[:CHARGE_ORDER + 1]], rms
+
+
+def branch_charge(data):
+    """Polynomial of each kind of branch, and the levels and errors it was fitted to."""
+    check_charge_record(data)
+    result = {}
+    for kind in ("transfer", "sampling"):
+        levels, errors, held = branch_transfers(data, kind)
+
+        # the last lead block must already give what the first measured block gives
+        lead = np.abs(errors[:2] - errors[2:4])
+        if np.max(lead) > LEAD_TOLERANCE_V:
+            raise ParameterError(f"branch_charge: {kind} branch still moves {np.max(lead) * 1e3:.3f} mV "
+                                 f"between the last lead block and the first level")
+        coefficients, rms = charge_fit(levels[2:], errors[2:], held[2:])
+        result[kind] = coefficients
+        result[f"{kind}_rms_v"] = rms
+        result[f"{kind}_v"] = errors[2:].tolist()
+    result["level_v"] = levels[2:].tolist()
+    return result
 
 
 # measurement
@@ -264,7 +382,11 @@ def measure(header, netlist, folder, root):
     text = bench("opamp_trim", root / "benches/opamp_trim.sp")
     trim = figures("opamp_trim", text, {"step_mv": 1, "halfspan_mv": 1})
 
-    return {"a0": a0, "configs": configs, "vn_100k_nv": noise,
+    # switch charge of each kind of branch
+    bench("branch_charge", root / "model/branch_charge.sp")
+    charge = branch_charge(read_table(folder / "charge.txt", CHARGE_NAMES, "branch_charge"))
+
+    return {"a0": a0, "configs": configs, "vn_100k_nv": noise, "branch_charge": charge,
             "opamp_supply_ua": supply["opamp_supply_ua"][0], "bias_supply_ua": supply["bias_supply_ua"][0],
             "trim_step_mv": trim["step_mv"][0], "trim_halfspan_mv": trim["halfspan_mv"][0]}
 

@@ -20,11 +20,12 @@ def amplifier(gain, integrating_beta, ugf=FAST, slew=1e15, noise=0.0):
                            model.Phase(ugf, integrating_beta, slew), model.Phase(ugf, 1.0, slew), noise)
 
 
-def biquad(gain=1e12, ugf=FAST, noise=0.0):
+def biquad(gain=1e12, ugf=FAST, noise=0.0, charge=None):
     """The filter with no parasitic capacitance, so that each beta is set by the branches alone."""
     beta1 = UNITS["ca"] / (UNITS["ca"] + UNITS["cin"] + UNITS["cfb"])
     beta2 = (UNITS["cb"] + UNITS["cdamp"]) / (UNITS["cb"] + UNITS["cdamp"] + UNITS["ccp"])
-    return model.Biquad(amplifier(gain, beta1, ugf, noise=noise), amplifier(gain, beta2, ugf, noise=noise), UNITS)
+    return model.Biquad(amplifier(gain, beta1, ugf, noise=noise), amplifier(gain, beta2, ugf, noise=noise), UNITS,
+                        charge=charge)
 
 
 def transfer(filter_model, count=2048):
@@ -81,6 +82,57 @@ def test_tone_gains_of_the_ideal_filter():
     for tone in tones:
         expected = 20 * np.log10(abs(coefficients.response(K1, K4, K5, K6, tone)))
         assert gains[tone] == pytest.approx(expected, abs=1e-6)
+
+
+# switch charge
+
+def test_zero_charge_changes_no_sample():
+    level = np.linspace(-0.5, 0.5, 101)
+    bent = model.Amplifier(level, 3000 * (1 - (level / 0.6) ** 2), model.Phase(20e6, 0.73, 30e6),
+                           model.Phase(25e6, 0.95, 30e6), 16e-9, 0.4e-3)
+    plain = model.Biquad(bent, bent, UNITS)
+    zero = model.Biquad(bent, bent, UNITS, charge={name: [0.0] * 4 for name in model.BRANCH_KINDS})
+    count = 2048
+    vin = 0.125 * np.sin(2 * np.pi * 41 / count * np.arange(count))
+    kicks = plain.noise_record(count, np.random.default_rng(1))
+    assert np.array_equal(plain.run(vin, kicks), zero.run(vin, kicks))
+
+
+@pytest.mark.parametrize("branch", ["cin", "cfb", "ccp", "cdamp"])
+@pytest.mark.parametrize("slope", [0.02, -0.03])
+def test_linear_charge_scales_its_branch(branch, slope):
+    freq, spectrum = transfer(biquad(charge={branch: [0.0, slope, 0.0, 0.0]}))
+    scaled = dict(zip(("cin", "cfb", "ccp", "cdamp"), (K1, K4, K5, K6)))
+    scaled[branch] *= 1 + slope
+    expected = coefficients.response(scaled["cin"], scaled["cfb"], scaled["ccp"], scaled["cdamp"], freq)
+    assert np.max(np.abs(spectrum - expected)) < 1e-9
+    assert np.max(np.abs(spectrum - coefficients.response(K1, K4, K5, K6, freq))) > 0.01
+
+
+def test_linear_input_charge_sets_the_dc_gain():
+    vin = np.full(400, 0.1)
+    out = biquad(charge={"cin": [0.0, 0.02, 0.0, 0.0]}).run(vin)
+    assert out[-1] == pytest.approx(-0.1 * (UNITS["cin"] * 1.02) / UNITS["cfb"], rel=1e-9)
+
+
+def test_constant_input_charge_offsets_the_output():
+    out = biquad(charge={"cin": [1e-3, 0.0, 0.0, 0.0]}).run(np.zeros(400))
+    assert out[-1] == pytest.approx(-1e-3 * UNITS["cin"] / UNITS["cfb"], rel=1e-9)
+
+
+@pytest.mark.parametrize("order, term", [(2, 0.02), (3, 0.5)])
+def test_curved_input_charge_gives_its_harmonic(order, term):
+    """v + q v^2 holds q A^2 / 2 at twice the tone, and v + q v^3 holds q A^3 / 4 at three times it."""
+    count, cycles = 4096, 41
+    terms = [0.0] * 4
+    terms[order] = term
+    result = model.sfdr(biquad(charge={"cin": terms}), count=count, cycles=cycles, noise=False)
+    amplitude = model.FULL_SCALE_PEAK * 10 ** (-6 / 20)
+    tone = cycles * model.CLOCK_HZ / count
+    gain = abs(coefficients.response(K1, K4, K5, K6, np.array([tone, order * tone])))
+    expected = 20 * np.log10(term * amplitude ** (order - 1) / 2 ** (order - 1) * gain[1] / gain[0])
+    assert result[f"h{order}_dbc"] == pytest.approx(expected, abs=0.1)
+    assert result["sfdr_db"] == pytest.approx(-expected, abs=0.1)
 
 
 # settling

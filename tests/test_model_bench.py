@@ -42,7 +42,7 @@ def measured():
     configs.update(CASE["configs"])
     return {"a0": CASE["a0"], "configs": configs, "vn_100k_nv": CASE["vn_100k_nv"],
             "trim_step_mv": CASE["trim_step_mv"], "trim_halfspan_mv": CASE["trim_halfspan_mv"],
-            "opamp_supply_ua": 140.0, "bias_supply_ua": 60.0}
+            "opamp_supply_ua": 140.0, "bias_supply_ua": 60.0, "branch_charge": CASE["branch_charge"]}
 
 
 def test_the_bench_prints_both_corners_and_every_parameter(monkeypatch, tmp_path, capsys):
@@ -52,7 +52,8 @@ def test_the_bench_prints_both_corners_and_every_parameter(monkeypatch, tmp_path
         "corner_khz": 503.0, "gain_100k_db": -0.01, "gain_400k_db": -1.5, "gain_500k_db": -3.0,
         "gain_600k_db": -4.9, "power_mw": 0.79, "done_us": 15.3})
     monkeypatch.setattr(bench.model, "sfdr", lambda *args, **kwargs: {
-        "tone_hz": 99.9e3, "sfdr_db": 80.0, "floor_db": -100.0, "spectrum_db": None})
+        "tone_hz": 99.9e3, "sfdr_db": 80.0, "floor_db": -100.0, "spectrum_db": None, "h2_dbc": -80.0,
+        "h3_dbc": -90.0})
     assert bench.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     model_khz = float(printed["model_corner_khz"])
@@ -64,7 +65,9 @@ def test_the_bench_prints_both_corners_and_every_parameter(monkeypatch, tmp_path
             assert f"{key}_{name}" in printed
     for name in ("sfdr_db", "noise_uvrms", "dr_db", "a0_db", "vn_100k_nv", "trim_step_mv"):
         assert name in printed
-    assert json.loads((tmp_path / "params.json").read_text())["vref"] == 0.65
+    written = json.loads((tmp_path / "params.json").read_text())
+    assert written["vref"] == 0.65
+    assert written["branch_charge"] == CASE["branch_charge"]
 
 
 def test_a_failed_simulation_fails_the_bench(monkeypatch, tmp_path, capsys):

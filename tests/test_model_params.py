@@ -1,9 +1,12 @@
+import json
 import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from filter import coefficients
+from model import filter as model
 from model import params
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -194,3 +197,153 @@ def test_linear_settling_is_refused():
     linear = 0.4 * 2 * math.pi * 33.5
     with pytest.raises(params.ParameterError, match="did not slew"):
         params.check_slewed("oa1_int", 0.7 * linear, 33.5)
+
+
+# branch charge
+
+TRANSFER_Q = [-0.7e-3, 0.8e-3, 1.5e-3, -6e-3]
+SAMPLING_Q = [1.1e-3, -0.5e-3, -2e-3, 4e-3]
+
+
+def charge_record(transfer=TRANSFER_Q, sampling=SAMPLING_Q, creep=0.0, step=0.5e-9, supply=1.2):
+    """The deck's record built by hand: each transfer moves C (v + q(v)) about a virtual ground
+    0.4 mV above vref (transfer) or 0.3 mV below it (sampling), and the voltage across each
+    integrator creeps by creep of itself a second."""
+    time = np.arange(0, 12 * params.BLOCK_S + step / 2, step)
+    block = np.floor((time + 25e-9) / params.BLOCK_S)
+    level = -0.25 + 0.0625 * np.clip(block - params.LEAD_BLOCKS, 0, params.LEVEL_COUNT - 1)
+    within = time % params.PERIOD_S
+    p2 = np.where((within > 5e-9) & (within < 50e-9), supply, 0.0)
+    p1 = np.where(within > 55e-9, supply, 0.0)
+    ratio = params.BRANCH_UNITS / params.INTEGRATOR_UNITS
+    ground1, ground2 = 0.4e-3, -0.3e-3
+
+    across1 = np.zeros_like(time)
+    across2 = np.zeros_like(time)
+    for k in range(1, len(time)):
+        in_block = time[k] % params.BLOCK_S
+        phase = time[k] % params.PERIOD_S
+        held1 = across1[k - 1] * (1 - creep * step)
+        held2 = across2[k - 1] * (1 - creep * step)
+        if abs(phase - 20e-9) < step / 2:
+            held1 -= ratio * (level[k] + np.polynomial.polynomial.polyval(level[k], transfer) - ground1)
+        if abs(phase - 70e-9) < step / 2:
+            sample = level[k - 30]
+            held2 += ratio * (sample + np.polynomial.polynomial.polyval(sample, sampling) + ground2)
+        across1[k] = 0.0 if 11e-9 <= in_block <= 71e-9 else held1
+        across2[k] = 0.0 if in_block >= 261e-9 or in_block <= 21e-9 else held2
+    vref = np.full_like(time, VREF)
+    n1, n2 = vref + ground1, vref + ground2
+    return np.column_stack([time, vref + level, p1, p2, n1 + across1, n1, n2 + across2, n2, vref])
+
+
+def test_branch_charge_recovers_each_polynomial():
+    result = params.branch_charge(charge_record())
+    assert result["transfer"] == pytest.approx(TRANSFER_Q, abs=1e-9)
+    assert result["sampling"] == pytest.approx(SAMPLING_Q, abs=1e-9)
+    assert result["level_v"][0] == pytest.approx(-0.25)
+    assert result["level_v"][-1] == pytest.approx(0.25)
+    assert len(result["transfer_v"]) == 2 * params.LEVEL_COUNT
+
+
+def test_branch_charge_sets_the_integrator_creep_apart():
+    result = params.branch_charge(charge_record(creep=3e3))
+    assert result["transfer"] == pytest.approx(TRANSFER_Q, abs=2e-6)
+    assert result["sampling"] == pytest.approx(SAMPLING_Q, abs=2e-6)
+
+
+def test_ideal_branches_give_no_charge():
+    result = params.branch_charge(charge_record([0.0] * 4, [0.0] * 4))
+    assert result["transfer"] == pytest.approx([0.0] * 4, abs=1e-9)
+    assert result["sampling"] == pytest.approx([0.0] * 4, abs=1e-9)
+
+
+def test_swapped_phases_are_refused():
+    data = charge_record()
+    with pytest.raises(params.ParameterError, match="not alone"):
+        params.branch_charge(data[:, [0, 1, 3, 2, 4, 5, 6, 7, 8]])
+
+
+def test_short_record_is_refused():
+    data = charge_record()
+    with pytest.raises(params.ParameterError, match="record ends"):
+        params.branch_charge(data[data[:, 0] < 11 * params.BLOCK_S])
+
+
+def test_level_that_does_not_step_is_refused():
+    data = charge_record()
+    data[:, 1] = VREF
+    with pytest.raises(params.ParameterError, match="does not rise"):
+        params.branch_charge(data)
+
+
+def test_unsettled_lead_is_refused():
+    data = charge_record()
+    lead = data[:, 0] < params.LEAD_BLOCKS * params.BLOCK_S
+    data[lead, 4] += 1e-4 * data[lead, 0] / params.PERIOD_S
+    with pytest.raises(params.ParameterError, match="lead block"):
+        params.branch_charge(data)
+
+
+def test_scattered_charge_is_refused():
+    data = charge_record()
+    rng = np.random.default_rng(1)
+    later = data[:, 0] >= (params.LEAD_BLOCKS + 1) * params.BLOCK_S
+    data[later, 6] += np.repeat(rng.normal(0, 1e-4, 300), 100)[:later.sum()]
+    with pytest.raises(params.ParameterError, match="rms"):
+        params.branch_charge(data)
+
+
+def test_charge_table_must_hold_its_columns(tmp_path):
+    path = tmp_path / "charge.txt"
+    path.write_text(" " + " ".join(params.CHARGE_NAMES) + "\n 0 1 2 3 4 5 6 7 8\n")
+    assert params.read_table(path, params.CHARGE_NAMES, "branch_charge").shape == (1, 9)
+    path.write_text(" time v(level) v(p1)\n 0 1 2\n")
+    with pytest.raises(params.ParameterError, match="expected"):
+        params.read_table(path, params.CHARGE_NAMES, "branch_charge")
+    path.write_text(" " + " ".join(params.CHARGE_NAMES) + "\n 0 1 2 3 x 5 6 7 8\n")
+    with pytest.raises(params.ParameterError, match="garbled"):
+        params.read_table(path, params.CHARGE_NAMES, "branch_charge")
+
+
+def test_charge_deck_has_the_units_the_fit_assumes():
+    units = coefficients.units_in_netlist(ROOT / "model/branch_charge.sp")
+    assert units == {"cin": params.BRANCH_UNITS, "ccp": params.BRANCH_UNITS,
+                     "ca": params.INTEGRATOR_UNITS, "cb": params.INTEGRATOR_UNITS}
+    deck = (ROOT / "model/branch_charge.sp").read_text()
+    blocks = params.LEAD_BLOCKS + params.LEVEL_COUNT
+    assert f"tran 0.1n {blocks * params.BLOCK_S * 1e6:.1f}u 0 1n" in deck
+    assert deck.count("300n)") == 4
+
+
+# branch charge in the parameter file
+
+CASE = ROOT / "tests" / "cases" / "model_params.json"
+
+
+def test_parameter_file_gives_each_branch_its_kind():
+    parameters = model.load_parameters(CASE)
+    case = json.loads(CASE.read_text())["branch_charge"]
+    assert parameters["branch_charge"] == {"transfer": case["transfer"], "sampling": case["sampling"]}
+    biquad = model.biquad_from(parameters)
+    for name in ("cin", "cfb", "cdamp"):
+        assert biquad.error[name] == tuple(case["transfer"])
+    assert biquad.error["ccp"] == tuple(case["sampling"])
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda p: p.pop("branch_charge"), "branch_charge is missing"),
+    (lambda p: p["branch_charge"].pop("sampling"), "branch_charge.sampling is missing"),
+    (lambda p: p["branch_charge"].update(transfer="-0.7e-3"), "q0 to q3"),
+    (lambda p: p["branch_charge"]["transfer"].__setitem__(2, "1e-3"), "branch_charge.transfer is not a finite"),
+    (lambda p: p["branch_charge"]["sampling"].__setitem__(0, math.nan), "branch_charge.sampling is not a finite"),
+    (lambda p: p["branch_charge"]["transfer"].pop(), "q0 to q3"),
+    (lambda p: p["branch_charge"]["sampling"].append(1e-3), "q0 to q3"),
+])
+def test_bad_branch_charge_fails(tmp_path, change, message):
+    parameters = json.loads(CASE.read_text())
+    change(parameters)
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(model.ModelError, match=message):
+        model.load_parameters(path)

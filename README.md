@@ -222,6 +222,13 @@ the slew rate, and the holding op-amp settles the same way in its own loop. With
 model gives exactly H(z) of the coefficient script, and with a constant A0 it gives the closed form
 of the finite-gain biquad (`tests/test_model.py`).
 
+Each branch moves C (v + q(v)) onto its integrating node where an ideal one moves C v, with q(v) a
+cubic in the level v that the branch samples, measured at the corner on its switches. The model adds
+it in the step in which the branch's switches open: cin on vin and cfb on vout in phase 2, ccp on
+the v1 it sampled when that charge reaches CB in phase 1, and cdamp on the output it follows in
+phase 1, where it enters the charge balance that sets that output. With every coefficient at zero
+the model gives the same samples as without switch charge.
+
 Noise is folded into the band from the model's own impulse responses. Each branch leaves a charge of
 variance 2kTC a period on its integrating node, and each op-amp's input noise at 100 kHz is sampled
 in each phase with the noise bandwidth pi/2 ugf of its loop. The op-amp figure uses the 100 kHz
@@ -236,12 +243,41 @@ The model bench (`model/bench.py`, bench `model` in `signoff/filter.toml`) makes
 at the corner it runs at, through the header and netlists that signoff hands it, with the op-amp as
 its merged extraction: A0 against output voltage from an inverting stage that keeps both inputs on
 vref (`model/a0_sweep.sp`), the loop unity-gain frequency of each configuration from
-`benches/opamp_pm.sp` as it is, GB at 5 MHz and the slew rate from the same circuit with a 0.4 V step
-on each probe source, the input noise from `benches/opamp_noise.sp` and the trim step from
-`benches/opamp_trim.sp`. It then runs the whole filter on transistors at the same corner with four
-tones of 30 mV (100, 400, 500 and 600 kHz) on a 10 us record after calibration (`model/tones.sp`),
-and takes both corners with the same 4-tone method against the 100 kHz gain. corner_error_pct is the
-magnitude of their difference over the transistors' corner.
+`benches/opamp_pm.sp` as it is, GB at 5 MHz and the slew rate from the same circuit with a 0.4 V
+step on each probe source, the input noise from `benches/opamp_noise.sp`, the trim step from
+`benches/opamp_trim.sp` and the switch charge from `model/branch_charge.sp`. It then runs the whole
+filter on transistors at the same corner with four tones of 30 mV (100, 400, 500 and 600 kHz) on a
+10 us record after calibration (`model/tones.sp`), and takes both corners with the same 4-tone
+method against the 100 kHz gain. corner_error_pct is the magnitude of their difference over the
+transistors' corner.
+
+`model/branch_charge.sp` drives a 2-unit copy of the input branch (whose circuit cfb and cdamp repeat
+on vout) and of the coupling branch through their own switches, on the clock generator's late and
+advanced phases, each into 11 units held at virtual ground by an op-amp. The level steps over
+vref +- 0.25 V in nine 300 ns blocks, and each block shorts the integrators and then takes two
+transfers. The charge of a transfer is read across the integrating capacitor, referred to the
+virtual ground at the end of the transfer, and fitted with a cubic. The voltage across each
+integrator also creeps by about 0.04% of itself a period at every corner, which belongs to the
+integrator, so its mean over each transfer is fitted alongside. In either kind of branch the
+signal-side switch opens onto a floating plate that is then reset to vref, so what follows the level
+comes from the capacitor and scales with it. The deck runs at reltol 1e-5, because at 1e-4 the
+charge error scattered by 25 uV rms, as much as its square term moves over the levels. At tt, q1
+and q2 at 1e-5 agree with a run at 1e-6 within 1%.
+
+| Corner | Branch | q0 (mV) | q1 (1e-3) | q2 (1e-3/V) | q3 (1e-3/V^2) | fit rms (uV) |
+|---|---|---|---|---|---|---|
+| tt | transfer | -0.719 | 0.99 | 0.71 | -8.8 | 11.8 |
+| tt | sampling | 1.128 | 1.01 | 0.68 | -9.0 | 8.2 |
+| slow | transfer | -0.153 | 0.62 | -0.47 | -0.3 | 7.9 |
+| slow | sampling | 0.131 | 0.62 | -0.53 | -0.3 | 11.9 |
+| fast | transfer | -1.163 | 0.92 | 1.84 | -6.5 | 15.9 |
+| fast | sampling | 2.596 | 0.93 | 1.79 | -6.5 | 10.7 |
+
+The table is from `model/branch_charge.sp` at each corner, run through the header and netlist that
+`signoff sim` hands a command bench (the transfer branch is cin, cfb and cdamp in the model, the
+sampling branch ccp). At tt the charge takes the model's SFDR from 85.8 to 77.8 dB (h2 from -85.8 to
+-77.8 dBc, h3 from -96.9 to -89.4 dBc) and its corner from 497.6 to 498.1 kHz (`python3
+model/filter.py` on the tt parameter file with and without the coefficients).
 
 ### Layout
 
@@ -284,13 +320,14 @@ schematic, and why the extracted netlist slows the run despite its fewer devices
 bench time-outs are 45 minutes for filter_tones and the model bench and 30 for filter_enable.
 
 The model bench at one corner spends about 3 minutes on its op-amp decks (the slew-rate transient is
-1.5 of them) and the rest on the 28 us four-tone run of the whole filter, which took 9.7 minutes at
-tt alone. With every core busy in the release run, the model bench took 14.9, 15.6 and 15.2 minutes
-at tt, slow and fast, filter_tones 19.6, 20.7 and 20.0 minutes and filter_enable 9.2 to 9.6
-minutes. The model itself, once the parameters are measured, runs at one corner in about 18 seconds
-of one core (`python3 model/filter.py params.json`), of which each 65,536-sample SFDR record (with
-and without noise) takes about 7 seconds and the noise transfers 2 seconds. A 262,144-sample record
-took 29 seconds.
+1.5 of them), 3 to 4 more on the branch-charge deck (195, 236 and 215 s at tt, slow and fast with
+other jobs on the machine) and the rest on the 28 us four-tone run of the whole filter, which took
+9.7 minutes at tt alone. With every core busy in the release run, the model bench took 14.9, 15.6
+and 15.2 minutes at tt, slow and fast, filter_tones 19.6, 20.7 and 20.0 minutes and filter_enable
+9.2 to 9.6 minutes. The model itself, once the parameters are measured, runs at one corner in about
+18 seconds of one core (`python3 model/filter.py params.json`), of which each 65,536-sample SFDR
+record (with and without noise) takes about 7 seconds and the noise transfers 2 seconds. A
+262,144-sample record took 29 seconds.
 
 `signoff run signoff/filter.toml --release -j 8` took 28.0 minutes of wall time (187 minutes of
 CPU) on 8 cores. The whole `.ci/run` on a fresh clone with an empty HOME (commit 83e37dd) took

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Model bench: op-amp parameters at this corner, the model's figures and the transistors' corner."""
+"""Model bench: op-amp parameters at this corner, the model's figures, and the transistors' corner and SFDR."""
 
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -25,6 +26,13 @@ def corner_error_pct(model_khz, transistor_khz):
     if not transistor_khz > 0 or not model_khz > 0:
         raise BenchError(f"corners of {model_khz} and {transistor_khz} kHz cannot be compared")
     return abs(model_khz - transistor_khz) / transistor_khz * 100
+
+
+def sfdr_gap_db(model_db, transistor_db):
+    """Distance of the model's SFDR from the transistors'."""
+    if not (math.isfinite(model_db) and math.isfinite(transistor_db)):
+        raise BenchError(f"SFDR of {model_db} and {transistor_db} dB cannot be compared")
+    return abs(model_db - transistor_db)
 
 
 def environment():
@@ -63,6 +71,7 @@ def run(settings):
     # the whole filter on transistors at the same corner
     (folder / "tones").mkdir(exist_ok=True)
     transistor = transistors.tone_run(header, netlist, folder / "tones", ROOT)
+    linearity = transistors.sfdr_run(header, netlist, folder / "sfdr", ROOT)
 
     figures = {
         "model_corner_khz": model_khz,
@@ -71,6 +80,11 @@ def run(settings):
         **{f"model_gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains.items()},
         **{f"transistor_{name}": value for name, value in transistor.items() if name != "corner_khz"},
         **result,
+        "sfdr_transistors_db": linearity["sfdr_db"],
+        "thd_transistors_db": linearity["thd_db"],
+        "h2_transistors_dbc": linearity["h2_dbc"],
+        "h3_transistors_dbc": linearity["h3_dbc"],
+        "sfdr_gap_db": sfdr_gap_db(result["sfdr_db"], linearity["sfdr_db"]),
         "vn_100k_nv": measured["vn_100k_nv"],
         "trim_step_mv": measured["trim_step_mv"],
         "opamp_supply_ua": measured["opamp_supply_ua"],

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Four-tone run of the whole filter at transistor level, for the model to be judged against."""
+"""Runs of the whole filter at transistor level (four tones, and one tone for SFDR) for the model to be judged against."""
 
 import re
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import tones  # noqa: E402
+from measure import sfdr, tones  # noqa: E402
 from model import spice  # noqa: E402
 
 STDCELLS = Path("ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -23,6 +23,12 @@ SECONDS = 3600
 DECK = "tones.sp"
 LOG = "tones.log"
 WAVEFORM = "vout.txt"
+SFDR_BENCH = Path("benches/filter_sfdr.sp")
+SFDR_INCLUDES = ["../cells/filter.spice", "calib_logic.spice"]
+SFDR_RELTOL = 1e-4
+SFDR_SECONDS = 3600
+SFDR_DECK = "sfdr.sp"
+SFDR_LOG = "sfdr.log"
 
 
 class ToneError(Exception):
@@ -59,19 +65,48 @@ def logic_text(root, folder):
 def compose(header, netlist, folder, root):
     root = Path(root).resolve()
     stimulus = (root / "model" / "tones.sp").read_text().split("\n", 1)[1]
+    return write_deck("* tones: whole filter at transistor level, four tones", stimulus,
+                      header, netlist, folder / DECK, root)
+
+
+def sfdr_stimulus(root):
+    """The filter_sfdr bench without its title and its own includes, which the composed deck supplies."""
+    path = Path(root) / SFDR_BENCH
+    if not path.is_file():
+        raise ToneError(f"{path} is missing")
+    body = path.read_text().split("\n", 1)[1].splitlines()
+    includes = [line.split(None, 1)[1].strip() for line in body if line.lower().startswith(".include")]
+    if includes != SFDR_INCLUDES:
+        raise ToneError(f"{path} includes {includes}, where the composed deck replaces exactly {SFDR_INCLUDES}")
+    tolerances = re.findall(r"(?im)^\.options?\b.*\breltol\s*=\s*(\S+)", "\n".join(body))
+    try:
+        tight = len(tolerances) == 1 and float(tolerances[0]) <= SFDR_RELTOL
+    except ValueError:
+        tight = False
+    if not tight:
+        raise ToneError(f"{path} sets reltol {tolerances}, where one setting of at most {SFDR_RELTOL:g} is needed")
+    return "\n".join(line for line in body if not line.lower().startswith(".include"))
+
+
+def compose_sfdr(header, netlist, folder, root):
+    root = Path(root).resolve()
+    return write_deck("* sfdr: whole filter at transistor level, one tone", sfdr_stimulus(root),
+                      header, netlist, folder / SFDR_DECK, root)
+
+
+def write_deck(title, stimulus, header, netlist, deck, root):
     stdcells = kit_root() / STDCELLS
     if not stdcells.is_file():
         raise ToneError(f"{stdcells} is missing")
     lines = [
-        "* tones: whole filter at transistor level, four tones",
+        title,
         f".include {Path(header).resolve()}",
         f".include {Path(netlist).resolve()}",
         f".include {stdcells}",
         f".include {root / 'cells' / 'filter.spice'}",
-        logic_text(root, folder),
+        logic_text(root, deck.parent),
         stimulus,
     ]
-    deck = folder / DECK
     deck.write_text("\n".join(lines))
     return deck
 
@@ -103,17 +138,20 @@ def printed(text, name, log):
         raise ToneError(f"{name} = {found[0]} is not a number\n{tail(log)}") from None
 
 
-def tone_run(header, netlist, folder, root) -> dict:
+def prepare(header, netlist, folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     for path in (header, netlist):
         if not Path(path).is_file():
             raise ToneError(f"{path} is missing")
-    deck = compose(header, netlist, folder, root)
     (folder / WAVEFORM).unlink(missing_ok=True)
+    return folder
 
-    code, text = simulate(deck, folder)
-    log = folder / LOG
+
+def checked_run(deck, folder, seconds):
+    """ngspice's printed text, once the run is known to have ended cleanly and written its waveform."""
+    code, text = simulate(deck, folder, seconds)
+    log = folder / (deck.stem + ".log")
     if code != 0:
         raise ToneError(f"ngspice ended with exit code {code}\n{tail(log)}")
     errors = spice.error_lines(text)
@@ -121,6 +159,13 @@ def tone_run(header, netlist, folder, root) -> dict:
         raise ToneError(f"ngspice: {errors[0]}\n{tail(log)}")
     if not (folder / WAVEFORM).is_file():
         raise ToneError(f"ngspice wrote no {WAVEFORM}\n{tail(log)}")
+    return text, log
+
+
+def tone_run(header, netlist, folder, root) -> dict:
+    folder = prepare(header, netlist, folder)
+    deck = compose(header, netlist, folder, root)
+    text, log = checked_run(deck, folder, SECONDS)
     power_mw = printed(text, "power_mw", log)
     done_us = printed(text, "done_us", log)
 
@@ -137,6 +182,21 @@ def tone_run(header, netlist, folder, root) -> dict:
         "power_mw": power_mw,
         "done_us": done_us,
     }
+
+
+def sfdr_run(header, netlist, folder, root) -> dict:
+    folder = prepare(header, netlist, folder)
+    deck = compose_sfdr(header, netlist, folder, root)
+    text, log = checked_run(deck, folder, SFDR_SECONDS)
+    done_us = printed(text, "done_us", log)
+    if not done_us < sfdr.FIRST * 1e6:
+        raise ToneError(f"calibration ended at {done_us} us, after the record's first sample at {sfdr.FIRST * 1e6} us")
+
+    try:
+        result = sfdr.measure_file(folder / WAVEFORM)
+    except tones.MeasureError as error:
+        raise ToneError(str(error)) from None
+    return {**result, "done_us": done_us}
 
 
 def main(argv=None):

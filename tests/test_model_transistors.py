@@ -32,7 +32,7 @@ def kit(tmp_path, monkeypatch):
 
 def project(place):
     """A project tree holding the real stimulus and logic fixture, and stand-ins for the rest."""
-    for name in ("model/tones.sp", "benches/calib_logic.spice"):
+    for name in ("model/tones.sp", "benches/calib_logic.spice", str(transistors.SFDR_BENCH)):
         (place / name).parent.mkdir(parents=True, exist_ok=True)
         (place / name).write_text((ROOT / name).read_text())
     (place / "cells").mkdir()
@@ -218,3 +218,114 @@ def test_command_line_fails_loudly(run, monkeypatch, capsys):
     monkeypatch.setattr(transistors, "ROOT", run["root"])
     assert transistors.main([str(run["header"]), str(run["netlist"]), str(run["folder"])]) == 1
     assert "error:" in capsys.readouterr().err
+
+
+# one tone for SFDR, from the filter_sfdr bench
+
+def test_sfdr_deck_is_the_bench_with_the_run_includes(run, kit):
+    run["folder"].mkdir()
+    deck = transistors.compose_sfdr(run["header"], run["netlist"], run["folder"], run["root"]).read_text()
+    lines = deck.splitlines()
+    assert lines[0].startswith("* sfdr")
+    expected = [run["header"].resolve(), run["netlist"].resolve(), kit / transistors.STDCELLS,
+                run["root"].resolve() / "cells" / "filter.spice"]
+    assert includes(deck) == [str(path) for path in expected]
+    assert deck.index("filter.spice") < deck.index(".subckt calib_logic") < deck.index("xdut vin vout")
+    assert "filter_sfdr: whole filter" not in deck
+    assert ".options reltol=1e-4" in lines
+    assert "$ROOT" not in deck
+    assert lines[-1] == ".end"
+
+
+def bench_text(root):
+    return (root / transistors.SFDR_BENCH).read_text()
+
+
+def test_sfdr_bench_with_another_include_fails(run):
+    path = run["root"] / transistors.SFDR_BENCH
+    path.write_text(bench_text(run["root"]).replace(".include calib_logic.spice", ".include calib_logic.spice\n.include extra.spice"))
+    with pytest.raises(transistors.ToneError, match="includes"):
+        transistors.sfdr_stimulus(run["root"])
+
+
+@pytest.mark.parametrize("line", ["", ".options reltol=1e-3", ".options reltol=1e-4\n.options reltol=1e-5",
+                                  ".options reltol=tight"])
+def test_sfdr_bench_needs_one_tight_reltol(run, line):
+    path = run["root"] / transistors.SFDR_BENCH
+    path.write_text(bench_text(run["root"]).replace(".options reltol=1e-4", line))
+    with pytest.raises(transistors.ToneError, match="reltol"):
+        transistors.sfdr_stimulus(run["root"])
+
+
+def test_missing_sfdr_bench_fails(run):
+    (run["root"] / transistors.SFDR_BENCH).unlink()
+    with pytest.raises(transistors.ToneError, match="filter_sfdr.sp"):
+        transistors.sfdr_stimulus(run["root"])
+
+
+def tone_waveform(folder, second_dbc=-55.0, third_dbc=-75.0, tone=100e3):
+    time = np.arange(0, 39e-6, 1e-9)
+    held = np.floor(time / PERIOD) * PERIOD
+    vout = 0.65 + 0.125 * np.sin(2 * np.pi * tone * held)
+    vout += 0.125 * 10 ** (second_dbc / 20) * np.sin(4 * np.pi * tone * held)
+    vout += 0.125 * 10 ** (third_dbc / 20) * np.sin(6 * np.pi * tone * held)
+    np.savetxt(folder / transistors.WAVEFORM, np.column_stack([time, vout]))
+
+
+SFDR_LOG = "Doing analysis at TEMP = 27.000000\ndone_us = 15.31\n"
+
+
+def fake_sfdr_ngspice(monkeypatch, log=SFDR_LOG, code=0, **waveform):
+    def simulate(deck, folder, seconds=transistors.SFDR_SECONDS):
+        assert deck.name == transistors.SFDR_DECK
+        (folder / transistors.SFDR_LOG).write_text(log)
+        if waveform.get("tone", 100e3):
+            tone_waveform(folder, **waveform)
+        return code, log
+
+    monkeypatch.setattr(transistors, "simulate", simulate)
+
+
+def test_fake_sfdr_run_gives_the_figures(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch)
+    result = transistors.sfdr_run(**run)
+    assert result["h2_dbc"] == pytest.approx(-55.0, abs=0.1)
+    assert result["h3_dbc"] == pytest.approx(-75.0, abs=0.1)
+    assert result["sfdr_db"] == pytest.approx(55.0, abs=0.1)
+    assert result["done_us"] == 15.31
+
+
+def test_sfdr_run_fails_on_error_line(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch, log=SFDR_LOG + "Error: unknown subckt: xdut.xcore.xoa1 opamp\n")
+    with pytest.raises(transistors.ToneError, match="ngspice: "):
+        transistors.sfdr_run(**run)
+
+
+def test_sfdr_run_fails_on_exit_code(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch, code=1)
+    with pytest.raises(transistors.ToneError, match="exit code 1"):
+        transistors.sfdr_run(**run)
+
+
+def test_sfdr_run_needs_done(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch, log="Doing analysis at TEMP = 27.000000\n")
+    with pytest.raises(transistors.ToneError, match="done_us"):
+        transistors.sfdr_run(**run)
+
+
+def test_calibration_ending_inside_the_record_fails(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch, log=SFDR_LOG.replace("15.31", "19.5"))
+    with pytest.raises(transistors.ToneError, match="calibration ended"):
+        transistors.sfdr_run(**run)
+
+
+def test_sfdr_run_without_waveform_fails(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch, tone=0)
+    with pytest.raises(transistors.ToneError, match="vout.txt"):
+        transistors.sfdr_run(**run)
+
+
+def test_sfdr_run_with_tone_off_its_bin_fails(run, monkeypatch):
+    fake_sfdr_ngspice(monkeypatch, tone=101e3)
+    with pytest.raises(transistors.ToneError, match="off its bin"):
+        transistors.sfdr_run(**run)

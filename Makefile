@@ -62,8 +62,20 @@ bench: rtl layout
 	signoff sim signoff/filter.toml $(BENCH) --corner $(CORNER)
 
 # whole filter at the typical corner, its judged figures as a table at the end
+# ngspice prints nothing while the transient runs, so the elapsed time is shown every minute
 demo: demo-intro setup rtl layout
-	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0 --out build/demo
+	@mkdir -p build; start=$$(date +%s); \
+	signoff sim signoff/filter.toml filter_tones --corner tt --samples 0 --out build/demo > build/demo.log 2>&1 & \
+	pid=$$!; \
+	while kill -0 $$pid 2>/dev/null; do \
+		sleep 5; elapsed=$$(( $$(date +%s) - start )); \
+		if [ $$(( elapsed % 60 )) -lt 5 ] && kill -0 $$pid 2>/dev/null; then \
+			echo "  simulating, $$(( elapsed / 60 )) min so far"; fi; \
+	done; \
+	wait $$pid; status=$$?; cat build/demo.log; \
+	elapsed=$$(( $$(date +%s) - start )); \
+	echo "the simulation took $$(( elapsed / 60 )) min $$(( elapsed % 60 )) s"; \
+	exit $$status
 	@echo
 	@echo "filter_tones at tt (transistors, op-amps from their merged extraction):"
 	@awk -F, 'NR > 1 {printf "  %-14s %10s %s\n", $$1, $$3, $$4}' build/demo/spec/values.csv

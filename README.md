@@ -262,6 +262,49 @@ the transistors' four-tone corner came out 502.75, 502.82 and 504.55 kHz and cor
 last clean-up of the model code (commit 8a9bf95) passed the same way in 31.6 minutes, over the aim
 by 1.6 minutes, with corner_error_pct 1.10, 1.00 and 1.42%.
 
+### Time step of the whole-filter runs
+
+We profiled one filter_tones run at tt with ngspice's own counters (`rusage all` after the tran)
+and the time column of its vout record. It took 77,412 accepted and 22,861 rejected timepoints
+and 345,000 iterations (3.4 a timepoint), in 807 s of analysis, of which 669 s went to loading the
+devices. Once the filter runs, a clock cycle takes 262 points. Of these, 218 fall within 5 ns of the
+two clock edges (median step 20 ps) and 44 between them, held by the 2 ns ceiling. A calibration
+cycle takes 114 points and a cycle of the supply ramp 88.
+
+The co-simulated logic holds XSPICE devices, and ngspice then cuts trtol from 7 to 1 for the whole
+circuit (its log says "Reducing trtol to 1 for xspice 'A' devices"). A `.options trtol` line
+therefore changes nothing, while `set xtrtol=N` in the .control block before the tran sets it.
+signoff writes the [spice] options into its header as `.option seed=N method=gear` and keeps a
+deck's own `.options` lines and `option` commands in the body after it, so a deck's value of the
+same option is the one that holds.
+
+The table compares settings of filter_tones against the same deck at reltol 1e-4, each run on
+signoff's deck for its corner while the machine was shared with other jobs. Analysis time and
+points a cycle are at tt, the points counted from 16 to 37.9 us. A dash marks a corner that was not
+run.
+
+| Setting | Analysis (s) | Points a cycle | Corner tt, slow, fast (kHz) | Gain at 50 kHz tt, slow, fast (dB) |
+|---|---|---|---|---|
+| reltol 1e-4 | 1359 | 558 | 503.51, 502.52, 504.37 | -0.049, -0.024, -0.049 |
+| as committed (reltol 1e-3, tmax 2 ns) | 807 | 262 | 503.03, -, 503.67 | -0.042, -, -0.042 |
+| tmax 10 ns | 771 | 237 | 503.07, 501.78, 503.73 | -0.039, -0.018, -0.043 |
+| tmax 10 ns, clock source edges 50 ps | 730 | 237 | 502.52, -, - | -0.031, -, - |
+| xtrtol 3, tmax 10 ns | 465 | 159 | 503.78, -, 502.24 | -0.054, -, -0.026 |
+| xtrtol 7, tmax 10 ns | 346 | 109 | 503.68, 502.34, 527.29 | -0.045, -0.037, -0.312 |
+| xtrtol 10, tmax 10 ns | 289 | 93 | 502.24, -, - | -0.061, -, - |
+| xtrtol 20, tmax 20 ns | 195 | 60 | 513.16, -, - | -0.266, -, - |
+| chgtol 1e-13, tmax 10 ns | 312 | 108 | 497.44, -, - | 0.008, -, - |
+| method=trap, xtrtol 7, tmax 10 ns | 232 | 75 | 504.78, -, - | -0.082, -, - |
+
+No setting that saves a third or more keeps the corner within 0.1% (about 0.5 kHz) of the reltol
+1e-4 run at every corner. Looser steps at the clock edges move the gains, most of all at fast, where
+xtrtol 7 puts the corner 23 kHz high. Across the settings that keep the gain within 0.02 dB, the
+tt corner spreads from 502.2 to 503.8 kHz, and the committed settings already read 0.70 kHz low at
+fast, so a 0.1% window against reltol 1e-4 lies within the numerical scatter of reltol 1e-3. The
+benches therefore keep their time step. The power (within 0.07% at every setting), the rejection
+and filter_enable's offsets (within 0.006 mV at tt with tmax 10 ns) are far less sensitive than the
+corner.
+
 ### Release
 
 Each configuration was run once with `--release` outside CI, on commit 80f202c with an empty

@@ -16,7 +16,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from filter import coefficients  # noqa: E402
-from measure.tones import load_columns  # noqa: E402
+from measure import sfdr  # noqa: E402
+from measure.tones import load_columns, load_waveform, sample  # noqa: E402
 from model import filter as model  # noqa: E402
 
 LINE = re.compile(r"^gain_(\d+)k_db = (-?[\d.]+)$")
@@ -106,23 +107,34 @@ def calibration(spec, out):
 
 
 def spectrum(spec, out):
-    """The model's output spectrum for the SFDR tone at tt, with and without its noise."""
+    """Output spectrum for the SFDR tone at tt: the model with and without its noise, and the transistors."""
     biquad = model.biquad_from(model.load_parameters(one_file(spec / "model" / "tt", "**/params.json")))
     result = model.sfdr(biquad, count=model.record_length(biquad, biquad.noise()["total"]))
     count = 2 * (len(result["spectrum_db"]) - 1)
     bins = np.arange(1, len(result["spectrum_db"])) * model.CLOCK_HZ / count / 1e6
 
-    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
-    axes.plot(bins, result["noisy_spectrum_db"][1:], linewidth=0.4, color="0.7", label="every noise source on")
-    axes.plot(bins, result["spectrum_db"][1:], linewidth=0.6, color="C0", label="without noise")
-    axes.set_xlim(0, model.CLOCK_HZ / 2e6)
-    axes.set_ylim(-160, 5)
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("dBc")
-    axes.set_title(f"model, tt: {result['tone_hz'] / 1e3:.2f} kHz at -6 dBFS, {count} samples, "
-                   f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=7, loc="upper right")
+    time, vout = load_waveform(one_file(spec / "model" / "tt", "**/sfdr/vout.txt"))
+    samples = sample(time, vout, sfdr.FIRST, sfdr.PERIOD, sfdr.COUNT)
+    measured = sfdr.spectrum(samples, 1.0 / sfdr.PERIOD)
+    levels = sfdr.amplitudes(samples)
+    transistor_db = 20 * np.log10(np.maximum(levels[1:], 1e-12) / levels.max())
+    transistor_bins = np.arange(1, len(levels)) / (sfdr.COUNT * sfdr.PERIOD) / 1e6
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 5.2), dpi=100, sharex=True)
+    upper.plot(bins, result["noisy_spectrum_db"][1:], linewidth=0.4, color="0.7", label="every noise source on")
+    upper.plot(bins, result["spectrum_db"][1:], linewidth=0.6, color="C0", label="without noise")
+    upper.set_title(f"model, tt: {result['tone_hz'] / 1e3:.2f} kHz at -6 dBFS, {count} samples, "
+                    f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
+    lower.plot(transistor_bins, transistor_db, marker=".", markersize=3, linewidth=0.5, color="C3")
+    lower.set_title(f"transistors, tt: 100 kHz at -6 dBFS, {sfdr.COUNT} samples after calibration, "
+                    f"SFDR {measured['sfdr_db']:.1f} dB", fontsize=9)
+    for axes in (upper, lower):
+        axes.set_xlim(0, model.CLOCK_HZ / 2e6)
+        axes.set_ylim(-160, 5)
+        axes.set_ylabel("dBc")
+        axes.grid(True, alpha=0.3)
+    upper.legend(fontsize=7, loc="upper right")
+    lower.set_xlabel("frequency (MHz)")
     figure.tight_layout()
     figure.savefig(out / "spectrum.png")
 

@@ -5,6 +5,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -57,21 +58,26 @@ def run(settings):
     folder = Path(settings["dir"])
     header, netlist = Path(settings["header"]), Path(settings["netlist"])
 
-    # block simulations of the op-amp
-    (folder / "params").mkdir(parents=True, exist_ok=True)
-    measured = params.measure(header, netlist, folder / "params", ROOT)
-    parameters = model.load_parameters(parameter_file(settings, measured, folder))
+    # The one-tone run of the whole filter is the longest part, so it runs beside the rest, one
+    # ngspice process each, to keep this bench off the end of a sign-off run.
+    with ThreadPoolExecutor(max_workers=1) as background:
+        pending = background.submit(transistors.sfdr_run, header, netlist, folder / "sfdr", ROOT)
 
-    # the model
-    result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE,
-                           reference_hz=transistors.REFERENCE_HZ)
-    gains = result.pop("gains_db")
-    model_khz = result.pop("corner_khz")
+        # block simulations of the op-amp
+        (folder / "params").mkdir(parents=True, exist_ok=True)
+        measured = params.measure(header, netlist, folder / "params", ROOT)
+        parameters = model.load_parameters(parameter_file(settings, measured, folder))
 
-    # the whole filter on transistors at the same corner
-    (folder / "tones").mkdir(exist_ok=True)
-    transistor = transistors.tone_run(header, netlist, folder / "tones", ROOT)
-    linearity = transistors.sfdr_run(header, netlist, folder / "sfdr", ROOT)
+        # the model
+        result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE,
+                               reference_hz=transistors.REFERENCE_HZ)
+        gains = result.pop("gains_db")
+        model_khz = result.pop("corner_khz")
+
+        # the whole filter on transistors at the same corner
+        (folder / "tones").mkdir(exist_ok=True)
+        transistor = transistors.tone_run(header, netlist, folder / "tones", ROOT)
+        linearity = pending.result()
 
     figures = {
         "model_corner_khz": model_khz,

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.tones import MeasureError, load_waveform, run_file, sample, tone_amplitudes  # noqa: E402
+from measure.tones import MeasureError, load_waveform, report, run_file, sample, tone_amplitudes  # noqa: E402
 
 
 def figures(time, vout, ripple, frequency, first, period, count):
@@ -29,15 +29,11 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=200, help="number of samples")
     args = parser.parse_args(argv)
 
-    try:
+    def compute():
         time, vout = load_waveform(run_file(args.waveform, "vout.txt"))
-        results = figures(time, vout, args.ripple, args.frequency, args.first, args.period, args.count)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return figures(time, vout, args.ripple, args.frequency, args.first, args.period, args.count)
+
+    return report(compute)
 
 
 if __name__ == "__main__":

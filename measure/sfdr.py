@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure.tones import MeasureError, load_waveform, run_file, sample  # noqa: E402
+from measure.tones import MeasureError, load_waveform, report, run_file, sample  # noqa: E402
 
 FULL_SCALE_PEAK = 0.25
 TONE_HZ = 100e3
@@ -105,15 +105,8 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=COUNT, help="number of samples")
     args = parser.parse_args(argv)
 
-    try:
-        results = measure_file(run_file(args.waveform, "vout.txt"), first=args.first, period=args.period,
-                               count=args.count, tone_hz=args.tone, amplitude=args.amplitude)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report(lambda: measure_file(run_file(args.waveform, "vout.txt"), first=args.first, period=args.period,
+                                       count=args.count, tone_hz=args.tone, amplitude=args.amplitude))
 
 
 if __name__ == "__main__":

@@ -133,6 +133,18 @@ def gains_and_corner(samples, rate, amplitude, tones, reference):
     return gains_db, corner(near_corner, gains_db[reference])
 
 
+def report(compute):
+    """Prints the figures that compute() returns as "name = value", or its error; the exit code."""
+    try:
+        results = compute()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="wrdata file of vout (default: $SIGNOFF_DIR/vout.txt)")
@@ -142,15 +154,11 @@ def main(argv=None):
     parser.add_argument("--count", type=int, default=200, help="number of samples")
     args = parser.parse_args(argv)
 
-    try:
+    def compute():
         time, vout = load_waveform(run_file(args.waveform, "vout.txt"))
-        results = figures(time, vout, args.amplitude, args.first, args.period, args.count)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+        return figures(time, vout, args.amplitude, args.first, args.period, args.count)
+
+    return report(compute)
 
 
 if __name__ == "__main__":

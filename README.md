@@ -132,7 +132,7 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 16 minutes on one core (15.9 minutes in all on this machine), and ends with a table of the judged figures |
+| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 17 minutes on one core (16.8 minutes at tt in a `signoff sim` run with the advanced phases on this machine), prints the elapsed time once a minute while it runs, and ends with the simulation time and a table of the judged figures |
 | `make check` | installs the Python packages, runs the unit tests, draws the op-amp and measures our two layout rules on it, and then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow` (one bench at one
@@ -196,10 +196,9 @@ One filter_tones run at tt with the advanced phases (`signoff sim signoff/filter
 --corner tt --samples 0`, merged extraction, 16.8 minutes on one core) gave 25.58 dB of rejection,
 a corner of 499.9 kHz, -0.027 dB of passband gain and 0.792 mW, against 25.55 dB, 503.1 kHz,
 -0.042 dB and 0.790 mW before. The corner came down by 3.2 kHz to near the capacitor set's 499.1 kHz,
-which points to the signal-side switch charge as what raised it. The other corners were not run. The linearity
-that the advanced phases buy has not been measured on the transistors yet, since no whole-filter
-SFDR bench exists. The model still takes each phase as 48 ns of settling, although the
-integrating switch now opens up to 1.8 ns before the end of its phase.
+and the second harmonic of a -6 dBFS tone fell by 25 dB (see Linearity on the transistors). The
+model still takes each phase as 48 ns of settling, although the integrating switch now opens up to
+1.8 ns before the end of its phase.
 
 ### Calibration
 
@@ -305,6 +304,92 @@ capacitor plates.
 ![op-amp layout](doc/opamp_layout.png)
 
 ## Verification
+
+### Linearity on the transistors
+
+The model bench runs the whole filter once more at each corner, from power-up with one 100 kHz tone
+at -6 dBFS (0.125 V peak), at reltol 1e-4, and samples 200 points late in phase 2 from 19.048 us,
+after calibration, so the tone falls on bin 2 and its harmonics on bins of their own
+(`benches/filter_sfdr.sp`, measured by `measure/sfdr.py`). The same deck runs alone as the bench
+filter_sfdr. The rows sfdr_transistors (at least 60 dB) and model_sfdr_agreement (the model within
+6 dB of the transistors) are our own.
+
+Before the advanced phases every branch switch opened on the same edge, and the signal-side switch's
+channel charge reached the integrating capacitor. The table holds filter_sfdr at tt before and after
+(`signoff sim signoff/filter.toml filter_sfdr --corner tt --samples 0`, merged extraction), and
+filter_tones at tt before and after (the run before is the release run, the run after is one
+`signoff sim` of filter_tones on the advanced phases with Rz still at 2.4 um).
+
+| Figure at tt | Before | After | Capacitor set, ideal op-amps |
+|---|---|---|---|
+| Second harmonic (dBc) | -55.3 | -80.5 | |
+| Third harmonic (dBc) | -75.0 | -96.5 | |
+| SFDR (dB) | 55.3 | 80.5 | |
+| -3 dB corner, seven tones (kHz) | 503.1 | 499.9 | 499.1 |
+
+The second harmonic fell by 25 dB, and the corner moved from 0.8% to 0.17% above the capacitor set's
+ideal. The SFDR run after the change also has Rz at 3.6 um. Before the change the same bench gave
+72.3 and 54.7 dB at slow and fast (-72.3 and -54.7 dBc of second harmonic).
+
+At tt the bench at reltol 1e-4 gave 55.32 dB before the change and 55.33 dB in the same deck at
+reltol 1e-5. The second harmonic agreed within 0.01 dB, and the third harmonic read -75.0 against
+-72.8 dBc, 2.2 dB apart, where the window is 1 dB. After the change, REL5AFTER
+
+
+### Phase margin headroom
+
+With the drawn op-amp extracted, OA2's calibration step (unity gain, 1 pF load) kept 55.4 degrees at
+ss transistors with bcs passives and -40 C, and 54.9 in one of 10 mismatch samples there. Rz is now
+3.6 um of rppd (about 2.5/gm5) in `cells/opamp.spice` and `layout/opamp.tcl`, so its left
+half-plane zero sits near 130 MHz, above every loop's crossover of 33 to 57 MHz. Cc stays at 2.2 pF,
+so GB and the slew rate are unchanged. DRC, LVS and the extraction pass (`signoff run
+signoff/opamp.toml`). Worst of the seven loops of opamp_pm, extracted op-amp, nominal devices
+(`signoff sim crossings/filter.toml opamp_pm --corner NAME`):
+
+| Corner | tt | slow | fast | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V |
+|---|---|---|---|---|---|---|---|---|
+| Rz 2.4 um (deg) | 60.6 | 62.0 | 59.0 | 55.4 | 56.1 | 65.3 | 66.2 | 64.9 |
+| Rz 3.6 um (deg) | 70.3 | 71.7 | 68.3 | 64.1 | 64.7 | 76.0 | 75.6 | 75.0 |
+
+Over 10 mismatch samples at ss, bcs, -40 C (`--samples 10`) the worst loop keeps 61.7 degrees. The
+limit is 55 degrees, and 58 on nominal devices was the aim. Both planted circuit faults still fail
+phase_margin at fast: a strap across Rz gives 33.4 degrees and Cc at half area 43.1 (36.7 with the
+shorter Rz).
+
+With vref at 0.55 V, where the trim reach is smallest, the crossings configuration now runs
+opamp_trim and opamp_offset at tt, slow and fast (corners tt_vref055, slow_vref055 and fast_vref055):
+
+| Figure, vref 0.55 V | tt | slow | fast |
+|---|---|---|---|
+| Trim reach from mid code, weaker side (mV) | 4.33 | 4.51 | 4.28 |
+| Offset sigma before trim, 30 samples (mV) | 0.70 | 0.66 | 0.75 |
+| Coverage, reach over five sigma | 1.24 | 1.36 | 1.14 |
+
+### Supply rejection
+
+filter_psrr runs the bias cell, the clock generator and the filter core from power-up with 10 mV of
+100 kHz ripple on the supply and the input at vref, with the trim codes at mid-scale and no
+calibration (which would only move the offsets), and reads the ripple from 200 samples late in
+phase 2 (`measure/ripple.py`). The row supply_rejection is our own and only printed. At tt it gives
+PSRRTT, against 242 uV (32.3 dB) in a held-out run of the whole filter after calibration on the
+clock generator without advanced phases, where this bench gave 230 uV.
+
+To find the path, the ripple was put on one block at a time at tt (copies of the bench with the
+other blocks on a clean supply, clock generator without advanced phases):
+
+| Ripple on | Output ripple (uV) | Rejection (dB) |
+|---|---|---|
+| every block | 230 | 32.8 |
+| filter core (op-amps, switches, sign buffers) | 231 | 32.7 |
+| op-amps and sign buffers alone | 153 | 36.3 |
+| n-wells of the switches alone | 73 | 42.7 |
+| clock generator | 70 | 43.2 |
+| bias cell and trim reference | 13 | 57.7 |
+
+The op-amps set it. The PMOS second stage and Cc tie the output to the supply above the dominant
+pole, as in any Miller op-amp with a PMOS output device, and the switches' n-wells on vdd couple the
+ripple into both virtual grounds. Neither has a small fix, so raising the figure (a cascode
+compensation, or the switches' wells on a quiet supply) is the next step.
 
 ### Run times
 

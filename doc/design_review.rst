@@ -3,7 +3,10 @@ Design review
 
 Before design work the plan was read against the requirements alone, by working concrete cases through
 it by hand, and a second such reading added the cases R1 to R5. A third reading, of the first landing
-and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs. The table keeps each case that held,
+and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs.
+A fourth reading, of the drawn op-amp and model landing with held-out runs and of the plan beyond the
+specification, added the cases 20 to 30, of which 25 and 28 belong to the programmable corner and the
+fourth-order cascade and are not in this table yet. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
 quoted in the state column that say extracted are from the last CI run named in the README, with the
 drawn op-amp extracted; the others are from the schematic runs of the first landing or from the runs
@@ -203,3 +206,86 @@ that the row names.
        30 mV from vref.
      - opamp_pm and opamp_noise at every corner, the model bench that reads their loops
      - met: worst phase margin unchanged (loop 6 has no such resistor); op-amp noise 16.0, 13.9 and 19.8 nV/rtHz
+   * - 20
+     - One 100 kHz tone at -6 dBFS through the whole filter after calibration gives an SFDR of 55.3,
+       72.3 and 54.7 dB at tt, slow and fast, each set by the second harmonic, while the model gives
+       85.8, 84.1 and 88.5 dB. Every branch switch opens on the same edge, so the signal-side
+       switch's channel charge reaches the integrating capacitor.
+     - serious
+     - Advanced phases p1a and p2a for the virtual-ground-side switches, 1.2 to 1.8 ns ahead of p1
+       and p2. The model applies the switch charge that model/branch_charge.sp measures on one
+       branch with its own switches into an op-amp's virtual ground.
+     - rows sfdr_transistors and model_sfdr_agreement (model bench), clock_advance and
+       clock_nonoverlap (clockgen_check); tests/faults/late_vg.patch
+     - STATE20
+   * - 21
+     - The transistors' corner sits 0.7% above the capacitor set's ideal 499.1 kHz (503.1 kHz at tt)
+       while the model sits 0.4% below it.
+     - major
+     - As 20: the linear part of the signal-side charge scaled each branch.
+     - filter_tones at tt before and after the advanced phases; model_agreement
+     - STATE21
+   * - 22
+     - A whole-filter run took 12 to 21 core-minutes: 262 timepoints a clock cycle, 213 of them
+       within 5 ns of the clock edges, and the CI took 29.5 to 31.6 minutes on 8 cores.
+     - major
+     - The XSPICE logic made ngspice cut trtol to 1 for the whole circuit; the whole-filter decks set
+       xtrtol back to 7 and a step ceiling of 10 ns instead of 2 ns. The circuit keeps every device.
+     - the run table and the side-by-side comparison in the README
+     - STATE22
+   * - 23
+     - The new modes and the linearity bench add whole-filter runs, which a fixed per-run saving may
+       not absorb within 30 minutes of CI.
+     - major
+     - A run table for each configuration, one run giving every figure it can (the model bench's
+       one-tone run feeds both SFDR rows), and a step lands only when its measured CI fits.
+     - the run table and CI time in the README
+     - STATE23
+   * - 24
+     - A fixed seed repeats a run exactly, so no run-to-run spread can judge a faster setting. The
+       merged extraction came out in another line order on each build, which moved the tt corner by
+       0.19 kHz. At reltol 1e-3 the third harmonic reads 5 dB high.
+     - major
+     - Fixed windows against the same run at reltol 1e-4 at tt, slow and fast. The linearity run is
+       at reltol 1e-4, held within 1 dB of a run at 1e-5 at tt. layout/merge_fingers.py writes the
+       capacitors in a fixed order.
+     - the side-by-side table in the README; tests/test_merge_fingers.py extracts the layout twice
+       and compares the files
+     - STATE24
+   * - 26
+     - The trim reach goes as vref RB/RT, so with vref at 0.55 V the coverage falls (1.12 at fast,
+       measured outside CI).
+     - minor
+     - The crossings configuration runs opamp_trim and opamp_offset at vref 0.55 V at tt, slow and
+       fast.
+     - ``make crossings`` (tt_vref055, slow_vref055, fast_vref055)
+     - met: reach 4.33, 4.51 and 4.28 mV against sigmas of 0.70, 0.66 and 0.75 mV, a coverage of
+       1.24, 1.36 and 1.14
+   * - 27
+     - A lone switch released onto a capacitor returns the charge that the advanced phases remove,
+       so a model fed from it would keep a harmonic the transistors no longer have.
+     - minor
+     - model/branch_charge.sp drives one branch through its own switches, on the clock generator's
+       late and advanced phases, into a node held by an op-amp, and fits the charge error as a
+       cubic in the signal.
+     - the model bench at every corner; tests of the model with zero, linear and quadratic charge
+     - STATE27
+   * - 29
+     - At ss transistors with bcs passives and -40 C, one of 10 mismatch samples gave 54.9 degrees
+       (55.4 on nominal devices), under the limit.
+     - major
+     - Rz lengthened from 2.4 to 3.6 um (about 2.5/gm5), in the schematic and the layout script.
+     - opamp_pm at every corner in CI, and by hand at the five crossings and with 10 mismatch
+       samples at ss, bcs, -40 C
+     - met: worst loop 64.1 degrees on nominal devices at that crossing and 61.7 over 10 mismatch
+       samples; at least 68.3 at tt, slow and fast and 64.7 at the other crossings
+   * - 30
+     - 10 mV of 100 kHz ripple on the supply gives 242 uV at the output at tt (32.3 dB), more than
+       the in-band noise, and no document states it.
+     - major
+     - filter_psrr runs the core with ripple on its supply and prints the supply rejection at
+       every corner. The path was found by moving the ripple to one block at a time: the op-amps
+       alone give 153 uV, the switches' n-wells 73 uV, the clock generator 70 uV and the bias cell
+       13 uV at tt.
+     - row supply_rejection (printed)
+     - STATE30

@@ -35,63 +35,74 @@ generators, and its extraction replaces the schematic of both op-amps in every b
 
 ## Results
 
-The figures below are from `signoff run signoff/filter.toml --release` and `signoff run
-signoff/opamp.toml --release` on commit 80f202c, taken from their `build/signoff/*/spec/table.md`
-and the run folders. Every bench of that run is also in `make check`, which CI runs. In every bench
-that holds an op-amp, the op-amp is the Magic extraction of the drawn layout (capacitance only) with
-its parallel fingers merged, which enters through the `extracted` key, so signoff's own table calls
-it a netlist and marks the rows "on the schematic". Every other block (bias, clock generator,
-switches, sign buffers, kit logic cells) is simulated from its schematic netlist with estimated wire
-loads. Model figures come from the Python model with the parameters that the model bench measured on
-that netlist at the same corner. Both verdicts are `SIGNOFF PASS`, and `signoff/pending` is empty.
+The figures below are from one `.ci/run` on a fresh clone with an empty HOME, on commit df44ff8,
+taken from its `build/signoff/filter/spec/table.md`, `values.csv` and run folders. In every bench that
+holds an op-amp, the op-amp is the Magic extraction of the drawn layout (capacitance only) with its
+parallel fingers merged, which enters through the `extracted` key, so signoff's own table calls it a
+netlist and marks the rows "on the schematic". Every other block (bias, clock generator, switches,
+sign buffers, kit logic cells) is simulated from its schematic netlist with estimated wire loads.
+Model figures come from the Python model with the parameters that the model bench measured on that
+netlist at the same corner. The op-amp configuration gave `SIGNOFF PASS`. The filter configuration
+failed in that run only because `signoff/pending` still listed sfdr_transistors, which was met at
+every corner; with that row removed, the one row that misses is model_sfdr_agreement at fast, which
+is on the pending list, so the verdict is `SIGNOFF OPEN`.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.55 | 25.15 | 25.71 | met |
-| -3 dB corner from tones (kHz) | 475 to 525 | 503.1 | 502.2 | 503.5 | met, extracted op-amps |
-| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.042 | -0.016 | -0.041 | met |
-| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.790 | | | met, transistors only (see below) |
+| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.59 | 25.16 | 25.76 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 499.97 | 501.72 | 499.25 | met, extracted op-amps |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.027 | -0.020 | -0.029 | met |
+| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.792 | | | met, transistors only (see below) |
 | Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.0 | 13.9 | 19.8 | met, extracted; stretch missed at tt and fast |
-| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 22.2, 20.9 | 16.9, 14.0 | 52.4, 62.1 | printed |
-| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 60.6 | 62.0 | 59.0 | met, extracted (worst of seven loops) |
-| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.712 | 0.670 | 0.767 | printed |
+| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 17.6, 15.1 | 15.1, 12.3 | 27.5, 26.6 | printed |
+| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 70.3 | 71.7 | 68.3 | met, extracted (worst of seven loops) |
+| Op-amp offset sigma before trim, 30 samples (mV) | none | 0.703 | 0.666 | 0.753 | printed |
 | Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
-| Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.29 | met |
-| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.261 | 0.254 | 0.221 | met |
-| Enable to output settled within 1% (us) | at most 20 | 15.35 | 15.25 | 15.25 | met |
+| Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.31 | met |
+| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.292 | 0.239 | 0.214 | met |
+| Enable to output settled within 1% (us) | at most 20 | 15.45 | 15.25 | 15.25 | met |
 | Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.09 | 0, 0.12 | 0, 0.12 | met |
 | Supply at which ok rises with vref at 0.7 V, 30 samples (V) | at most 1.14 (own row) | 1.104 to 1.128 | 1.103 to 1.127 | 1.106 to 1.130 | met |
 | Rising edges of ok on a 1 ms ramp with 20 mV of 1 MHz ripple | exactly 1 (own row) | 1 | 1 | 1 | met |
-| Model corner against transistors, four tones (%) | at most 3 | 1.08 | 1.00 | 1.42 | met (model 497.5, 497.8, 497.3 kHz; transistors 502.9, 502.8, 504.5 kHz) |
-| SFDR, tone near 100 kHz at -6 dBFS, model (dB) | at least 60 (stretch) | 85.8 | 84.1 | 88.5 | met |
-| In-band output noise with kT/C, model (uVrms) | none | 137 | 109 | 178 | printed by the model bench |
-| Dynamic range, model (dB) | none | 62.2 | 64.2 | 60.0 | printed by the model bench |
+| Advance of the four turn-off edges of the advanced phases (ns) | 1 to 2 (own row) | 1.41 to 1.42 | 1.79 to 1.80 | 1.20 to 1.21 | met |
+| Non-overlap of the two phases, both ways (ns) | 1 to 3 (own row) | 1.62 | 1.72 | 1.56 | met |
+| Model corner against transistors, four tones (%) | at most 3 | 0.46 | 0.80 | 0.35 | met (model 498.1, 498.2, 497.9 kHz; transistors 500.3, 502.2, 499.6 kHz) |
+| SFDR, tone near 100 kHz at -6 dBFS, transistors after calibration (dB) | at least 60 (own row) | 80.5 | 80.5 | 89.9 | met (second harmonic -80.5, -80.5, -89.9 dBc) |
+| SFDR, tone near 100 kHz at -6 dBFS, model (dB) | at least 60 (stretch) | 77.8 | 86.5 | 71.8 | met |
+| Model SFDR against the transistors' (dB) | at most 6 (own row) | 2.6 | 5.95 | 18.1 | missed at fast, pending |
+| Supply rejection at 100 kHz, 10 mV of ripple (dB) | none (own row) | 31.4 | 33.5 | 28.1 | printed (268, 212 and 394 uV at the output) |
+| In-band output noise with kT/C, model (uVrms) | none | 139 | 110 | 180 | printed by the model bench |
+| Dynamic range, model (dB) | none | 62.1 | 64.1 | 59.8 | printed by the model bench |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
 | Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty) |
 | Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
 | Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.0 | 13.9 | 19.8 | met (signoff/opamp.toml) |
 
-The model's corner lies 0.4% below the capacitor set's 499.5 kHz on the same four tones, because of
-the op-amps' finite gain (57 dB at vref), while the transistors' corner lies about 0.7% above it.
-What raises the transistors' corner is not in the model. One run at tt with the advanced clock
-phases put it at 499.9 kHz, which points to the signal-side switch charge (see Clock generator). The tone figures of the
-same netlists moved by up to 0.12 kHz and 0.001 dB between CI runs, so they are good to about that.
-The op-amp noise moved from 16.2, 14.1 and 20.1 nV/rtHz when the noise bench's DC path was made
-noiseless and put at the right operating point at 85 C (doc/failures.rst). The offset sigmas come
+With the advanced clock phases the transistors' corner came down to within 0.5% of the capacitor
+set's 499.1 kHz (it was 0.6 to 0.9% above it), and the model, which now carries the measured switch
+charge of each branch, lies 0.35 to 0.8% under the transistors. The model's remaining offset is its
+finite A0 (57 dB at vref). Tone figures of the same netlists moved by up to 0.12 kHz and 0.001 dB
+between CI runs before the merged extraction was written in a fixed order. The offset sigmas come
 from the merged extraction, which draws one mismatch sample for each merged device instead of one
 for each finger group of the schematic, so a 30-sample sigma carries about 13% of spread. The
 model's figures, its parameters at each corner and the calibration residual are in
 doc/datasheet.rst.
 
+The model's SFDR at fast (71.8 dB) lies 18 dB under the transistors' (89.9 dB). The branch charge
+measured at fast has the largest square term of the three corners (1.8e-3/V against 0.7e-3/V at
+tt), and the model turns it into a second harmonic of -71.8 dBc that the whole filter does not
+show. Why the branch bench and the whole filter disagree at fast was not found, so the row stays
+on the pending list with its two recorded attempts (see doc/failures.rst).
+
 The power row counts the transistors only, because the co-simulated logic draws no current in
 ngspice. The routed logic adds 20.1 uW at the kit's typical Liberty (1.2 V, 25 C) and the 10 MHz clock
-(the flow bench's power_uw), so the filter draws 0.810 mW in all, within the 1.1 mW limit.
+(the flow bench's power_uw), so the filter draws 0.812 mW in all, within the 1.1 mW limit.
 
 Planted faults: a Metal2 strap left across the nulling resistor (phase margin 33.4 deg at fast) and
-Cc drawn at half area (36.7 deg at fast) are caught by phase_margin, a search that keeps a bit on the
-wrong sign by logic_bench, and an input-pair unit wired to the wrong drain by the op-amp's LVS. The
-advanced clock drivers fed from the late NAND (`tests/faults/late_vg.patch`) are caught by
-clock_advance, with an advance of 0.001 to 0.006 ns at tt.
+Cc drawn at half area (43.1 deg at fast) are caught by phase_margin, a search that keeps a bit on the
+wrong sign by logic_bench, an input-pair unit wired to the wrong drain by the op-amp's LVS, and the
+advanced clock drivers fed from the late NAND (`tests/faults/late_vg.patch`) by clock_advance, with
+an advance of 0.001 to 0.006 ns. All five were caught in the CI run.
 
 The half-area Cc is also the fault that moves the model. We ran the model bench once at tt on a copy
 with `tests/faults/half_cc.patch` applied and once on a copy with only its `signoff/filter.toml` part
@@ -333,7 +344,10 @@ ideal. The SFDR run after the change also has Rz at 3.6 um. Before the change th
 
 At tt the bench at reltol 1e-4 gave 55.32 dB before the change and 55.33 dB in the same deck at
 reltol 1e-5. The second harmonic agreed within 0.01 dB, and the third harmonic read -75.0 against
--72.8 dBc, 2.2 dB apart, where the window is 1 dB. After the change, REL5AFTER
+-72.8 dBc, 2.2 dB apart, where the window is 1 dB. After the change the same pair of runs gives
+80.47 against 80.78 dB of SFDR, -80.47 against -80.78 dBc of second harmonic and -96.54 against
+-95.66 dBc of third, each within 1 dB. The run at 1e-5 took about 62 minutes of one core with
+other jobs on the machine, and the one at 1e-4 about 30 minutes of wall time.
 
 
 ### Phase margin headroom
@@ -370,9 +384,10 @@ opamp_trim and opamp_offset at tt, slow and fast (corners tt_vref055, slow_vref0
 filter_psrr runs the bias cell, the clock generator and the filter core from power-up with 10 mV of
 100 kHz ripple on the supply and the input at vref, with the trim codes at mid-scale and no
 calibration (which would only move the offsets), and reads the ripple from 200 samples late in
-phase 2 (`measure/ripple.py`). The row supply_rejection is our own and only printed. At tt it gives
-PSRRTT, against 242 uV (32.3 dB) in a held-out run of the whole filter after calibration on the
-clock generator without advanced phases, where this bench gave 230 uV.
+phase 2 (`measure/ripple.py`). The row supply_rejection is our own and only printed. In the CI run
+it gave 268, 212 and 394 uV at the output, or 31.4, 33.5 and 28.1 dB, at tt, slow and fast. A
+held-out run of the whole filter after calibration, on the clock generator without advanced phases,
+gave 242 uV (32.3 dB) at tt, where this bench then gave 230 uV (32.8 dB).
 
 To find the path, the ripple was put on one block at a time at tt (copies of the bench with the
 other blocks on a clean supply, clock generator without advanced phases):
@@ -393,35 +408,34 @@ compensation, or the switches' wells on a quiet supply) is the next step.
 
 ### Run times
 
-The whole-filter transient is the longest run. On the schematic, through `signoff sim` with one core
-each, filter_tones took 13.0 minutes at tt, 14.1 at slow and 13.6 at fast, and filter_enable about 6
-minutes, above the budget of 8 minutes a run (open in doc/design_review.rst).
+The whole-filter transients are the longest runs. With the merged extraction, filter_tones took 18.2
+minutes at tt alone before the advanced phases and 16.8 minutes after (`signoff sim`, one core).
+Magic's extraction as it comes, one device a finger, did not finish filter_tones in 25 minutes, and
+why the merged extraction is still slower than the schematic (13.0 minutes) was not found.
 
-With Magic's extraction as it comes, one device a finger, filter_tones did not finish in 25 minutes at
-tt or at slow (the two run together, with other jobs on the machine), so the filter is signed off on
-the same extraction with its parallel fingers merged: 274 transistors become 42 devices and all 285
-capacitors stay. filter_tones then took 18.2 minutes at tt alone. It is still slower than the
-schematic, and why the extracted netlist slows the run despite its fewer devices was not found. The
-bench time-outs are 45 minutes for filter_tones and the model bench and 30 for filter_enable.
+The run table below is from the CI run on df44ff8, with every core busy. Minutes are wall time from
+the run folders' file times. Core-minutes are read from `ps` while the run went on, so they are
+estimates; the points a cycle are from the profile below (filter_tones at tt before the advanced
+phases) and from the reltol 1e-4 run of the same deck.
 
-The model bench at one corner spends about 3 minutes on its op-amp decks (the slew-rate transient is
-1.5 of them), 3 to 4 more on the branch-charge deck (195, 236 and 215 s at tt, slow and fast with
-other jobs on the machine) and the rest on the 28 us four-tone run of the whole filter, which took
-9.7 minutes at tt alone. With every core busy in the release run, the model bench took 14.9, 15.6
-and 15.2 minutes at tt, slow and fast, filter_tones 19.6, 20.7 and 20.0 minutes and filter_enable
-9.2 to 9.6 minutes. The model itself, once the parameters are measured, runs at one corner in about
-18 seconds of one core (`python3 model/filter.py params.json`), of which each 65,536-sample SFDR
-record (with and without noise) takes about 7 seconds and the noise transfers 2 seconds. A
-262,144-sample record took 29 seconds.
+| Configuration, bench | Whole-filter runs | Points a clock cycle | Minutes each | Core-minutes each | Core-minutes |
+|---|---|---|---|---|---|
+| filter, filter_tones | 3 | 262 | 21.2 to 22.2 | about 17 | about 51 |
+| filter, filter_enable (two mismatch samples) | 6 | | 7.9 to 10.5 | about 6 | about 36 |
+| filter, model: four-tone run | 3 | 262 | 13 to 14 | about 8 | about 24 |
+| filter, model: one-tone run at reltol 1e-4 | 3 | 558 | 39 to 40 | about 30 | about 90 |
+| filter, filter_psrr | 3 | | 9.1 to 10.2 | about 7 | about 21 |
+| opamp (DRC, LVS, noise, fault) | 0 | | | | under 1 |
+| Whole-filter runs in all | 18 | | | | about 222 |
 
-`signoff run signoff/filter.toml --release -j 8` took 28.0 minutes of wall time (187 minutes of
-CPU) on 8 cores. The whole `.ci/run` on a fresh clone with an empty HOME (commit 83e37dd) took
-29.5 minutes of wall time (194 minutes of CPU), just within the 30 minutes aimed for, with the
-model bench at 14.7, 16.0 and 15.9 minutes and filter_tones at 19.6 to 21.4 minutes. In that run
-the transistors' four-tone corner came out 502.75, 502.82 and 504.55 kHz and corner_error_pct 1.05,
-1.00 and 1.44%, within 0.1 kHz of the release run. A second `.ci/run` on a fresh clone after a
-last clean-up of the model code (commit 8a9bf95) passed the same way in 31.6 minutes, over the aim
-by 1.6 minutes, with corner_error_pct 1.10, 1.00 and 1.42%.
+The model bench runs its one-tone run beside its parameter decks (8 to 10 minutes, of which the
+branch-charge deck at reltol 1e-5 takes 3 to 4) and its four-tone run, so it took 39 to 40 minutes
+at each corner. `.ci/run` took 51.4 minutes of wall time on 8 cores, of which the filter's spec
+check took 49.1 minutes and its faults 1.4. That is over the 30 minutes aimed for, because the
+one-tone run at reltol 1e-4 costs about 30 core-minutes a corner and no whole-filter run is cheaper
+yet (see the next section); both stand in `signoff/pending`. The run before this work (commit
+8a9bf95) took 29.5 to 31.6 minutes. The model itself, once the parameters are measured, runs at one
+corner in about 17 seconds of one core (`python3 model/filter.py params.json`).
 
 ### Time step of the whole-filter runs
 
@@ -466,17 +480,24 @@ benches therefore keep their time step. The power (within 0.07% at every setting
 and filter_enable's offsets (within 0.006 mV at tt with tmax 10 ns) are far less sensitive than the
 corner.
 
+One more setting was tried on the circuit with the advanced phases, reltol 1e-4 with xtrtol 7 and
+tmax 10 ns, beside the plain reltol 1e-4 deck at tt, slow and fast. After 13.5 minutes of one core
+neither had finished, so it saves nothing against reltol 1e-4, and it was stopped. The cost target
+stays open in `signoff/pending` (whole-filter-cost).
+
 ### Release
 
-Each configuration was run once with `--release` outside CI, on commit 80f202c with an empty
-`signoff/pending`:
+Each configuration was last run with `--release` on commit 80f202c, before the advanced phases,
+with an empty `signoff/pending`:
 
 | Command | Last line | Time |
 |---|---|---|
 | `signoff run signoff/filter.toml --release -j 8` | `SIGNOFF PASS filter: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt` | 28.0 minutes |
 | `signoff run signoff/opamp.toml --release -j 2` | `SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals` | 0.5 minutes |
 
-No row stands out of reach. The stretch rows are printed and gate nothing: SFDR is met at every
+No release run was made on the present revision, since `signoff/pending` holds model_sfdr_agreement
+and two parts of our own. Every locked row is met in the CI run named under Results. No row stands
+out of reach. The stretch rows are printed and gate nothing: the model's SFDR is met at every
 corner, and the op-amp noise stretch of 15 nV/rtHz is met only at slow.
 
 ### Runs kept outside CI
@@ -502,7 +523,7 @@ loads cut from 20 a phase to those of the filter. Worst figure of each bench:
 
 | Bench | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V | Bar |
 |---|---|---|---|---|---|---|
-| opamp_pm, worst of seven loops, extracted (schematic) (deg) | 55.4 (60.0) | 56.1 (60.6) | 65.3 (69.6) | 66.2 (70.4) | 64.9 (69.1) | at least 55 |
+| opamp_pm, worst of seven loops, extracted, Rz 3.6 um (Rz 2.4 um) (deg) | 64.1 (55.4) | 64.7 (56.1) | 76.0 (65.3) | 75.6 (66.2) | 75.0 (64.9) | at least 55 |
 | opamp_noise at 100 kHz, extracted (nV/rtHz) | 14.1 | 19.7 | 13.1 | 18.7 | 18.7 | at most 25 |
 | opamp_trim reach / step (mV) | 5.20 / 0.167 | 5.31 / 0.170 | 4.63 / 0.149 | 4.87 / 0.156 | 4.94 / 0.159 | reach at least 0 |
 | calib_trip trip point, both op-amps (uV) | -4.3 | -6.5 | 3.9 | 7.4 | -1.7 | within one 20 uV step |
@@ -513,10 +534,10 @@ loads cut from 20 a phase to those of the filter. Worst figure of each bench:
 | bias_check supply at which ok rises (V) | 1.035 | 1.037 | 1.034 | 1.037 | 1.037 | below 1.14 |
 | bias_startup after the ramp / after en (us) | 0 / 0.06 | 0 / 0.16 | 0 / 0.11 | 0 / 0.11 | 0 / 0.13 | at most 2 |
 
-The phase margin is nearly used up at slow transistors with fast passives. The worst loop is OA2 in
-the calibration unity-gain step with the 1 pF load. The extraction costs about 4.5 degrees at every
-corner, and the fast capacitors about 5 degrees more, because a smaller Cc raises the crossover while
-the output pole stays low with slow transistors.
+The worst loop is OA2 in the calibration unity-gain step with the 1 pF load, at slow transistors
+with fast passives. The extraction costs about 4.5 degrees at every corner, and the fast capacitors
+about 5 degrees more, because a smaller Cc raises the crossover while the output pole stays low with
+slow transistors. With Rz at 3.6 um that loop keeps 64.1 degrees there (see Phase margin headroom).
 
 The benches are plain ngspice decks in `benches/`, one per analysis, each named as the figure it
 prints. `filter_tones` and `filter_enable` run the whole filter with the logic co-simulated. The tone

@@ -40,6 +40,14 @@ The capacitors are whole 150 fF cap_cmim units: cin = cfb = 2, CA = 11, ccp = 6,
 cdamp = 5, which put the corner of the ideal response at 499.1 kHz with 26.3 dB of rejection at
 2.5 MHz.
 
+Each branch is sampled on its bottom plate. The switches on the virtual-ground side of a branch
+(b1 to n1 and to vref, b3 to n2 and to vref) run on advanced phases p1a and p2a, which turn off 1.2
+to 1.8 ns before p1 and p2, and the switches on the signal side (vin, v1, vout) run on p1 and p2.
+Once the virtual-ground side is open, the signal-side switch's channel charge has no path onto CA
+or CB, and the advanced switches only ever see vref or a virtual ground, so what they inject does
+not depend on the signal. This took the second harmonic of a -6 dBFS tone from -55.3 to -80.5 dBc
+at tt and the corner from 503.1 to 500.0 kHz.
+
 Pins
 ----
 
@@ -80,7 +88,7 @@ Supply 1.14 to 1.26 V, temperature -40 to 85 C. The corners simulated are tt (1.
 Performance
 -----------
 
-Figures from ``signoff run signoff/filter.toml --release`` of the revision named in the README (SIGNOFF PASS), all at vref = 0.65 V. The source column says where each figure comes from.
+Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65 V. Every locked row is met there. The source column says where each figure comes from.
 
 .. list-table::
    :header-rows: 1
@@ -93,41 +101,59 @@ Figures from ``signoff run signoff/filter.toml --release`` of the revision named
      - Unit
      - Source
    * - -3 dB corner, seven tones after calibration
-     - 503.1
-     - 502.2
-     - 503.5
+     - 500.0
+     - 501.7
+     - 499.3
      - kHz
      - extracted (filter_tones)
    * - Gain at 50 kHz
-     - -0.042
-     - -0.016
-     - -0.041
+     - -0.027
+     - -0.020
+     - -0.029
      - dB
      - extracted (filter_tones)
    * - Rejection at 2.5 MHz against 50 kHz
-     - 25.5
-     - 25.1
-     - 25.7
+     - 25.6
+     - 25.2
+     - 25.8
      - dB
      - extracted (filter_tones)
    * - Supply power, transistors
-     - 0.790
-     - 0.488
-     - 1.196
+     - 0.792
+     - 0.489
+     - 1.199
      - mW
      - extracted (filter_tones)
    * - Enable to output within 1%
-     - 15.35
+     - 15.45
      - 15.25
      - 15.25
      - us
      - extracted (filter_enable, two mismatch samples)
    * - Offset after calibration, worst op-amp
-     - 0.26
-     - 0.25
-     - 0.22
+     - 0.29
+     - 0.24
+     - 0.21
      - mV
      - extracted (filter_enable, two mismatch samples)
+   * - SFDR, 100 kHz at -6 dBFS after calibration
+     - 80.5
+     - 80.5
+     - 89.9
+     - dB
+     - extracted (model bench, one-tone run at reltol 1e-4)
+   * - Second and third harmonic of that tone
+     - -80.5, -96.5
+     - -80.5, -83.8
+     - -89.9, -97.2
+     - dBc
+     - extracted (model bench)
+   * - Supply rejection, 10 mV of 100 kHz ripple, input at vref
+     - 31.4
+     - 33.5
+     - 28.1
+     - dB
+     - extracted (filter_psrr, trim at mid code)
    * - Op-amp input noise at 100 kHz
      - 16.0
      - 13.9
@@ -135,15 +161,15 @@ Figures from ``signoff run signoff/filter.toml --release`` of the revision named
      - nV/rtHz
      - extracted, .noise estimate (opamp_noise)
    * - Worst phase margin, seven loops
-     - 60.6
-     - 62.0
-     - 59.0
+     - 70.3
+     - 71.7
+     - 68.3
      - deg
      - extracted (opamp_pm)
    * - Op-amp offset sigma before trim, 30 samples
-     - 0.71
+     - 0.70
      - 0.67
-     - 0.77
+     - 0.75
      - mV
      - extracted (opamp_offset)
    * - Trim reach from mid code, weaker side
@@ -153,39 +179,51 @@ Figures from ``signoff run signoff/filter.toml --release`` of the revision named
      - mV
      - extracted (opamp_trim)
    * - Filter output noise to 500 kHz, phase 1 and phase 2 frozen
-     - 22.2, 20.9
-     - 16.9, 14.0
-     - 52.4, 62.1
+     - 17.6, 15.1
+     - 15.1, 12.3
+     - 27.5, 26.6
      - uVrms
      - extracted, .noise estimate (filter_noise)
+   * - Advance of the virtual-ground switches' phases
+     - 1.41 to 1.42
+     - 1.79 to 1.80
+     - 1.20 to 1.21
+     - ns
+     - schematic (clockgen_check)
+   * - Non-overlap of the two phases
+     - 1.62
+     - 1.72
+     - 1.56
+     - ns
+     - schematic (clockgen_check)
    * - -3 dB corner, four tones, 100 kHz reference
-     - 502.9
-     - 502.8
-     - 504.5
+     - 500.3
+     - 502.2
+     - 499.6
      - kHz
      - extracted (model bench)
    * - -3 dB corner, four tones, 100 kHz reference
-     - 497.5
-     - 497.8
-     - 497.3
+     - 498.1
+     - 498.2
+     - 497.9
      - kHz
      - model
    * - Model corner against the transistors
-     - 1.08
-     - 1.00
-     - 1.42
+     - 0.46
+     - 0.80
+     - 0.35
      - %
      - model and extracted (model bench)
    * - SFDR, tone near 100 kHz at -6 dBFS
-     - 85.8
-     - 84.1
-     - 88.5
+     - 77.8
+     - 86.5
+     - 71.8
      - dB
      - model
    * - In-band output noise with kT/C, to 500 kHz
-     - 137
-     - 109
-     - 178
+     - 139
+     - 110
+     - 180
      - uVrms
      - model
    * - of which kT/C of the four branches
@@ -195,14 +233,17 @@ Figures from ``signoff run signoff/filter.toml --release`` of the revision named
      - uVrms
      - model
    * - Dynamic range, full-scale sine over in-band noise
-     - 62.2
-     - 64.2
-     - 60.0
+     - 62.1
+     - 64.1
+     - 59.8
      - dB
      - model
 
 The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C).
-The filter noise from .noise freezes the switches in one phase, so it leaves out the folding of the
+The model's SFDR at fast lies 18 dB under the transistors', because the switch charge that the
+branch bench measures there has a square term the whole filter does not show (the row that holds
+the two within 6 dB is open). The supply rejection is set by the op-amps' own rejection and the
+switches' n-wells on the supply. The filter noise from .noise freezes the switches in one phase, so it leaves out the folding of the
 sampled noise. The model folds the kT/C noise of every branch and the op-amps' sampled noise into
 the band, so its figure is the one to design the next stage with.
 
@@ -249,19 +290,19 @@ the slew rate is the smaller of the two edges of a 0.4 V output step in the same
      - 76.4 to 76.6
      - MHz
    * - Loop ugf, OA1 integrating and holding
-     - 33.5, 45.0
-     - 27.5, 37.0
-     - 40.4, 53.7
+     - 34.6, 47.6
+     - 28.3, 39.0
+     - 41.7, 56.7
      - MHz
    * - Loop ugf, OA2 integrating and holding
-     - 34.1, 41.8
-     - 28.6, 34.4
-     - 41.0, 49.7
+     - 35.3, 43.9
+     - 29.7, 36.1
+     - 42.5, 52.2
      - MHz
    * - Slew rate, OA1 integrating, OA2 integrating
-     - 31.0, 32.9
-     - 19.5, 20.1
-     - 43.1, 47.3
+     - 29.4, 31.9
+     - 19.0, 19.7
+     - 40.4, 46.0
      - V/us
    * - Input noise at 100 kHz
      - 16.0
@@ -279,27 +320,30 @@ the slew rate is the smaller of the two edges of a 0.4 V output step in the same
      - 131,072
      - samples
    * - Mean in-band noise bin of that record
-     - -91.3
-     - -93.3
-     - -92.0
+     - -91.2
+     - -93.2
+     - -91.9
      - dBc
 
 The loop's ugf over its GB (0.53 to 0.60 in the integrating phases) lies below the capacitive
 feedback factor, because the second pole lowers the crossover. The model uses that ratio as beta, so
 the time constant 1/(2 pi ugf) is the loop's own. A phase lasts about 48 ns, 8 to 12 time constants,
 and no step of a full-scale signal slews, so the op-amps' finite gain is what moves the model's
-corner, by about 0.4% below the capacitor set's 499.5 kHz on the same four tones. The transistors'
-corner lies about 0.7% above it. That part is not in the model, and its cause was not found.
+corner, by about 0.3% below the capacitor set's 499.5 kHz on the same four tones. The model also
+carries the switch charge of each branch as a cubic in the level it samples, measured at each
+corner on one branch with its own switches and the clock generator's phases (model/branch_charge.sp).
+The transistors' corner lies 0.35 to 0.8% above the model's.
 
 The op-amp noise is the larger part of the in-band noise, because each op-amp's input noise is
 sampled with a bandwidth of about 50 MHz, and OA1's noise in phase 2 reaches the output with the
-filter's gain. The spurs come from the gain falling away from vref. The second harmonic is the
-largest, because A0 peaks about 0.1 V below vref.
+filter's gain. The spurs come from the gain falling away from vref and from the square term of the
+switch charge. At tt the charge takes the model's SFDR from 85.8 to 77.8 dB.
 
 .. figure:: spectrum.png
 
-   The model's output spectrum at tt for a tone near 100 kHz at -6 dBFS, every noise source on
-   (model bench run of the release named in the README).
+   Output spectrum at tt for a tone near 100 kHz at -6 dBFS: the model with and without its noise
+   (upper), and the 200 samples of the transistors' one-tone run after calibration (lower), both
+   from the model bench of the CI run named in the README.
 
 Calibration
 -----------
@@ -325,7 +369,7 @@ Calibration
 
 The bias starts within 0.2 us of en (or of the supply passing the monitor threshold with en high),
 so done rises about 13 us after en, and the output is settled within 1% about 2.3 us later
-(filter_enable of the release run, extracted).
+(filter_enable of the CI run, extracted).
 
 The trim DAC moves the offset by one step a code, and the search leaves each op-amp between zero and
 one step above zero offset, widened by the decision error. ``python3 doc/plots.py`` runs the model's
@@ -342,34 +386,34 @@ model bench measured and the decision error of ``make trip`` (7.3, 6.2 and 6.8 u
      - Residual rms, model
      - After calibration, transistors
    * - tt
-     - 0.71 mV
+     - 0.70 mV
      - 0.160 mV
      - -0.007 to 0.168 mV
-     - 0.092 mV
-     - 0.22 to 0.26 mV
+     - 0.093 mV
+     - 0.18 to 0.29 mV
    * - slow
      - 0.67 mV
      - 0.166 mV
      - -0.006 to 0.172 mV
      - 0.097 mV
-     - 0.11 to 0.25 mV
+     - 0.16 to 0.24 mV
    * - fast
-     - 0.77 mV
+     - 0.75 mV
      - 0.159 mV
      - -0.007 to 0.166 mV
      - 0.092 mV
-     - 0.13 to 0.22 mV
+     - 0.14 to 0.21 mV
 
 The reach from mid code is 4.94 mV or more on the weaker side, over six sigma at every corner. The
 offsets after calibration on transistors (filter_enable, two mismatch samples a corner, both
-op-amps) are up to 0.1 mV above the model's residual, because the model leaves out the spread of the
+op-amps) are up to 0.13 mV above the model's residual, because the model leaves out the spread of the
 DAC's steps and the switch charge that differs between the decision and the running filter. All stay
 under the 1 mV limit.
 
 .. figure:: calibration.png
 
    Output and virtual grounds from power-up through the six decisions to the running filter with a
-   DC input of vref + 0.1 V (tt, first mismatch sample, filter_enable of the release run). Each
+   DC input of vref + 0.1 V (tt, first mismatch sample, filter_enable of the CI run). Each
    decision shows as a ramp of the open-loop outputs, and the virtual grounds settle at vref once
    the filter runs.
 
@@ -393,13 +437,13 @@ typical Liberty.
      - 0.060 mW
      - 7%
    * - Clock generator, switches, sign buffers and kit cells (the rest of filter_tones)
-     - 0.011 mW
+     - 0.013 mW
      - 1%
    * - Calibration logic, routed (flow bench)
      - 0.020 mW
      - 2%
    * - Total
-     - 0.810 mW
+     - 0.812 mW
      - 
 
 The limit is 1.1 mW at 1.2 V and 27 C. At fast the transistors draw 1.20 mW, which the specification

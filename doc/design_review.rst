@@ -217,14 +217,14 @@ that the row names.
        branch with its own switches into an op-amp's virtual ground.
      - rows sfdr_transistors and model_sfdr_agreement (model bench), clock_advance and
        clock_nonoverlap (clockgen_check); tests/faults/late_vg.patch
-     - STATE20
+     - met for sfdr_transistors: 80.5, 80.5 and 89.9 dB at tt, slow and fast (CI run of df44ff8), second harmonic -80.5 dBc at tt from -55.3; model_sfdr_agreement open: 2.6, 5.95 and 18.1 dB, the model's branch charge at fast gives a second harmonic the transistors do not show (signoff/pending)
    * - 21
      - The transistors' corner sits 0.7% above the capacitor set's ideal 499.1 kHz (503.1 kHz at tt)
        while the model sits 0.4% below it.
      - major
      - As 20: the linear part of the signal-side charge scaled each branch.
      - filter_tones at tt before and after the advanced phases; model_agreement
-     - STATE21
+     - met: filter_tones at tt 499.97 kHz against 503.1 before (ideal 499.1 kHz); 501.7 and 499.3 kHz at slow and fast; model_agreement 0.46, 0.80 and 0.35%
    * - 22
      - A whole-filter run took 12 to 21 core-minutes: 262 timepoints a clock cycle, 213 of them
        within 5 ns of the clock edges, and the CI took 29.5 to 31.6 minutes on 8 cores.
@@ -232,7 +232,7 @@ that the row names.
      - The XSPICE logic made ngspice cut trtol to 1 for the whole circuit; the whole-filter decks set
        xtrtol back to 7 and a step ceiling of 10 ns instead of 2 ns. The circuit keeps every device.
      - the run table and the side-by-side comparison in the README
-     - STATE22
+     - open: no setting inside the reltol 1e-4 windows saves a third (README, Time step of the whole-filter runs); the committed settings already miss the 0.1% corner window at fast; CI took 51.4 minutes (signoff/pending: whole-filter-cost, ci-time)
    * - 23
      - The new modes and the linearity bench add whole-filter runs, which a fixed per-run saving may
        not absorb within 30 minutes of CI.
@@ -240,7 +240,7 @@ that the row names.
      - A run table for each configuration, one run giving every figure it can (the model bench's
        one-tone run feeds both SFDR rows), and a step lands only when its measured CI fits.
      - the run table and CI time in the README
-     - STATE23
+     - open: the one-tone run that the two SFDR rows need costs about 30 core-minutes a corner, and CI took 51.4 minutes on 8 cores (signoff/pending: ci-time)
    * - 24
      - A fixed seed repeats a run exactly, so no run-to-run spread can judge a faster setting. The
        merged extraction came out in another line order on each build, which moved the tt corner by
@@ -251,7 +251,7 @@ that the row names.
        capacitors in a fixed order.
      - the side-by-side table in the README; tests/test_merge_fingers.py extracts the layout twice
        and compares the files
-     - STATE24
+     - met for the linearity run and the extraction order: SFDR 80.47 against 80.78 dB at 1e-5 at tt, h2 and h3 within 0.3 and 0.9 dB; two extractions give the same file; the speed windows stay open with row 22
    * - 26
      - The trim reach goes as vref RB/RT, so with vref at 0.55 V the coverage falls (1.12 at fast,
        measured outside CI).
@@ -269,7 +269,7 @@ that the row names.
        late and advanced phases, into a node held by an op-amp, and fits the charge error as a
        cubic in the signal.
      - the model bench at every corner; tests of the model with zero, linear and quadratic charge
-     - STATE27
+     - built: q(v) at tt, slow and fast in the model bench; model corner within 0.35 to 0.8% of the transistors; SFDR agreement open at fast (row 20)
    * - 29
      - At ss transistors with bcs passives and -40 C, one of 10 mismatch samples gave 54.9 degrees
        (55.4 on nominal devices), under the limit.
@@ -288,4 +288,4 @@ that the row names.
        alone give 153 uV, the switches' n-wells 73 uV, the clock generator 70 uV and the bias cell
        13 uV at tt.
      - row supply_rejection (printed)
-     - STATE30
+     - measured: 31.4, 33.5 and 28.1 dB at tt, slow and fast (CI run); set by the op-amps, not raised, which needs a change of the op-amp's compensation or the switches' wells

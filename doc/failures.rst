@@ -224,3 +224,24 @@ probe source of opamp_pm. The probe source itself drags the output at over 1000 
 largest slope in the step's own direction from 2 ns after each edge, the smaller of the two edges,
 and the bench refuses a figure above 0.6 of the step's linear slope 0.4 V 2 pi ugf, which a linear
 loop of 55 to 76 degrees of margin would reach. The first such limit of 0.5 fired at fast on OA2.
+
+With the measured switch charge the model's SFDR came within 2.6 and 5.95 dB of the transistors' at
+tt and slow, but at fast it gave 71.8 dB against the transistors' 89.9 dB. The branch bench at fast
+returns the largest square term of the three corners (1.8e-3/V), which the model turns into a
+second harmonic of -71.8 dBc, while the whole filter at fast shows -89.9 dBc. Without the switch
+charge the model gave 85.8, 84.1 and 88.5 dB against 80.5, 80.5 and 89.9 dB. The cause of the
+disagreement at fast was not found, so model_sfdr_agreement stays on the pending list.
+
+Linearity and run cost
+----------------------
+
+Before the advanced phases the transistors' SFDR was 55.3, 72.3 and 54.7 dB at tt, slow and fast,
+each set by the second harmonic: every branch switch opened on the same edge, and the signal-side
+switch's channel charge reached the integrating capacitor. With the virtual-ground switches on the
+advanced phases the second harmonic fell to -80.5, -80.5 and -89.9 dBc.
+
+The one-tone run that the two SFDR rows need runs at reltol 1e-4 and took 39 to 40 minutes of wall
+time a corner in CI, so CI took 51.4 minutes on 8 cores against the 30 aimed for. The settings tried
+to make the whole-filter runs cheaper are in the README. None saved a third inside the accuracy
+windows, because looser steps at the clock edges move the corner by more than 0.1%.
+

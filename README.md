@@ -259,7 +259,10 @@ step on each probe source, the input noise from `benches/opamp_noise.sp`, the tr
 filter on transistors at the same corner with four tones of 30 mV (100, 400, 500 and 600 kHz) on a
 10 us record after calibration (`model/tones.sp`), and takes both corners with the same 4-tone
 method against the 100 kHz gain. corner_error_pct is the magnitude of their difference over the
-transistors' corner.
+transistors' corner. Beside all of this it runs the whole filter once more with one 100 kHz tone at
+-6 dBFS (the deck of `benches/filter_sfdr.sp`, at reltol 1e-4) and prints the transistors' SFDR,
+THD and harmonics next to the model's, and sfdr_gap_db, the magnitude of the difference of the two
+SFDR figures.
 
 `model/branch_charge.sp` drives a 2-unit copy of the input branch (whose circuit cfb and cdamp repeat
 on vout) and of the coupling branch through their own switches, on the clock generator's late and

@@ -311,6 +311,13 @@ def test_garbled_parameter_file_fails(tmp_path):
     (lambda p: p["a0"]["a0"].pop(), "equal length"),
     (lambda p: p["a0"].update(vout=p["a0"]["vout"][::-1]), "must rise"),
     (lambda p: p.pop("vn_100k_nv"), "vn_100k_nv is missing"),
+    (lambda p: p.pop("branch_charge"), "branch_charge is missing"),
+    (lambda p: p["branch_charge"].pop("sampling"), "branch_charge.sampling is missing"),
+    (lambda p: p["branch_charge"].update(transfer="-0.7e-3"), "q0 to q3"),
+    (lambda p: p["branch_charge"]["transfer"].__setitem__(2, "1e-3"), "branch_charge.transfer is not a finite"),
+    (lambda p: p["branch_charge"]["sampling"].__setitem__(0, math.nan), "branch_charge.sampling is not a finite"),
+    (lambda p: p["branch_charge"]["transfer"].pop(), "q0 to q3"),
+    (lambda p: p["branch_charge"]["sampling"].append(1e-3), "q0 to q3"),
 ])
 def test_incomplete_parameters_fail(tmp_path, change, message):
     parameters = json.loads(CASE.read_text())

@@ -329,21 +329,3 @@ def test_parameter_file_gives_each_branch_its_kind():
     for name in ("cin", "cfb", "cdamp"):
         assert biquad.error[name] == tuple(case["transfer"])
     assert biquad.error["ccp"] == tuple(case["sampling"])
-
-
-@pytest.mark.parametrize("change, message", [
-    (lambda p: p.pop("branch_charge"), "branch_charge is missing"),
-    (lambda p: p["branch_charge"].pop("sampling"), "branch_charge.sampling is missing"),
-    (lambda p: p["branch_charge"].update(transfer="-0.7e-3"), "q0 to q3"),
-    (lambda p: p["branch_charge"]["transfer"].__setitem__(2, "1e-3"), "branch_charge.transfer is not a finite"),
-    (lambda p: p["branch_charge"]["sampling"].__setitem__(0, math.nan), "branch_charge.sampling is not a finite"),
-    (lambda p: p["branch_charge"]["transfer"].pop(), "q0 to q3"),
-    (lambda p: p["branch_charge"]["sampling"].append(1e-3), "q0 to q3"),
-])
-def test_bad_branch_charge_fails(tmp_path, change, message):
-    parameters = json.loads(CASE.read_text())
-    change(parameters)
-    path = tmp_path / "params.json"
-    path.write_text(json.dumps(parameters))
-    with pytest.raises(model.ModelError, match=message):
-        model.load_parameters(path)

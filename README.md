@@ -44,8 +44,10 @@ sign buffers, kit logic cells) is simulated from its schematic netlist with esti
 Model figures come from the Python model with the parameters that the model bench measured on that
 netlist at the same corner. The op-amp configuration gave `SIGNOFF PASS`. The filter configuration
 failed in that run only because `signoff/pending` still listed sfdr_transistors, which was met at
-every corner; with that row removed, the one row that misses is model_sfdr_agreement at fast, which
-is on the pending list, so the verdict is `SIGNOFF OPEN`.
+every corner. A second `.ci/run` on a fresh clone of commit 852a328, with that row removed, gave the
+same figures to the last digit, `SIGNOFF OPEN` for the filter (the one row that misses is
+model_sfdr_agreement at fast, which is on the pending list), `SIGNOFF PASS` for the op-amp, and exit
+code 0.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -434,7 +436,7 @@ phases) and from the reltol 1e-4 run of the same deck.
 The model bench runs its one-tone run beside its parameter decks (8 to 10 minutes, of which the
 branch-charge deck at reltol 1e-5 takes 3 to 4) and its four-tone run, so it took 39 to 40 minutes
 at each corner. `.ci/run` took 51.4 minutes of wall time on 8 cores, of which the filter's spec
-check took 49.1 minutes and its faults 1.4. That is over the 30 minutes aimed for, because the
+check took 49.1 minutes and its faults 1.4, and 52.2 minutes in the second run on 852a328. That is over the 30 minutes aimed for, because the
 one-tone run at reltol 1e-4 costs about 30 core-minutes a corner and no whole-filter run is cheaper
 yet (see the next section); both stand in `signoff/pending`. The run before this work (commit
 8a9bf95) took 29.5 to 31.6 minutes. The model itself, once the parameters are measured, runs at one

@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from filter import coefficients  # noqa: E402
+from measure import sfdr as sfdr_measure  # noqa: E402
 from measure import tones  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -317,7 +318,7 @@ def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_perio
     result = {"tone_hz": tone_hz, "sfdr_db": 10 * math.log10(signal / spurs.max()),
               "spectrum_db": 10 * np.log10(clean / signal + 1e-30)}
     for order in (2, 3):
-        result[f"h{order}_dbc"] = result["spectrum_db"][alias(order * cycles, count)]
+        result[f"h{order}_dbc"] = result["spectrum_db"][sfdr_measure.harmonic_bin(order, cycles, count)]
     if noise:
         noisy = power(biquad.noise_record(total, np.random.default_rng(seed)))
         band = np.arange(len(noisy)) * biquad.clock_hz / count <= BAND_HZ
@@ -325,12 +326,6 @@ def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_perio
         result["floor_db"] = 10 * math.log10((noisy[band] - clean[band]).mean() / signal)
         result["noisy_spectrum_db"] = 10 * np.log10(noisy / noisy[cycles] + 1e-30)
     return result
-
-
-def alias(cycles, count):
-    """Bin of a tone of the given cycles in a record of count samples, folded into 0 to count / 2."""
-    folded = cycles % count
-    return min(folded, count - folded)
 
 
 def record_length(biquad, noise_vrms, level_dbfs=-6.0, floor_db=-90.0, shortest=65536):

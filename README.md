@@ -395,7 +395,8 @@ held-out run of the whole filter after calibration, on the clock generator witho
 gave 242 uV (32.3 dB) at tt, where this bench then gave 230 uV (32.8 dB).
 
 To find the path, the ripple was put on one block at a time at tt (copies of the bench with the
-other blocks on a clean supply, clock generator without advanced phases):
+other blocks on a clean supply, clock generator without advanced phases, op-amps as the merged
+extraction and every other block as its schematic, `signoff sim` of each copy):
 
 | Ripple on | Output ripple (uV) | Rejection (dB) |
 |---|---|---|

@@ -1,14 +1,14 @@
-filter_sfdr: whole filter from power-up with en high, one tone near 100 kHz at -6 dBFS
+filter_sfdr: filter core from power-up, trim at mid-scale, one tone near 100 kHz at -6 dBFS
 .include ../cells/filter.spice
-.include calib_logic.spice
+.include core.spice
 
 * The default reltol leaves a floor near -70 dBc under the harmonics, so the bench tightens it.
-* At tt a run at 1e-5 gave the same SFDR and second harmonic within 0.1 dB, and a third
-* harmonic (-75 dBc) 2.2 dB higher.
-.options reltol=1e-4
+* trtol 1 is what the whole filter gets from its XSPICE devices. At trtol 7 the SFDR read 2.7 and
+* 4.4 dB low at tt and slow, and at trtol 3 1.3 dB low at slow.
+.options reltol=1e-4 trtol=1
 
 * supply ramp, en tied high
-vdd vdd 0 pwl(0 0 2u {vdd})
+vdd vdd 0 pwl(0 0 0.5u {vdd})
 vss vss 0 0
 ren vdd en 1k
 
@@ -21,21 +21,22 @@ vclk clks 0 pulse(0 {vdd} 50n 0.5n 0.5n 49.5n 100n)
 rclk clks clk 50
 
 * 0.25 V peak-to-peak at 100 kHz through 1 kOhm
-* 200 samples 100 ns apart from 19.048 us hold exactly two cycles, so the tone is bin 2
+* 100 samples 100 ns apart from 6.048 us hold one cycle, so the tone is bin 1. The record starts
+* twelve time constants of the slowest pole after the bias has started, so the start-up
+* transient lies below -100 dBc.
 vtone t1 vrefs sin(0 125m 100k)
 rin t1 vin 1k
 
-xdut vin vout vref clk en done vdd vss filter
+xdut vin vout vref clk en ok vdd vss filter_midtrim
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u
 
 .control
-save v(vout) v(done)
-tran 2n 39u
-meas tran done_t when v(done)=0.6 rise=1
-let done_us = done_t*1e6
-echo "done_us = $&done_us"
+save v(vout) v(ok)
+tran 10n 16u
+rusage all
 wrdata vout.txt v(vout)
+wrdata ok.txt v(ok)
 .endc
 .end

@@ -15,15 +15,22 @@ from measure.tones import MeasureError, load_waveform, report, run_file, sample 
 FULL_SCALE_PEAK = 0.25
 TONE_HZ = 100e3
 AMPLITUDE = 0.125
-FIRST = 19.048e-6
+FIRST = 6.048e-6
 PERIOD = 100e-9
-COUNT = 200
-SHORTEST = 200
+COUNT = 100
+SHORTEST = 100
 HARMONICS = range(2, 10)
 
 # Leakage of a tone a tenth of a bin off lands near -20 dBc in the next bin, and a
 # settled record holds no real content there, so anything above -40 dBc means leakage.
 NEIGHBOUR_DBC = -40.0
+
+# With the tone at bin 1 its neighbours are DC and the second harmonic, where the test above sees
+# nothing. A settled record of tones on its bins repeats after its length, so the samples just
+# before it must equal its last ones: a tone a hundredth of a bin off moves them by at least 2%
+# of its amplitude, and reltol 1e-4 leaves under 0.1%.
+LEAD = 10
+REPEAT_TOLERANCE = 0.01
 
 
 def harmonic_bin(order, tone_bin, count):
@@ -86,8 +93,21 @@ def spectrum(samples, rate, tone_hz=TONE_HZ, amplitude=AMPLITUDE):
     }
 
 
+def repeat_error(time, vout, first, period, count, lead=LEAD):
+    """Largest change of the samples just before the record against its last ones, in volts."""
+    before = sample(time, vout, first - lead * period, period, lead)
+    last = sample(time, vout, first + (count - lead) * period, period, lead)
+    return float(np.max(np.abs(before - last)))
+
+
 def figures(time, vout, first=FIRST, period=PERIOD, count=COUNT, tone_hz=TONE_HZ, amplitude=AMPLITUDE):
-    return spectrum(sample(time, vout, first, period, count), 1.0 / period, tone_hz, amplitude)
+    result = spectrum(sample(time, vout, first, period, count), 1.0 / period, tone_hz, amplitude)
+    error = repeat_error(time, vout, first, period, count)
+    tone = result["tone_mv"] * 1e-3
+    if error > REPEAT_TOLERANCE * tone:
+        raise MeasureError(f"the record does not repeat after {count} samples ({error * 1e3:.3f} mV against a "
+                           f"{tone * 1e3:.1f} mV tone), so the tone is off its bin or the record has not settled")
+    return result
 
 
 def measure_file(path, **settings):

@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
-"""Model bench: op-amp parameters at this corner, the model's figures, and the transistors' corner and SFDR."""
+"""Model bench: op-amp parameters at this corner, the model's figures, and the transistors' corner."""
 
 import json
-import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,13 +25,6 @@ def corner_error_pct(model_khz, transistor_khz):
     if not transistor_khz > 0 or not model_khz > 0:
         raise BenchError(f"corners of {model_khz} and {transistor_khz} kHz cannot be compared")
     return abs(model_khz - transistor_khz) / transistor_khz * 100
-
-
-def sfdr_gap_db(model_db, transistor_db):
-    """Distance of the model's SFDR from the transistors'."""
-    if not (math.isfinite(model_db) and math.isfinite(transistor_db)):
-        raise BenchError(f"SFDR of {model_db} and {transistor_db} dB cannot be compared")
-    return abs(model_db - transistor_db)
 
 
 def environment():
@@ -58,39 +49,28 @@ def run(settings):
     folder = Path(settings["dir"])
     header, netlist = Path(settings["header"]), Path(settings["netlist"])
 
-    # The one-tone run of the whole filter is the longest part, so it runs beside the rest, one
-    # ngspice process each, to keep this bench off the end of a sign-off run.
-    with ThreadPoolExecutor(max_workers=1) as background:
-        pending = background.submit(transistors.sfdr_run, header, netlist, folder / "sfdr", ROOT)
+    # block simulations of the op-amp
+    (folder / "params").mkdir(parents=True, exist_ok=True)
+    measured = params.measure(header, netlist, folder / "params", ROOT)
+    parameters = model.load_parameters(parameter_file(settings, measured, folder))
 
-        # block simulations of the op-amp
-        (folder / "params").mkdir(parents=True, exist_ok=True)
-        measured = params.measure(header, netlist, folder / "params", ROOT)
-        parameters = model.load_parameters(parameter_file(settings, measured, folder))
+    # the model
+    result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE,
+                           reference_hz=transistors.REFERENCE_HZ)
+    gains = result.pop("gains_db")
+    model_khz = result.pop("corner_khz")
 
-        # the model
-        result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE,
-                               reference_hz=transistors.REFERENCE_HZ)
-        gains = result.pop("gains_db")
-        model_khz = result.pop("corner_khz")
-
-        # the whole filter on transistors at the same corner
-        (folder / "tones").mkdir(exist_ok=True)
-        transistor = transistors.tone_run(header, netlist, folder / "tones", ROOT)
-        linearity = pending.result()
+    # the filter core on transistors at the same corner
+    transistor = transistors.tone_run(header, netlist, folder / "tones", ROOT, float(settings["vdd"]))
 
     figures = {
         "model_corner_khz": model_khz,
         "transistor_corner_khz": transistor["corner_khz"],
         "corner_error_pct": corner_error_pct(model_khz, transistor["corner_khz"]),
         **{f"model_gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains.items()},
-        **{f"transistor_{name}": value for name, value in transistor.items() if name != "corner_khz"},
+        **{f"transistor_{name}": value for name, value in transistor.items() if name not in ("corner_khz", "ok_falls")},
+        "ok_falls": transistor["ok_falls"],
         **result,
-        "sfdr_transistors_db": linearity["sfdr_db"],
-        "thd_transistors_db": linearity["thd_db"],
-        "h2_transistors_dbc": linearity["h2_dbc"],
-        "h3_transistors_dbc": linearity["h3_dbc"],
-        "sfdr_gap_db": sfdr_gap_db(result["sfdr_db"], linearity["sfdr_db"]),
         "vn_100k_nv": measured["vn_100k_nv"],
         "trim_step_mv": measured["trim_step_mv"],
         "opamp_supply_ua": measured["opamp_supply_ua"],

@@ -25,22 +25,6 @@ def test_a_missing_corner_fails(pair):
         bench.corner_error_pct(*pair)
 
 
-@pytest.mark.parametrize("pair", [(85.8, 55.8), (55.8, 85.8)])
-def test_sfdr_gap_is_a_magnitude_in_either_order(pair):
-    assert bench.sfdr_gap_db(*pair) == pytest.approx(30.0, abs=1e-12)
-
-
-def test_sfdr_gap_is_not_a_ratio():
-    assert bench.sfdr_gap_db(64.0, 60.0) == pytest.approx(4.0, abs=1e-12)
-    assert bench.sfdr_gap_db(60.0, 64.0) == pytest.approx(4.0, abs=1e-12)
-
-
-@pytest.mark.parametrize("pair", [(float("nan"), 60.0), (60.0, float("inf"))])
-def test_a_missing_sfdr_fails(pair):
-    with pytest.raises(bench.BenchError):
-        bench.sfdr_gap_db(*pair)
-
-
 def test_the_bench_needs_signoff(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert bench.main() == 1
@@ -66,15 +50,13 @@ def test_the_bench_prints_both_corners_and_every_parameter(monkeypatch, tmp_path
     monkeypatch.setattr(params, "measure", lambda *args: measured())
     monkeypatch.setattr(transistors, "tone_run", lambda *args: {
         "corner_khz": 503.0, "gain_100k_db": -0.01, "gain_400k_db": -1.5, "gain_500k_db": -3.0,
-        "gain_600k_db": -4.9, "power_mw": 0.79, "done_us": 15.3})
-    monkeypatch.setattr(transistors, "sfdr_run", lambda *args: {
-        "sfdr_db": 55.8, "thd_db": -55.7, "h2_dbc": -55.8, "h3_dbc": -75.1, "tone_dbfs": -6.0,
-        "tone_mv": 125.0, "done_us": 15.3})
+        "gain_600k_db": -4.9, "power_mw": 0.79, "ok_falls": 0})
     monkeypatch.setattr(bench.model, "sfdr", lambda *args, **kwargs: {
         "tone_hz": 99.9e3, "sfdr_db": 80.0, "floor_db": -100.0, "spectrum_db": None, "h2_dbc": -80.0,
         "h3_dbc": -90.0})
     assert bench.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    lines = capsys.readouterr().out.splitlines()
+    printed = dict(line.split(" = ") for line in lines)
     model_khz = float(printed["model_corner_khz"])
     assert 495 < model_khz < 505
     assert float(printed["transistor_corner_khz"]) == 503.0
@@ -88,11 +70,9 @@ def test_the_bench_prints_both_corners_and_every_parameter(monkeypatch, tmp_path
     assert written["vref"] == 0.65
     assert written["branch_charge"] == CASE["branch_charge"]
     assert float(printed["sfdr_db"]) == 80.0
-    assert float(printed["sfdr_transistors_db"]) == 55.8
-    assert float(printed["thd_transistors_db"]) == -55.7
-    assert float(printed["h2_transistors_dbc"]) == -55.8
-    assert float(printed["h3_transistors_dbc"]) == -75.1
-    assert float(printed["sfdr_gap_db"]) == pytest.approx(24.2, abs=1e-9)
+    assert float(printed["ok_falls"]) == 0
+    assert "transistor_ok_falls" not in printed
+    assert not any("transistors_db" in name for name in printed)
 
 
 def test_a_failed_simulation_fails_the_bench(monkeypatch, tmp_path, capsys):
@@ -104,21 +84,3 @@ def test_a_failed_simulation_fails_the_bench(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(params, "measure", broken)
     assert bench.main() == 1
     assert "exit code 1" in capsys.readouterr().err
-
-
-def test_a_failed_sfdr_run_fails_the_bench(monkeypatch, tmp_path, capsys):
-    fake_environment(monkeypatch, tmp_path)
-    monkeypatch.setattr(params, "measure", lambda *args: measured())
-    monkeypatch.setattr(transistors, "tone_run", lambda *args: {
-        "corner_khz": 503.0, "gain_100k_db": -0.01, "gain_400k_db": -1.5, "gain_500k_db": -3.0,
-        "gain_600k_db": -4.9, "power_mw": 0.79, "done_us": 15.3})
-
-    def broken(*args):
-        raise transistors.ToneError("ngspice wrote no vout.txt")
-
-    monkeypatch.setattr(transistors, "sfdr_run", broken)
-    monkeypatch.setattr(bench.model, "sfdr", lambda *args, **kwargs: {
-        "tone_hz": 99.9e3, "sfdr_db": 80.0, "floor_db": -100.0, "spectrum_db": None, "h2_dbc": -80.0,
-        "h3_dbc": -90.0})
-    assert bench.main() == 1
-    assert "vout.txt" in capsys.readouterr().err

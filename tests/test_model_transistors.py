@@ -32,13 +32,11 @@ def kit(tmp_path, monkeypatch):
 
 def project(place):
     """A project tree holding the real stimulus and logic fixture, and stand-ins for the rest."""
-    for name in ("model/tones.sp", "benches/calib_logic.spice", str(transistors.SFDR_BENCH)):
+    for name in ("model/tones.sp", str(transistors.FIXTURE)):
         (place / name).parent.mkdir(parents=True, exist_ok=True)
         (place / name).write_text((ROOT / name).read_text())
     (place / "cells").mkdir()
     (place / "cells" / "filter.spice").write_text("* filter\n")
-    (place / transistors.VVP).parent.mkdir(parents=True)
-    (place / transistors.VVP).write_text("")
     return place
 
 
@@ -49,7 +47,7 @@ def run(tmp_path, kit):
     header.write_text("* tt\n.temp 27\n")
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* cells\n")
-    return {"header": header, "netlist": netlist, "folder": tmp_path / "run", "root": root}
+    return {"header": header, "netlist": netlist, "folder": tmp_path / "run", "root": root, "vdd": 1.2}
 
 
 def includes(deck):
@@ -62,36 +60,20 @@ def test_deck_order(run, kit):
     lines = deck.splitlines()
     assert lines[0].startswith("* tones")
     expected = [run["header"].resolve(), run["netlist"].resolve(), kit / transistors.STDCELLS,
-                run["root"].resolve() / "cells" / "filter.spice"]
+                run["root"].resolve() / "cells" / "filter.spice", run["root"].resolve() / transistors.FIXTURE]
     assert includes(deck) == [str(path) for path in expected]
 
-    # logic after the filter, stimulus last, and the stimulus's own title left out
-    assert deck.index("filter.spice") < deck.index(".subckt calib_logic") < deck.index("xdut vin vout")
-    assert "tones: whole filter from power-up" not in deck
+    # stimulus last, with the core and no logic, and the stimulus's own title left out
+    assert deck.index("core.spice") < deck.index("xdut vin vout")
+    assert "filter_midtrim" in deck and "calib" not in deck
+    assert "tones: filter core from power-up" not in deck
     assert lines[-1] == ".end"
 
 
-def test_root_is_written_out(run):
-    run["folder"].mkdir()
-    deck = transistors.compose(run["header"], run["netlist"], run["folder"], run["root"]).read_text()
-    assert "$ROOT" not in deck
-    named = deck.split('sim_args=["', 1)[1].split('"', 1)[0]
-    assert (run["folder"] / named).samefile(run["root"] / transistors.VVP)
-
-
-def test_root_with_capitals_goes_through_a_link(tmp_path, kit):
-    root = project(tmp_path / "Project")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    text = transistors.logic_text(root, folder)
-    assert 'sim_args=["./calib_cosim.vvp"]' in text
-    assert (folder / "calib_cosim.vvp").samefile(root / transistors.VVP)
-
-
-def test_missing_program_fails_before_ngspice(run, monkeypatch):
-    (run["root"] / transistors.VVP).unlink()
+def test_missing_fixture_fails_before_ngspice(run, monkeypatch):
+    (run["root"] / transistors.FIXTURE).unlink()
     monkeypatch.setattr(transistors, "simulate", lambda *args: pytest.fail("ngspice was started"))
-    with pytest.raises(transistors.ToneError, match="calib_cosim.vvp"):
+    with pytest.raises(transistors.ToneError, match="core.spice"):
         transistors.tone_run(**run)
 
 
@@ -103,8 +85,16 @@ def test_missing_ngspice_fails(tmp_path, kit, monkeypatch):
         transistors.simulate(deck, tmp_path)
 
 
+def ok_waveform(folder, edges=((0.4e-6, 1.2),)):
+    time = np.arange(0, 17e-6, 1e-9)
+    ok = np.zeros_like(time)
+    for at, level in edges:
+        ok[time >= at] = level
+    np.savetxt(folder / transistors.OK_WAVEFORM, np.column_stack([time, ok]))
+
+
 def ideal_waveform(folder):
-    time = np.arange(0, 28.0e-6, 1e-9)
+    time = np.arange(0, 14.1e-6, 1e-9)
     held = np.floor(time / PERIOD) * PERIOD
     vout = np.full_like(time, 0.65)
     for tone in transistors.TONES_HZ:
@@ -113,14 +103,16 @@ def ideal_waveform(folder):
     np.savetxt(folder / transistors.WAVEFORM, np.column_stack([time, vout]))
 
 
-GOOD_LOG = "Doing analysis at TEMP = 27.000000\npower_mw = 0.79\ndone_us = 14.75\n"
+GOOD_LOG = "Doing analysis at TEMP = 27.000000\npower_mw = 0.79\n"
 
 
-def fake_ngspice(monkeypatch, log=GOOD_LOG, code=0, waveform=True):
+def fake_ngspice(monkeypatch, log=GOOD_LOG, code=0, waveform=True, ok=((0.4e-6, 1.2),)):
     def simulate(deck, folder, seconds=transistors.SECONDS):
         (folder / transistors.LOG).write_text(log)
         if waveform:
             ideal_waveform(folder)
+        if ok is not None:
+            ok_waveform(folder, ok)
         return code, log
 
     monkeypatch.setattr(transistors, "simulate", simulate)
@@ -130,11 +122,28 @@ def test_fake_run_gives_the_figures(run, monkeypatch):
     fake_ngspice(monkeypatch)
     result = transistors.tone_run(**run)
     assert list(result) == ["corner_khz", "gain_100k_db", "gain_400k_db", "gain_500k_db", "gain_600k_db",
-                            "power_mw", "done_us"]
+                            "power_mw", "ok_falls"]
     assert result["corner_khz"] == pytest.approx(499.45, abs=0.1)
     assert result["gain_500k_db"] == pytest.approx(20 * np.log10(abs(coefficients.response(*UNITS, 500e3))), abs=0.01)
     assert result["power_mw"] == 0.79
-    assert result["done_us"] == 14.75
+    assert result["ok_falls"] == 0
+
+
+def test_falls_of_ok_are_counted(run, monkeypatch):
+    fake_ngspice(monkeypatch, ok=((0.4e-6, 1.2), (8e-6, 0.0), (9e-6, 1.2)))
+    assert transistors.tone_run(**run)["ok_falls"] == 1
+
+
+def test_missing_ok_record_fails(run, monkeypatch):
+    fake_ngspice(monkeypatch, ok=None)
+    with pytest.raises(transistors.ToneError, match="ok.txt"):
+        transistors.tone_run(**run)
+
+
+def test_ok_that_never_rises_fails(run, monkeypatch):
+    fake_ngspice(monkeypatch, ok=())
+    with pytest.raises(transistors.ToneError, match="never rose"):
+        transistors.tone_run(**run)
 
 
 @pytest.mark.parametrize("line", [
@@ -142,7 +151,7 @@ def test_fake_run_gives_the_figures(run, monkeypatch):
     "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 1e-21: cause unrecorded.",
     "    Simulation interrupted due to error!",
     "Error on line 12 or its substitute:",
-    "meas tran done_t when v(done)=0.6 rise=1 failed!",
+    "meas tran supply avg i(vdd) from=4u to=14u failed!",
 ])
 def test_error_line_fails(run, monkeypatch, line):
     fake_ngspice(monkeypatch, log=GOOD_LOG + line + "\n")
@@ -156,7 +165,7 @@ def test_exit_code_fails(run, monkeypatch):
         transistors.tone_run(**run)
 
 
-@pytest.mark.parametrize("name", ["power_mw", "done_us"])
+@pytest.mark.parametrize("name", ["power_mw"])
 def test_missing_figure_fails(run, monkeypatch, name):
     log = "".join(line + "\n" for line in GOOD_LOG.splitlines() if not line.startswith(name))
     fake_ngspice(monkeypatch, log=log)
@@ -171,8 +180,8 @@ def test_repeated_figure_fails(run, monkeypatch):
 
 
 def test_figure_that_is_no_number_fails(run, monkeypatch):
-    fake_ngspice(monkeypatch, log=GOOD_LOG.replace("14.75", "nan-ish"))
-    with pytest.raises(transistors.ToneError, match="done_us"):
+    fake_ngspice(monkeypatch, log=GOOD_LOG.replace("0.79", "nan-ish"))
+    with pytest.raises(transistors.ToneError, match="power_mw"):
         transistors.tone_run(**run)
 
 
@@ -194,7 +203,8 @@ def test_short_waveform_fails(run, monkeypatch):
     def simulate(deck, folder, seconds=transistors.SECONDS):
         ideal_waveform(folder)
         rows = (folder / transistors.WAVEFORM).read_text().splitlines()
-        (folder / transistors.WAVEFORM).write_text("\n".join(rows[:20000]) + "\n")
+        (folder / transistors.WAVEFORM).write_text("\n".join(rows[:10000]) + "\n")
+        ok_waveform(folder)
         return 0, GOOD_LOG
 
     monkeypatch.setattr(transistors, "simulate", simulate)
@@ -202,130 +212,20 @@ def test_short_waveform_fails(run, monkeypatch):
         transistors.tone_run(**run)
 
 
-def test_command_line_prints_figures(monkeypatch, capsys):
-    monkeypatch.setattr(transistors, "tone_run", lambda *args: {"corner_khz": 503.0, "power_mw": 0.79})
-    assert transistors.main(["header.spice", "cells.spice", "run"]) == 0
-    assert capsys.readouterr().out.splitlines() == ["corner_khz = 503.0000", "power_mw = 0.7900"]
+def test_command_line_reads_a_four_tone_record(tmp_path, capsys):
+    ideal_waveform(tmp_path)
+    assert transistors.main([str(tmp_path / transistors.WAVEFORM)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["corner_khz"]) == pytest.approx(499.45, abs=0.1)
+    assert len(printed) == 5
 
 
-def test_command_line_needs_three_paths(capsys):
-    assert transistors.main(["header.spice"]) != 0
-    assert "usage" in capsys.readouterr().err
+def test_command_line_takes_the_record_start(tmp_path, capsys):
+    ideal_waveform(tmp_path)
+    assert transistors.main([str(tmp_path / transistors.WAVEFORM), "--first", "12.048e-6"]) == 1
+    assert "outside the waveform" in capsys.readouterr().err
 
 
-def test_command_line_fails_loudly(run, monkeypatch, capsys):
-    os.remove(run["root"] / transistors.VVP)
-    monkeypatch.setattr(transistors, "ROOT", run["root"])
-    assert transistors.main([str(run["header"]), str(run["netlist"]), str(run["folder"])]) == 1
-    assert "error:" in capsys.readouterr().err
-
-
-# one tone for SFDR, from the filter_sfdr bench
-
-def test_sfdr_deck_is_the_bench_with_the_run_includes(run, kit):
-    run["folder"].mkdir()
-    deck = transistors.compose_sfdr(run["header"], run["netlist"], run["folder"], run["root"]).read_text()
-    lines = deck.splitlines()
-    assert lines[0].startswith("* sfdr")
-    expected = [run["header"].resolve(), run["netlist"].resolve(), kit / transistors.STDCELLS,
-                run["root"].resolve() / "cells" / "filter.spice"]
-    assert includes(deck) == [str(path) for path in expected]
-    assert deck.index("filter.spice") < deck.index(".subckt calib_logic") < deck.index("xdut vin vout")
-    assert "filter_sfdr: whole filter" not in deck
-    assert ".options reltol=1e-4" in lines
-    assert "$ROOT" not in deck
-    assert lines[-1] == ".end"
-
-
-def bench_text(root):
-    return (root / transistors.SFDR_BENCH).read_text()
-
-
-def test_sfdr_bench_with_another_include_fails(run):
-    path = run["root"] / transistors.SFDR_BENCH
-    path.write_text(bench_text(run["root"]).replace(".include calib_logic.spice", ".include calib_logic.spice\n.include extra.spice"))
-    with pytest.raises(transistors.ToneError, match="includes"):
-        transistors.sfdr_stimulus(run["root"])
-
-
-@pytest.mark.parametrize("line", ["", ".options reltol=1e-3", ".options reltol=1e-4\n.options reltol=1e-5",
-                                  ".options reltol=tight"])
-def test_sfdr_bench_needs_one_tight_reltol(run, line):
-    path = run["root"] / transistors.SFDR_BENCH
-    path.write_text(bench_text(run["root"]).replace(".options reltol=1e-4", line))
-    with pytest.raises(transistors.ToneError, match="reltol"):
-        transistors.sfdr_stimulus(run["root"])
-
-
-def test_missing_sfdr_bench_fails(run):
-    (run["root"] / transistors.SFDR_BENCH).unlink()
-    with pytest.raises(transistors.ToneError, match="filter_sfdr.sp"):
-        transistors.sfdr_stimulus(run["root"])
-
-
-def tone_waveform(folder, second_dbc=-55.0, third_dbc=-75.0, tone=100e3):
-    time = np.arange(0, 39e-6, 1e-9)
-    held = np.floor(time / PERIOD) * PERIOD
-    vout = 0.65 + 0.125 * np.sin(2 * np.pi * tone * held)
-    vout += 0.125 * 10 ** (second_dbc / 20) * np.sin(4 * np.pi * tone * held)
-    vout += 0.125 * 10 ** (third_dbc / 20) * np.sin(6 * np.pi * tone * held)
-    np.savetxt(folder / transistors.WAVEFORM, np.column_stack([time, vout]))
-
-
-SFDR_LOG = "Doing analysis at TEMP = 27.000000\ndone_us = 15.31\n"
-
-
-def fake_sfdr_ngspice(monkeypatch, log=SFDR_LOG, code=0, **waveform):
-    def simulate(deck, folder, seconds=transistors.SFDR_SECONDS):
-        assert deck.name == transistors.SFDR_DECK
-        (folder / transistors.SFDR_LOG).write_text(log)
-        if waveform.get("tone", 100e3):
-            tone_waveform(folder, **waveform)
-        return code, log
-
-    monkeypatch.setattr(transistors, "simulate", simulate)
-
-
-def test_fake_sfdr_run_gives_the_figures(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch)
-    result = transistors.sfdr_run(**run)
-    assert result["h2_dbc"] == pytest.approx(-55.0, abs=0.1)
-    assert result["h3_dbc"] == pytest.approx(-75.0, abs=0.1)
-    assert result["sfdr_db"] == pytest.approx(55.0, abs=0.1)
-    assert result["done_us"] == 15.31
-
-
-def test_sfdr_run_fails_on_error_line(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch, log=SFDR_LOG + "Error: unknown subckt: xdut.xcore.xoa1 opamp\n")
-    with pytest.raises(transistors.ToneError, match="ngspice: "):
-        transistors.sfdr_run(**run)
-
-
-def test_sfdr_run_fails_on_exit_code(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch, code=1)
-    with pytest.raises(transistors.ToneError, match="exit code 1"):
-        transistors.sfdr_run(**run)
-
-
-def test_sfdr_run_needs_done(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch, log="Doing analysis at TEMP = 27.000000\n")
-    with pytest.raises(transistors.ToneError, match="done_us"):
-        transistors.sfdr_run(**run)
-
-
-def test_calibration_ending_inside_the_record_fails(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch, log=SFDR_LOG.replace("15.31", "19.5"))
-    with pytest.raises(transistors.ToneError, match="calibration ended"):
-        transistors.sfdr_run(**run)
-
-
-def test_sfdr_run_without_waveform_fails(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch, tone=0)
-    with pytest.raises(transistors.ToneError, match="vout.txt"):
-        transistors.sfdr_run(**run)
-
-
-def test_sfdr_run_with_tone_off_its_bin_fails(run, monkeypatch):
-    fake_sfdr_ngspice(monkeypatch, tone=101e3)
-    with pytest.raises(transistors.ToneError, match="off its bin"):
-        transistors.sfdr_run(**run)
+def test_command_line_fails_on_a_missing_record(tmp_path, capsys):
+    assert transistors.main([str(tmp_path / "absent.txt")]) == 1
+    assert "no such waveform" in capsys.readouterr().err

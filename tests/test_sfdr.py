@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PERIOD = sfdr.PERIOD
 
 
-def held_output(harmonics_dbc=None, amplitude=0.125, tone=sfdr.TONE_HZ, level=0.65, stop=40e-6, step=1e-9):
+def held_output(harmonics_dbc=None, amplitude=0.125, tone=sfdr.TONE_HZ, level=0.65, stop=17e-6, step=1e-9):
     """A sampled-and-held output carrying the tone and harmonics at given levels below it."""
     time = np.arange(0, stop, step)
     held = np.floor(time / PERIOD) * PERIOD
@@ -51,7 +51,7 @@ def test_sfdr_takes_the_larger_spur(second, third):
 
 def test_spur_off_the_harmonics_sets_sfdr_but_not_thd():
     time, vout = held_output(harmonics_dbc={2: -70.0})
-    vout += 0.125 * 10 ** (-62 / 20) * np.sin(2 * np.pi * 1.15e6 * np.floor(time / PERIOD) * PERIOD)
+    vout += 0.125 * 10 ** (-62 / 20) * np.sin(2 * np.pi * 1.2e6 * np.floor(time / PERIOD) * PERIOD)
     result = sfdr.figures(time, vout)
     assert result["sfdr_db"] == pytest.approx(62.0, abs=0.1)
     assert result["thd_db"] == pytest.approx(-70.0, abs=0.1)
@@ -78,9 +78,25 @@ def test_declared_tone_off_its_bin_fails():
         sfdr.figures(*held_output(), tone_hz=101e3)
 
 
-def test_record_with_its_tone_off_the_bin_fails():
+@pytest.mark.parametrize("tone", [110e3, 101e3, 99e3])
+def test_record_with_its_tone_off_the_bin_fails(tone):
+    # at bin 1 of 100 samples the tone's neighbours are DC and the second harmonic
     with pytest.raises(tones.MeasureError, match="off its bin"):
-        sfdr.figures(*held_output(tone=101e3))
+        sfdr.figures(*held_output(tone=tone))
+
+
+def test_record_still_settling_fails():
+    time, vout = held_output()
+    vout += 0.01 * np.exp(-(time - sfdr.FIRST) / 2e-6)
+    with pytest.raises(tones.MeasureError, match="not settled"):
+        sfdr.figures(time, vout)
+
+
+def test_tone_at_bin_one_of_one_hundred_samples():
+    result = measured(harmonics_dbc={2: -80.0, 3: -90.0})
+    assert result["h2_dbc"] == pytest.approx(-80.0, abs=0.1)
+    assert result["h3_dbc"] == pytest.approx(-90.0, abs=0.1)
+    assert sfdr.COUNT == 100 and sfdr.TONE_HZ * sfdr.COUNT * sfdr.PERIOD == pytest.approx(1.0)
 
 
 def test_harmonics_on_shared_bins_fail():
@@ -91,12 +107,12 @@ def test_harmonics_on_shared_bins_fail():
 
 def test_short_record_fails():
     with pytest.raises(tones.MeasureError, match="shorter"):
-        sfdr.figures(*held_output(), count=100)
+        sfdr.figures(*held_output(), count=50)
 
 
 def test_waveform_ending_before_the_record_fails():
     with pytest.raises(tones.MeasureError, match="outside the waveform"):
-        sfdr.figures(*held_output(stop=30e-6))
+        sfdr.figures(*held_output(stop=12e-6))
 
 
 def test_missing_tone_fails():
@@ -129,7 +145,7 @@ def test_cli_fails_on_garbled_line(tmp_path):
     time, vout = held_output()
     np.savetxt(tmp_path / "vout.txt", np.column_stack([time, vout]))
     lines = (tmp_path / "vout.txt").read_text().splitlines()
-    lines[25000] = lines[25000][:12] + " 6.5e-0.1"
+    lines[12000] = lines[12000][:12] + " 6.5e-0.1"
     (tmp_path / "vout.txt").write_text("\n".join(lines) + "\n")
     result = run_cli(str(tmp_path / "vout.txt"))
     assert result.returncode != 0

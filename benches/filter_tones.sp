@@ -32,7 +32,13 @@ XCload vout vss cap_cmim w=25.82u l=25.82u
 
 .control
 save v(vout) v(done) v(vdd) i(vdd)
-tran 2n 38.1u
+save v(xdut.trim1_0) v(xdut.trim1_1) v(xdut.trim1_2) v(xdut.trim1_3) v(xdut.trim1_4) v(xdut.trim1_5) v(xdut.trim2_0) v(xdut.trim2_1) v(xdut.trim2_2) v(xdut.trim2_3) v(xdut.trim2_4) v(xdut.trim2_5)
+* The logic's XSPICE devices cut trtol to 1 for the whole circuit. xtrtol 5 and a 10 ns step
+* ceiling hold the reference run at reltol 1e-4 within a tenth of each row's window at every
+* corner, with the same trim codes and done time (README, Cost of proof).
+set xtrtol=5
+tran 10n 38.1u
+rusage all
 meas tran done_t when v(done)=0.6 rise=1
 meas tran supply avg i(vdd) from=18u to=38u
 meas tran level avg v(vdd) from=18u to=38u
@@ -40,6 +46,12 @@ let power = -supply*level*1000
 let done_us = done_t*1e6
 echo "power_mw = $&power"
 echo "done_us = $&done_us"
+* trim codes that the search left, read at the end of the run
+let last = length(time) - 1
+let trim1 = 32*(v(xdut.trim1_5)[last] gt 0.6) + 16*(v(xdut.trim1_4)[last] gt 0.6) + 8*(v(xdut.trim1_3)[last] gt 0.6) + 4*(v(xdut.trim1_2)[last] gt 0.6) + 2*(v(xdut.trim1_1)[last] gt 0.6) + (v(xdut.trim1_0)[last] gt 0.6)
+let trim2 = 32*(v(xdut.trim2_5)[last] gt 0.6) + 16*(v(xdut.trim2_4)[last] gt 0.6) + 8*(v(xdut.trim2_3)[last] gt 0.6) + 4*(v(xdut.trim2_2)[last] gt 0.6) + 2*(v(xdut.trim2_1)[last] gt 0.6) + (v(xdut.trim2_0)[last] gt 0.6)
+echo "trim1_code = $&trim1"
+echo "trim2_code = $&trim2"
 wrdata vout.txt v(vout)
 .endc
 .end

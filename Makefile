@@ -4,10 +4,13 @@ PYTHON ?= python3
 CORNER ?= tt
 BENCH ?= filter_tones
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# one ngspice run a core
+JOBS ?= $(shell nproc)
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
-.PHONY: all setup rtl layout layout-png rules test bench demo demo-intro check signoff gbw trip ramp logic flow clean
+.PHONY: all setup rtl layout layout-png rules test bench demo demo-intro check signoff gbw trip ramp logic flow \
+	reference run-table clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -83,14 +86,14 @@ demo: demo-intro setup rtl layout
 demo-intro:
 	@echo "make demo draws and extracts the op-amp (about a minute), then simulates the whole filter"
 	@echo "at tt (1.2 V, 27 C) from power-up, through the start-up calibration, to 38 us with seven"
-	@echo "input tones, the logic co-simulated in Icarus. The transient takes about 17 minutes on one"
+	@echo "input tones, the logic co-simulated in Icarus. The transient takes about 10 minutes on one"
 	@echo "core, and the elapsed time is printed once a minute while it runs."
 
 # every configuration, whole
 signoff: setup rtl layout
 	@echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; echo
 	@status=0; for config in $(CONFIGS); do \
-		signoff run $$config -j 8 || status=1; \
+		signoff run $$config -j $(JOBS) || status=1; \
 	done; exit $$status
 
 check: test rules signoff
@@ -126,6 +129,28 @@ logic:
 
 flow:
 	$(PYTHON) flow/run.py
+
+# The reference runs of the whole filter with the logic at reltol 1e-4 over the long records, which
+# the settings and records of the benches in CI are held against (README, Cost of proof). Hours of
+# core time, outside CI.
+REFERENCE_BENCHES := tones_ref model_tones_ref enable_ref psrr_ref sfdr_ref sfdr_core_ref
+REFERENCE_CORNERS := tt slow fast
+REFERENCE_OUT ?= build/reference
+REFERENCE_LOGS := $(foreach b,$(REFERENCE_BENCHES),$(foreach c,$(REFERENCE_CORNERS),$(REFERENCE_OUT)/$(b).$(c).log))
+
+reference: $(REFERENCE_LOGS)
+	@grep -H " = \|error" $(REFERENCE_LOGS) || true
+
+$(REFERENCE_OUT)/%.log: | setup layout rtl
+	@mkdir -p $(REFERENCE_OUT)
+	signoff sim reference/filter.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+		--out $(REFERENCE_OUT)/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
+		|| echo "error: signoff sim exited $$?" >> $@
+
+# the README's run table from a CI run's folders and its /usr/bin/time -v report
+# (make run-table CI_BUILD=../clone/build CI_TIME=time.txt CI_LABEL="the .ci/run of ...")
+run-table:
+	$(PYTHON) doc/runtable.py $(CI_BUILD) --time $(CI_TIME) --label "$(CI_LABEL)" --readme README.md
 
 clean:
 	rm -rf build spec

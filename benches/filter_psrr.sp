@@ -23,7 +23,8 @@ rclk clks clk 50
 * input at vref through 1 kOhm
 rin vrefs vin 1k
 
-* 100 samples from 6.048 us hold one ripple period
+* 100 samples from 4.048 us hold one ripple period, about eight time constants of the slowest pole
+* after the bias has started
 xdut vin vout vref clk en ok vdd vss filter_midtrim
 
 * next stage, 1 pF
@@ -31,7 +32,7 @@ XCload vout vss cap_cmim w=25.82u l=25.82u
 
 .control
 save v(vout) v(ok)
-tran 10n 16u
+tran 10n 14u
 rusage all
 wrdata vout.txt v(vout)
 wrdata ok.txt v(ok)

@@ -24,7 +24,7 @@ def main(argv=None):
     parser.add_argument("waveform", nargs="?", help="wrdata file of vout (default: $SIGNOFF_DIR/vout.txt)")
     parser.add_argument("--ripple", type=float, default=0.01, help="peak ripple on the supply (V)")
     parser.add_argument("--frequency", type=float, default=100e3, help="ripple frequency (Hz)")
-    parser.add_argument("--first", type=float, default=6.048e-6, help="first sampling instant (s)")
+    parser.add_argument("--first", type=float, default=4.048e-6, help="first sampling instant (s)")
     parser.add_argument("--period", type=float, default=100e-9, help="sampling period (s)")
     parser.add_argument("--count", type=int, default=100, help="number of samples")
     args = parser.parse_args(argv)

@@ -86,7 +86,7 @@ demo: demo-intro setup rtl layout
 demo-intro:
 	@echo "make demo draws and extracts the op-amp (about a minute), then simulates the whole filter"
 	@echo "at tt (1.2 V, 27 C) from power-up, through the start-up calibration, to 38 us with seven"
-	@echo "input tones, the logic co-simulated in Icarus. The transient takes about 10 minutes on one"
+	@echo "input tones, the logic co-simulated in Icarus. The transient takes about 12 minutes on one"
 	@echo "core, and the elapsed time is printed once a minute while it runs."
 
 # every configuration, whole

@@ -85,10 +85,16 @@ Operating conditions
 Supply 1.14 to 1.26 V, temperature -40 to 85 C. The corners simulated are tt (1.2 V, 27 C), slow
 (ss, 1.14 V, -40 C, passives wcs) and fast (ff, 1.26 V, 85 C, passives bcs), with vref at 0.65 V.
 
+The filter samples vin at 10 MHz and has no continuous-time filtering of its own, so an input
+within 0.5 MHz of the clock or of one of its multiples (9.5 to 10.5 MHz, 19.5 to 20.5 MHz and so
+on) folds into the passband unattenuated. The stage ahead of vin must suppress those bands as far
+as the application needs. A second-order Butterworth low-pass with its corner at 2 MHz, for
+example, loses 0.02 dB at 500 kHz and gives 27 dB at 9.5 MHz.
+
 Performance
 -----------
 
-Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65 V. Every locked row is met there. The source column says where each figure comes from.
+Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65 V. Every locked row is met there. The source column says where each figure comes from. The SFDR, the supply rejection and the model bench's transistor corner come from the filter core with the trim codes at mid-scale on nominal devices, without the calibration logic, and were held against the whole filter after calibration within the windows of the README (Cost of proof).
 
 .. list-table::
    :header-rows: 1
@@ -101,26 +107,26 @@ Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65
      - Unit
      - Source
    * - -3 dB corner, seven tones after calibration
-     - 500.0
-     - 501.7
-     - 499.3
+     - 499.8
+     - 501.5
+     - 498.7
      - kHz
      - extracted (filter_tones)
    * - Gain at 50 kHz
      - -0.027
-     - -0.020
-     - -0.029
+     - -0.026
+     - -0.024
      - dB
      - extracted (filter_tones)
    * - Rejection at 2.5 MHz against 50 kHz
      - 25.6
-     - 25.2
+     - 24.9
      - 25.8
      - dB
      - extracted (filter_tones)
    * - Supply power, transistors
-     - 0.792
-     - 0.489
+     - 0.791
+     - 0.488
      - 1.199
      - mW
      - extracted (filter_tones)
@@ -131,29 +137,29 @@ Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65
      - us
      - extracted (filter_enable, two mismatch samples)
    * - Offset after calibration, worst op-amp
-     - 0.29
-     - 0.24
+     - 0.30
+     - 0.26
      - 0.21
      - mV
      - extracted (filter_enable, two mismatch samples)
-   * - SFDR, 100 kHz at -6 dBFS after calibration
+   * - SFDR, 100 kHz at -6 dBFS
+     - 81.0
      - 80.5
-     - 80.5
-     - 89.9
+     - 89.7
      - dB
-     - extracted (model bench, one-tone run at reltol 1e-4)
+     - extracted, core with mid-scale trim on nominal devices (filter_sfdr, reltol 1e-4)
    * - Second and third harmonic of that tone
-     - -80.5, -96.5
-     - -80.5, -83.8
-     - -89.9, -97.2
+     - -81.0, -98.2
+     - -86.5, -80.5
+     - -89.7, -95.4
      - dBc
-     - extracted (model bench)
+     - extracted, core (filter_sfdr)
    * - Supply rejection, 10 mV of 100 kHz ripple, input at vref
-     - 31.4
-     - 33.5
-     - 28.1
+     - 32.5
+     - 33.8
+     - 30.1
      - dB
-     - extracted (filter_psrr, trim at mid code)
+     - extracted, core with mid-scale trim on nominal devices (filter_psrr)
    * - Op-amp input noise at 100 kHz
      - 16.0
      - 13.9
@@ -197,11 +203,11 @@ Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65
      - ns
      - schematic (clockgen_check)
    * - -3 dB corner, four tones, 100 kHz reference
-     - 500.3
-     - 502.2
-     - 499.6
+     - 499.9
+     - 501.9
+     - 499.4
      - kHz
-     - extracted (model bench)
+     - extracted, core with mid-scale trim (model bench)
    * - -3 dB corner, four tones, 100 kHz reference
      - 498.1
      - 498.2
@@ -209,9 +215,9 @@ Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65
      - kHz
      - model
    * - Model corner against the transistors
-     - 0.46
-     - 0.80
-     - 0.35
+     - 0.37
+     - 0.74
+     - 0.31
      - %
      - model and extracted (model bench)
    * - SFDR, tone near 100 kHz at -6 dBFS
@@ -239,10 +245,11 @@ Figures from the CI run named in the README (commit df44ff8), all at vref = 0.65
      - dB
      - model
 
-The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C).
-The model's SFDR at fast lies 18 dB under the transistors', because the switch charge that the
-branch bench measures there has a square term the whole filter does not show (the row that holds
-the two within 6 dB is open). The supply rejection is set by the op-amps' own rejection and the
+The power at slow and fast is printed by the same bench but is only judged at tt (1.2 V, 27 C),
+where the specification sets it. At fast (1.26 V, 85 C) the filter draws 1.199 mW, over the 1.1 mW
+that the specification sets at tt, and at slow (1.14 V, -40 C) 0.488 mW. The model's SFDR at fast
+lies 18 dB under the transistors', because the switch charge that the branch bench measures there
+has a square term the filter does not show (the goal that holds the two within 6 dB is open). The supply rejection is set by the op-amps' own rejection and the
 switches' n-wells on the supply. The filter noise from .noise freezes the switches in one phase, so it leaves out the folding of the
 sampled noise. The model folds the kT/C noise of every branch and the op-amps' sampled noise into
 the band, so its figure is the one to design the next stage with.
@@ -332,7 +339,7 @@ and no step of a full-scale signal slews, so the op-amps' finite gain is what mo
 corner, by about 0.3% below the capacitor set's 499.5 kHz on the same four tones. The model also
 carries the switch charge of each branch as a cubic in the level it samples, measured at each
 corner on one branch with its own switches and the clock generator's phases (model/branch_charge.sp).
-The transistors' corner lies 0.35 to 0.8% above the model's.
+The transistors' corner lies 0.3 to 0.75% above the model's.
 
 The op-amp noise is the larger part of the in-band noise, because each op-amp's input noise is
 sampled with a bandwidth of about 50 MHz, and OA1's noise in phase 2 reaches the output with the
@@ -342,8 +349,8 @@ switch charge. At tt the charge takes the model's SFDR from 85.8 to 77.8 dB.
 .. figure:: spectrum.png
 
    Output spectrum at tt for a tone near 100 kHz at -6 dBFS: the model with and without its noise
-   (upper), and the 200 samples of the transistors' one-tone run after calibration (lower), both
-   from the model bench of the CI run named in the README.
+   (upper), and the 100 samples of the transistors' one-tone run on the core with mid-scale trim
+   (lower), from the model bench and filter_sfdr of the CI run named in the README.
 
 Calibration
 -----------

@@ -6,7 +6,8 @@ it by hand, and a second such reading added the cases R1 to R5. A third reading,
 and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs.
 A fourth reading, of the drawn op-amp and model landing with held-out runs and of the plan beyond the
 specification, added the cases 20 to 30, of which 25 and 28 belong to the programmable corner and the
-fourth-order cascade and are not in this table yet. The table keeps each case that held,
+fourth-order cascade and are not in this table yet. A fifth reading, of the bottom-plate landing and
+of the plan for the cost of proof, added the cases 31 to 36. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
 quoted in the state column that say extracted are from the last CI run named in the README, with the
 drawn op-amp extracted; the others are from the schematic runs of the first landing or from the runs
@@ -232,15 +233,19 @@ that the row names.
      - The XSPICE logic made ngspice cut trtol to 1 for the whole circuit; the whole-filter decks set
        xtrtol back to 7 and a step ceiling of 10 ns instead of 2 ns. The circuit keeps every device.
      - the run table and the side-by-side comparison in the README
-     - open: no setting inside the reltol 1e-4 windows saves a third (README, Time step of the whole-filter runs); the committed settings already miss the 0.1% corner window at fast; CI took 51.4 minutes (signoff/pending: whole-filter-cost, ci-time)
+     - partly met: the benches without the logic and xtrtol 5 on the logic benches take the
+       whole-filter runs from 1,478,000 to 777,000 accepted timepoints in CI, each held against the
+       reltol 1e-4 reference (row 31); the budget of CI stays open with row 32
    * - 23
      - The new modes and the linearity bench add whole-filter runs, which a fixed per-run saving may
        not absorb within 30 minutes of CI.
      - major
-     - A run table for each configuration, one run giving every figure it can (the model bench's
-       one-tone run feeds both SFDR rows), and a step lands only when its measured CI fits.
-     - the run table and CI time in the README
-     - open: the one-tone run that the two SFDR rows need costs about 30 core-minutes a corner, and CI took 51.4 minutes on 8 cores (signoff/pending: ci-time)
+     - A run table for each configuration, one run giving every figure it can (filter_sfdr's run
+       feeds sfdr_transistors and the goal model_sfdr_agreement), and a step lands only when its
+       measured CI fits.
+     - the run table and CI time in the README, written by doc/runtable.py
+     - open with row 32: 196.2 core-minutes and 30.5 minutes on 8 cores for the second order
+       alone, before the modes
    * - 24
      - A fixed seed repeats a run exactly, so no run-to-run spread can judge a faster setting. The
        merged extraction came out in another line order on each build, which moved the tt corner by
@@ -251,7 +256,7 @@ that the row names.
        capacitors in a fixed order.
      - the side-by-side table in the README; tests/test_merge_fingers.py extracts the layout twice
        and compares the files
-     - met for the linearity run and the extraction order: SFDR 80.47 against 80.78 dB at 1e-5 at tt, h2 and h3 within 0.3 and 0.9 dB; two extractions give the same file; the speed windows stay open with row 22
+     - met for the linearity run and the extraction order: SFDR 80.47 against 80.78 dB at 1e-5 at tt, h2 and h3 within 0.3 and 0.9 dB; two extractions give the same file; the windows are now those of row 31, a tenth of each row's own
    * - 26
      - The trim reach goes as vref RB/RT, so with vref at 0.55 V the coverage falls (1.12 at fast,
        measured outside CI).
@@ -289,3 +294,55 @@ that the row names.
        13 uV at tt.
      - row supply_rejection (printed)
      - measured: 31.4, 33.5 and 28.1 dB at tt, slow and fast (CI run); set by the op-amps, not raised, which needs a change of the op-amp's compensation or the switches' wells
+   * - 31
+     - A bench without the logic at a looser tolerance was only held against itself at a tighter
+       one. At fast the core without the logic gave 501.10 kHz and -0.076 dB where the whole filter
+       gave 499.25 kHz and -0.029 dB, which trtol 7 alone explains.
+     - serious
+     - Each changed bench is held at tt, slow and fast against the whole filter with the logic at
+       reltol 1e-4 over the long record (reference/filter.toml, `make reference`), within a tenth
+       of each row's window and fixed windows elsewhere. The core decks set their own trtol.
+     - the reference table in the README
+     - met: every changed bench within its windows at tt, slow and fast, with the same trim codes and
+       done times (README, Cost of proof); the SFDR run needed trtol 1, since trtol 7, 3 and 2
+       read up to 4.4, 1.3 and 1.5 dB low
+   * - 32
+     - The budget did not close and the limit for 2 cores was stated on wall time. CI took 52.6
+       minutes and 307 core-minutes on 8 cores, and a 2-core machine would pass 120 minutes.
+     - serious
+     - Benches without the logic where no row needs it, the logic benches at xtrtol 3 and a 10 ns
+       step ceiling, records as long as their figures need, and the budget taken as the CPU time of
+       one `.ci/run` from /usr/bin/time. `.ci/run` and the Makefile take the jobs from the cores.
+     - the run table in the README, written by doc/runtable.py from one CI run
+     - open: 196.2 core-minutes and 30.5 minutes on 8 cores against 120 and 25 (307.4 and 52.6
+       before), about 121 minutes estimated on 2 cores; three attempts recorded, on the
+       pending list
+   * - 33
+     - A 250 kHz mode with its passband tone at a tenth of its corner needs a 40 us record.
+     - major
+     - The 250 kHz mode takes its passband gain at 50 kHz on the same 20 us record as the others.
+     - the mode benches, when the programmable corner is built
+     - open: the programmable corner is not built yet
+   * - 34
+     - filter4 cannot run every row at every corner within its CI budget.
+     - major
+     - In CI filter4 runs its tones on the core at three corners and its calibration with the logic
+       at tt, and the rest is a make target whose results the README records.
+     - the filter4 configuration, when the cascade is built
+     - open: the cascade is not built yet
+   * - 35
+     - On the core, ok drives nothing, so a supply monitor that drops under ripple would pass
+       unseen.
+     - major
+     - Every bench on the core counts the falls of ok after its first rise (measure/okfalls.py),
+       and own rows hold the count at zero.
+     - ok_falls_sfdr, ok_falls_model and ok_falls_psrr at every corner; the mode benches, when built
+     - met: no fall of ok in any core run at tt, slow and fast, with 10 mV of ripple in filter_psrr
+   * - 36
+     - With seed 23, opamp_offset at vref 0.55 V gives a sigma of 0.807 mV at fast, a coverage of
+       1.06.
+     - minor
+     - None now, since the row is met. The modes and filter4 must not lower the reach.
+     - opamp_trim and opamp_offset at vref 0.55 V in the crossings configuration
+     - met in the runs of the crossings configuration recorded in the README (coverage 1.14 at fast
+       with the fixed seeds); not run again here

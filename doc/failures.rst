@@ -232,6 +232,25 @@ second harmonic of -71.8 dBc, while the whole filter at fast shows -89.9 dBc. Wi
 charge the model gave 85.8, 84.1 and 88.5 dB against 80.5, 80.5 and 89.9 dB. The cause of the
 disagreement at fast was not found, so model_sfdr_agreement stays on the pending list.
 
+A third attempt compared the branch bench with the running filter at fast. The filter core with
+mid-scale trim was run with one 100 kHz tone at -6 dBFS at reltol 1e-4 (88.8 dB of SFDR), with the
+branch plates, virtual grounds and integrator outputs saved. The charge of each transfer was read
+across CA and CB late in the holding phase, as the branch bench reads it, and gave negative square
+terms: -1.6e-3/V for cin and cfb together, -2.5e-3/V for ccp and -1.8e-3/V for cdamp, against
++1.8e-3/V from the bench. Three causes were tested on copies of the branch bench at fast. Junction
+leakage is not it, because with ff devices at 27 C the square term rose to 2.6e-3/V. Without the
+creep term in the fit only q1 moved (0.92 to 0.22e-3), and the virtual ground's own square term
+stayed under 0.1e-3/V in both circuits. What moved the bench's square term was its 1 kOhm source
+resistance: with 1 Ohm sources it became -0.9e-3/V, and it enters at the turn-off of the advanced
+switch, whose charge split depends on the impedance behind the signal plate. In the filter only cin
+sees such a source, and the advanced switch is shared by the two branches on b1 and the two on b3.
+With cin at 1 kOhm, the other branches at 1 Ohm and the charge scaled to the capacitance on the
+shared plate, the model gave 82.7 dB at fast, 6.1 dB from the core's 88.8 dB, and with the square
+terms read inside the filter it still gave 74.8 dB. So the charge read across the integrating
+capacitor, in the bench and in the filter alike, does not act on the output as the model applies
+it, and the missing term was not found. The bench was not changed. These runs were made by hand on
+the netlists of the CI run of a0d622e at fast.
+
 Linearity and run cost
 ----------------------
 
@@ -243,5 +262,32 @@ advanced phases the second harmonic fell to -80.5, -80.5 and -89.9 dBc.
 The one-tone run that the two SFDR rows need runs at reltol 1e-4 and took 39 to 40 minutes of wall
 time a corner in CI, so CI took 51.4 minutes on 8 cores against the 30 aimed for. The settings tried
 to make the whole-filter runs cheaper are in the README. None saved a third inside the accuracy
-windows, because looser steps at the clock edges move the corner by more than 0.1%.
+windows, because looser steps at the clock edges move the corner by more than 0.1%. With the benches
+split into those with and without the logic (README, Cost of proof), CI took 196.2 core-minutes and
+30.5 minutes, still over the budget of 120 core-minutes and 25 minutes.
 
+
+A 100 kHz tone on a 100-sample record sits on bin 1, whose neighbours are DC and the second
+harmonic, so the old test of the bins next to the tone checked nothing there and a tone a tenth of a
+bin off passed as a harmonic. A first replacement fitted the tone's drift in frequency by least
+squares, but a spur at -62 dBc off the harmonics biased it by 0.07 bins, as much as the error it
+was meant to catch. `measure/sfdr.py` now compares the ten samples before the record with its last
+ten, which a settled record of tones on its bins repeats exactly. A tone a hundredth of a bin off
+moves them by at least 2% of its amplitude, and the test fails above 1%.
+
+The first cut of the benches without the logic ran the SFDR on the core at reltol 1e-4 with
+ngspice's default trtol of 7, which the logic's XSPICE devices had always cut to 1 in the whole
+filter. It read 77.8, 76.2 and 88.8 dB at tt, slow and fast, against 80.5, 80.5 and 89.9 dB from
+the whole filter after calibration. A later start of the record moved the figures by under 0.7 dB,
+so the tolerance and not the start-up transient was the cause. trtol 3 and 2 still read 1.3 dB low at
+slow and 1.5 dB low at fast, and trtol 1 came within 0.5 dB at every corner, so filter_sfdr sets
+trtol 1. On the same core, trtol 7 put the supply rejection at fast 3 dB under the reference, and
+filter_psrr keeps trtol 3.
+
+filter_enable at xtrtol 7 with a run shortened to 20.1 us gave one sample at fast a settling time of
+17.75 us against 15.25 us in the reference, so the bench keeps xtrtol 5 and its 22.1 us.
+
+The datasheet's response plot took the model's response from its output to an impulse, which
+also held the settling from the offsets and the switch charge's constant term, so the model's
+curves at tt and slow lay far from the transistors' tones in the committed picture. The plot now
+takes the run with no input away first.

@@ -63,7 +63,8 @@ def response(spec, out):
         count = 4096
         impulse = np.zeros(count)
         impulse[0] = 1e-3
-        spectrum = np.fft.rfft(biquad.run(impulse)) / 1e-3
+        # the step that the offsets and the switch charge's constant term start from is taken out
+        spectrum = np.fft.rfft(biquad.run(impulse) - biquad.run(np.zeros(count))) / 1e-3
         bins = np.arange(1, len(spectrum)) * model.CLOCK_HZ / count
         gains = tone_gains(one_file(spec / "filter_tones" / corner, "**/post.log"))
         for plot, scale in ((axes.semilogx, 1.0), (zoom.plot, 1e3)):
@@ -113,7 +114,7 @@ def spectrum(spec, out):
     count = 2 * (len(result["spectrum_db"]) - 1)
     bins = np.arange(1, len(result["spectrum_db"])) * model.CLOCK_HZ / count / 1e6
 
-    time, vout = load_waveform(one_file(spec / "model" / "tt", "**/sfdr/vout.txt"))
+    time, vout = load_waveform(one_file(spec / "filter_sfdr" / "tt", "vout.txt"))
     samples = sample(time, vout, sfdr.FIRST, sfdr.PERIOD, sfdr.COUNT)
     measured = sfdr.spectrum(samples, 1.0 / sfdr.PERIOD)
     levels = sfdr.amplitudes(samples)
@@ -126,7 +127,7 @@ def spectrum(spec, out):
     upper.set_title(f"model, tt: {result['tone_hz'] / 1e3:.2f} kHz at -6 dBFS, {count} samples, "
                     f"SFDR {result['sfdr_db']:.1f} dB", fontsize=9)
     lower.plot(transistor_bins, transistor_db, marker=".", markersize=3, linewidth=0.5, color="C3")
-    lower.set_title(f"transistors, tt: 100 kHz at -6 dBFS, {sfdr.COUNT} samples after calibration, "
+    lower.set_title(f"transistors, tt: 100 kHz at -6 dBFS, {sfdr.COUNT} samples on the core, "
                     f"SFDR {measured['sfdr_db']:.1f} dB", fontsize=9)
     for axes in (upper, lower):
         axes.set_xlim(0, model.CLOCK_HZ / 2e6)

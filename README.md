@@ -35,44 +35,45 @@ generators, and its extraction replaces the schematic of both op-amps in every b
 
 ## Results
 
-The figures below are from one `.ci/run` on a fresh clone with an empty HOME, on commit df44ff8,
-taken from its `build/signoff/filter/spec/table.md`, `values.csv` and run folders. In every bench that
-holds an op-amp, the op-amp is the Magic extraction of the drawn layout (capacitance only) with its
-parallel fingers merged, which enters through the `extracted` key, so signoff's own table calls it a
-netlist and marks the rows "on the schematic". Every other block (bias, clock generator, switches,
-sign buffers, kit logic cells) is simulated from its schematic netlist with estimated wire loads.
-Model figures come from the Python model with the parameters that the model bench measured on that
-netlist at the same corner. The op-amp configuration gave `SIGNOFF PASS`. The filter configuration
-failed in that run only because `signoff/pending` still listed sfdr_transistors, which was met at
-every corner. A second `.ci/run` on a fresh clone of commit 852a328, with that row removed, gave the
-same figures to the last digit, `SIGNOFF OPEN` for the filter (the one row that misses is
-model_sfdr_agreement at fast, which is on the pending list), `SIGNOFF PASS` for the op-amp, and exit
-code 0.
+The figures below are from one `.ci/run` on a fresh clone with an empty HOME and nothing else
+running, on commit 99c4ad8, taken from its `build/signoff/filter/spec/table.md`, `values.csv` and run
+folders. In every bench that holds an op-amp, the op-amp is the Magic extraction of the drawn layout
+(capacitance only) with its parallel fingers merged, which enters through the `extracted` key, so
+signoff's own table calls it a netlist and marks the rows "on the schematic". Every other block
+(bias, clock generator, switches, sign buffers, kit logic cells) is simulated from its schematic
+netlist with estimated wire loads. filter_tones and filter_enable run the whole filter with the
+logic after calibration. The SFDR, the supply rejection and the model bench's transistor corner come
+from the filter core with the trim codes at mid-scale on nominal devices, without the logic (see
+Cost of proof). Model figures come from the Python model with the parameters that the model bench
+measured on that netlist at the same corner. The run ended with `SIGNOFF OPEN` for the filter (the
+one item that misses is the goal model_sfdr_agreement at fast, which is on the pending list),
+`SIGNOFF PASS` for the op-amp, and exit code 0.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.59 | 25.16 | 25.76 | met |
-| -3 dB corner from tones (kHz) | 475 to 525 | 499.97 | 501.72 | 499.25 | met, extracted op-amps |
-| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.027 | -0.020 | -0.029 | met |
-| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.792 | | | met, transistors only (see below) |
+| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.58 | 24.92 | 25.76 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 499.79 | 501.45 | 498.74 | met, extracted op-amps |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.027 | -0.026 | -0.024 | met |
+| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.791 | 0.488 | 1.199 | met at tt, transistors only (see below); slow and fast printed |
 | Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.0 | 13.9 | 19.8 | met, extracted; stretch missed at tt and fast |
 | Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 17.6, 15.1 | 15.1, 12.3 | 27.5, 26.6 | printed |
 | Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 70.3 | 71.7 | 68.3 | met, extracted (worst of seven loops) |
 | Op-amp offset sigma before trim, 30 samples (mV) | none | 0.703 | 0.666 | 0.753 | printed |
 | Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
 | Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.31 | met |
-| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.292 | 0.239 | 0.214 | met |
+| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.299 | 0.261 | 0.212 | met |
 | Enable to output settled within 1% (us) | at most 20 | 15.45 | 15.25 | 15.25 | met |
 | Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.09 | 0, 0.12 | 0, 0.12 | met |
 | Supply at which ok rises with vref at 0.7 V, 30 samples (V) | at most 1.14 (own row) | 1.104 to 1.128 | 1.103 to 1.127 | 1.106 to 1.130 | met |
 | Rising edges of ok on a 1 ms ramp with 20 mV of 1 MHz ripple | exactly 1 (own row) | 1 | 1 | 1 | met |
 | Advance of the four turn-off edges of the advanced phases (ns) | 1 to 2 (own row) | 1.41 to 1.42 | 1.79 to 1.80 | 1.20 to 1.21 | met |
 | Non-overlap of the two phases, both ways (ns) | 1 to 3 (own row) | 1.62 | 1.72 | 1.56 | met |
-| Model corner against transistors, four tones (%) | at most 3 | 0.46 | 0.80 | 0.35 | met (model 498.1, 498.2, 497.9 kHz; transistors 500.3, 502.2, 499.6 kHz) |
-| SFDR, tone near 100 kHz at -6 dBFS, transistors after calibration (dB) | at least 60 (own row) | 80.5 | 80.5 | 89.9 | met (second harmonic -80.5, -80.5, -89.9 dBc) |
+| Model corner against transistors, four tones on the core (%) | at most 3 | 0.37 | 0.74 | 0.31 | met (model 498.1, 498.2, 497.9 kHz; transistors 499.9, 501.9, 499.4 kHz) |
+| SFDR, tone near 100 kHz at -6 dBFS, transistors, core with mid-scale trim (dB) | at least 60 (own row) | 81.0 | 80.5 | 89.7 | met (second harmonic -81.0, -86.5, -89.7 dBc; third -98.2, -80.5, -95.4 dBc) |
 | SFDR, tone near 100 kHz at -6 dBFS, model (dB) | at least 60 (stretch) | 77.8 | 86.5 | 71.8 | met |
-| Model SFDR against the transistors' (dB) | at most 6 (own row) | 2.6 | 5.95 | 18.1 | missed at fast, pending |
-| Supply rejection at 100 kHz, 10 mV of ripple (dB) | none (own row) | 31.4 | 33.5 | 28.1 | printed (268, 212 and 394 uV at the output) |
+| Model SFDR against the transistors', goal model_sfdr_agreement (dB) | at most 6 (own goal) | 3.1 | 5.95 | 17.9 | missed at fast, pending |
+| Supply rejection at 100 kHz, 10 mV of ripple, core (dB) | none (own row) | 32.5 | 33.8 | 30.1 | printed (237, 204 and 312 uV at the output) |
+| Falls of ok after its first rise, in the core runs (filter_sfdr, the model's four tones, filter_psrr) | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | In-band output noise with kT/C, model (uVrms) | none | 139 | 110 | 180 | printed by the model bench |
 | Dynamic range, model (dB) | none | 62.1 | 64.1 | 59.8 | printed by the model bench |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
@@ -81,20 +82,19 @@ code 0.
 | Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.0 | 13.9 | 19.8 | met (signoff/opamp.toml) |
 
 With the advanced clock phases the transistors' corner came down to within 0.5% of the capacitor
-set's 499.1 kHz (it was 0.6 to 0.9% above it), and the model, which now carries the measured switch
-charge of each branch, lies 0.35 to 0.8% under the transistors. The model's remaining offset is its
-finite A0 (57 dB at vref). Tone figures of the same netlists moved by up to 0.12 kHz and 0.001 dB
-between CI runs before the merged extraction was written in a fixed order. The offset sigmas come
-from the merged extraction, which draws one mismatch sample for each merged device instead of one
-for each finger group of the schematic, so a 30-sample sigma carries about 13% of spread. The
-model's figures, its parameters at each corner and the calibration residual are in
-doc/datasheet.rst.
+set's 499.1 kHz (it was 0.6 to 0.9% above it), and the model, which carries the measured switch
+charge of each branch, lies 0.3 to 0.75% under the transistors. The model's remaining offset is its
+finite A0 (57 dB at vref). The offset sigmas come from the merged extraction, which draws one
+mismatch sample for each merged device instead of one for each finger group of the schematic, so a
+30-sample sigma carries about 13% of spread. The model's figures, its parameters at each corner and
+the calibration residual are in doc/datasheet.rst.
 
-The model's SFDR at fast (71.8 dB) lies 18 dB under the transistors' (89.9 dB). The branch charge
+The model's SFDR at fast (71.8 dB) lies 18 dB under the transistors' (89.7 dB). The branch charge
 measured at fast has the largest square term of the three corners (1.8e-3/V against 0.7e-3/V at
-tt), and the model turns it into a second harmonic of -71.8 dBc that the whole filter does not
-show. Why the branch bench and the whole filter disagree at fast was not found, so the row stays
-on the pending list with its two recorded attempts (see doc/failures.rst).
+tt), and the model turns it into a second harmonic of -71.8 dBc that the filter does not show. A
+third attempt read the charge inside the running core at fast and found the cause neither in
+leakage, nor in the fit, nor in the virtual ground, so the goal stays on the pending list with its
+three recorded attempts (see doc/failures.rst).
 
 The power row counts the transistors only, because the co-simulated logic draws no current in
 ngspice. The routed logic adds 20.1 uW at the kit's typical Liberty (1.2 V, 25 C) and the 10 MHz clock
@@ -104,7 +104,7 @@ Planted faults: a Metal2 strap left across the nulling resistor (phase margin 33
 Cc drawn at half area (43.1 deg at fast) are caught by phase_margin, a search that keeps a bit on the
 wrong sign by logic_bench, an input-pair unit wired to the wrong drain by the op-amp's LVS, and the
 advanced clock drivers fed from the late NAND (`tests/faults/late_vg.patch`) by clock_advance, with
-an advance of 0.001 to 0.006 ns. All five were caught in the CI run.
+an advance of 0.001 to 0.006 ns. All five were caught in the CI run named above.
 
 The half-area Cc is also the fault that moves the model. We ran the model bench once at tt on a copy
 with `tests/faults/half_cc.patch` applied and once on a copy with only its `signoff/filter.toml` part
@@ -145,13 +145,14 @@ Two commands do all the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 17 minutes on one core (16.8 minutes at tt in a `signoff sim` run with the advanced phases on this machine), prints the elapsed time once a minute while it runs, and ends with the simulation time and a table of the judged figures |
+| `make demo` | installs the Python packages, builds the logic, draws and extracts the op-amp, and runs the whole filter from power-up at the typical corner. It says first what it simulates and that the transient takes about 12 minutes on one core (11.5 minutes for filter_tones at tt in the CI run named under Results, with every core busy), prints the elapsed time once a minute while it runs, and ends with the simulation time and a table of the judged figures |
 | `make check` | installs the Python packages, runs the unit tests, draws the op-amp and measures our two layout rules on it, and then runs `signoff run` on every configuration in `signoff/` (this is what CI runs) |
 
 Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow` (one bench at one
 corner), `make layout` (the op-amp's GDS and its merged extraction), `make rules`, `make layout-png`,
 `make gbw` (op-amp gm1, GB and slew rate against the sizing script), `make trip` (one calibration
-decision against a forced residual at each corner), `make crossings`, `make logic` and `make flow`.
+decision against a forced residual at each corner), `make crossings`, `make reference` (the
+reference runs of Cost of proof), `make run-table`, `make logic` and `make flow`.
 
 ## Design
 
@@ -257,14 +258,14 @@ its merged extraction: A0 against output voltage from an inverting stage that ke
 vref (`model/a0_sweep.sp`), the loop unity-gain frequency of each configuration from
 `benches/opamp_pm.sp` as it is, GB at 5 MHz and the slew rate from the same circuit with a 0.4 V
 step on each probe source, the input noise from `benches/opamp_noise.sp`, the trim step from
-`benches/opamp_trim.sp` and the switch charge from `model/branch_charge.sp`. It then runs the whole
-filter on transistors at the same corner with four tones of 30 mV (100, 400, 500 and 600 kHz) on a
-10 us record after calibration (`model/tones.sp`), and takes both corners with the same 4-tone
+`benches/opamp_trim.sp` and the switch charge from `model/branch_charge.sp`. It then runs the filter
+core on transistors at the same corner, with the bias cell and the clock generator, the trim codes at
+mid-scale and no logic (`benches/core.spice`), with four tones of 30 mV (100, 400, 500 and 600 kHz)
+on a 10 us record from 4.048 us (`model/tones.sp`), and takes both corners with the same 4-tone
 method against the 100 kHz gain. corner_error_pct is the magnitude of their difference over the
-transistors' corner. Beside all of this it runs the whole filter once more with one 100 kHz tone at
--6 dBFS (the deck of `benches/filter_sfdr.sp`, at reltol 1e-4) and prints the transistors' SFDR,
-THD and harmonics next to the model's, and sfdr_gap_db, the magnitude of the difference of the two
-SFDR figures.
+transistors' corner. Its ngspice runs follow one another, so the bench holds one core. The
+transistors' SFDR that the model is held against comes from the bench filter_sfdr (see Linearity on
+the transistors), and the goal model_sfdr_agreement pairs the two corner by corner.
 
 `model/branch_charge.sp` drives a 2-unit copy of the input branch (whose circuit cfb and cdamp repeat
 on vout) and of the coupling branch through their own switches, on the clock generator's late and
@@ -323,16 +324,20 @@ capacitor plates.
 
 ### Linearity on the transistors
 
-The model bench runs the whole filter once more at each corner, from power-up with one 100 kHz tone
-at -6 dBFS (0.125 V peak), at reltol 1e-4, and samples 200 points late in phase 2 from 19.048 us,
-after calibration, so the tone falls on bin 2 and its harmonics on bins of their own
-(`benches/filter_sfdr.sp`, measured by `measure/sfdr.py`). The same deck runs alone as the bench
-filter_sfdr. The rows sfdr_transistors (at least 60 dB) and model_sfdr_agreement (the model within
-6 dB of the transistors) are our own.
+filter_sfdr runs the filter core with the trim codes at mid-scale and no logic (`benches/core.spice`)
+from power-up with one 100 kHz tone at -6 dBFS (0.125 V peak), at reltol 1e-4 and trtol 1, and
+samples 100 points late in phase 2 from 6.048 us, twelve time constants of the slowest pole after
+the bias has started, so the tone falls on bin 1 and its harmonics on bins of their own
+(`measure/sfdr.py`). The row sfdr_transistors (at least 60 dB) is our own, and so is the goal
+model_sfdr_agreement, which holds the model's SFDR within 6 dB of these figures corner by corner.
+These figures come from the core with mid-scale trim on nominal devices. Until this revision the same
+tone ran through the whole filter after calibration, with a 200-sample record from 19.048 us. That
+run is kept as the reference `sfdr_ref` (reference/filter.toml), and the core agrees with it within
+0.5 dB at every corner (see Cost of proof).
 
 Before the advanced phases every branch switch opened on the same edge, and the signal-side switch's
-channel charge reached the integrating capacitor. The table holds filter_sfdr at tt before and after
-(`signoff sim signoff/filter.toml filter_sfdr --corner tt --samples 0`, merged extraction), and
+channel charge reached the integrating capacitor. The table holds the whole-filter SFDR run of that
+time (the deck now kept as sfdr_ref) at tt before and after (`signoff sim`, merged extraction), and
 filter_tones at tt before and after (the run before is the release run, the run after is one
 `signoff sim` of filter_tones on the advanced phases with Rz still at 2.4 um).
 
@@ -388,11 +393,13 @@ opamp_trim and opamp_offset at tt, slow and fast (corners tt_vref055, slow_vref0
 
 filter_psrr runs the bias cell, the clock generator and the filter core from power-up with 10 mV of
 100 kHz ripple on the supply and the input at vref, with the trim codes at mid-scale and no
-calibration (which would only move the offsets), and reads the ripple from 200 samples late in
-phase 2 (`measure/ripple.py`). The row supply_rejection is our own and only printed. In the CI run
-it gave 268, 212 and 394 uV at the output, or 31.4, 33.5 and 28.1 dB, at tt, slow and fast. A
-held-out run of the whole filter after calibration, on the clock generator without advanced phases,
-gave 242 uV (32.3 dB) at tt, where this bench then gave 230 uV (32.8 dB).
+calibration (which would only move the offsets), and reads the ripple from 100 samples late in
+phase 2 from 4.048 us (`measure/ripple.py`). The row supply_rejection is our own and only printed.
+In the CI run it gave 237, 204 and 312 uV at the output, or 32.5, 33.8 and 30.1 dB, at tt, slow and
+fast, within 0.8 dB of the whole filter after calibration at reltol 1e-4 (see Cost of proof). The
+bench also counts the falls of the supply monitor's ok after its first rise, which the row
+ok_falls_psrr holds at zero, because on the core ok drives nothing and a monitor that dropped under
+the ripple would otherwise pass unseen.
 
 To find the path, the ripple was put on one block at a time at tt (copies of the bench with the
 other blocks on a clean supply, clock generator without advanced phases, op-amps as the merged
@@ -412,40 +419,143 @@ pole, as in any Miller op-amp with a PMOS output device, and the switches' n-wel
 ripple into both virtual grounds. Neither has a small fix, so raising the figure (a cascode
 compensation, or the switches' wells on a quiet supply) is the next step.
 
-### Run times
+### Cost of proof
 
-The whole-filter transients are the longest runs. With the merged extraction, filter_tones took 18.2
-minutes at tt alone before the advanced phases and 16.8 minutes after (`signoff sim`, one core).
-Magic's extraction as it comes, one device a finger, did not finish filter_tones in 25 minutes, and
-why the merged extraction is still slower than the schematic (13.0 minutes) was not found.
+A whole-filter transient is the costly unit of proof, and only the rows that say "after
+calibration" need the logic. filter_tones (function, corner, gain and power) and filter_enable
+(offset and settling) therefore keep the whole filter with the co-simulated logic, and the others
+run the bias cell, the clock generator and the filter core with the trim codes at mid-scale, the
+calibration switches open and no logic (`benches/core.spice`). The logic's XSPICE devices make
+ngspice cut trtol from 7 to 1 for the whole circuit, so the logic benches set `xtrtol` in their
+control block, and the core benches, which hold no XSPICE device, set `trtol` as an option. Every
+record on the core starts at least seven time constants of the slowest pole (0.45 us) after the bias
+has started at the end of the 0.5 us supply ramp, and is as long as its figure needs: 100 samples, in
+which a 100 kHz tone or ripple is bin 1 and the four tones of the model bench are bins 1, 4, 5 and 6.
 
-The run table below is from the CI run on df44ff8, with every core busy. Minutes are wall time from
-the run folders' file times. Core-minutes are read from `ps` while the run went on, so they are
-estimates; the points a cycle are from the profile below (filter_tones at tt before the advanced
-phases) and from the reltol 1e-4 run of the same deck.
+| Bench | Circuit | Tolerances | Run | Record |
+|---|---|---|---|---|
+| filter_tones | whole filter with the logic | reltol 1e-3, xtrtol 5, 10 ns step ceiling | 38.1 us | 200 samples from 18.048 us |
+| filter_enable | whole filter with the logic, two mismatch samples | reltol 1e-3, xtrtol 5, 10 ns step ceiling | 22.1 us | phase ends, offsets over the last 3 us |
+| model, four tones | core, trim at mid-scale | reltol 1e-3, trtol 3, 10 ns step ceiling | 14 us | 100 samples from 4.048 us |
+| filter_sfdr | core, trim at mid-scale | reltol 1e-4, trtol 1, 10 ns step ceiling | 16 us | 100 samples from 6.048 us |
+| filter_psrr | core, trim at mid-scale | reltol 1e-3, trtol 3, 10 ns step ceiling | 14 us | 100 samples from 4.048 us |
 
-| Configuration, bench | Whole-filter runs | Points a clock cycle | Minutes each | Core-minutes each | Core-minutes |
-|---|---|---|---|---|---|
-| filter, filter_tones | 3 | 262 | 21.2 to 22.2 | about 17 | about 51 |
-| filter, filter_enable (two mismatch samples) | 6 | | 7.9 to 10.5 | about 6 | about 36 |
-| filter, model: four-tone run | 3 | 262 | 13 to 14 | about 8 | about 24 |
-| filter, model: one-tone run at reltol 1e-4 | 3 | 558 | 39 to 40 | about 30 | about 90 |
-| filter, filter_psrr | 3 | | 9.1 to 10.2 | about 7 | about 21 |
-| opamp (DRC, LVS, noise, fault) | 0 | | | | under 1 |
-| Whole-filter runs in all | 18 | | | | about 222 |
+Each setting was held at tt, slow and fast against the whole filter with the logic at reltol 1e-4,
+trtol 1 and a 2 ns step ceiling over the long record, the decks of `reference/filter.toml` (`make
+reference`, about six core-hours, outside CI). The windows are a tenth of each row's own window where
+it has one (0.5% of corner, 0.03 dB of gain, 0.3 dB of rejection, 0.2 us of settling, 0.3 points of
+the model's corner error) and 0.05 mV of offset, 1% of power and 1 dB of SFDR or supply rejection.
+The SFDR is also held within 1 dB of the same core deck at reltol 1e-5. A logic bench must find
+exactly the reference's trim codes and done time.
 
-The model bench runs its one-tone run beside its parameter decks (8 to 10 minutes, of which the
-branch-charge deck at reltol 1e-5 takes 3 to 4) and its four-tone run, so it took 39 to 40 minutes
-at each corner. `.ci/run` took 51.4 minutes of wall time on 8 cores, of which the filter's spec
-check took 49.1 minutes and its faults 1.4, and 52.2 minutes in the second run on 852a328. That is over the 30 minutes aimed for, because the
-one-tone run at reltol 1e-4 costs about 30 core-minutes a corner and no whole-filter run is cheaper
-yet (see the next section); both stand in `signoff/pending`. The run before this work (commit
-8a9bf95) took 29.5 to 31.6 minutes. The model itself, once the parameters are measured, runs at one
-corner in about 17 seconds of one core (`python3 model/filter.py params.json`).
+The figures of the CI settings come from `signoff sim` of each bench at each corner, on the merged
+extraction. The model bench ran as committed, and filter_tones, filter_enable, filter_sfdr and
+filter_psrr ran as copies with the same circuit and settings (filter_sfdr to 18 us, with its record
+unchanged). The CI run named below gave the same figures. The whole filter's SFDR at reltol 1e-4 is
+the model bench's one-tone run in the CI run of a0d622e, whose deck is kept as sfdr_ref. The other
+references ran with `signoff sim reference/filter.toml`, and the core at reltol 1e-5 with trtol 7.
+Offsets are the magnitudes that offset_trimmed judges, OA1/OA2.
+
+| Bench | Corner | CI setting | Reference | Difference | Trim codes and done time against the reference | Within the windows |
+|---|---|---|---|---|---|---|
+| filter_tones | tt | 499.79 kHz, -0.0274 dB, 25.577 dB, 0.7914 mW | 499.94 kHz, -0.0269 dB, 25.589 dB, 0.7917 mW | 0.03%, 0.0005 dB, 0.012 dB, 0.04% | same (32, 32, 14.752 us) | yes |
+| filter_tones | slow | 501.45 kHz, -0.0263 dB, 24.919 dB, 0.4883 mW | 501.81 kHz, -0.0204 dB, 25.157 dB, 0.4886 mW | 0.07%, 0.0059 dB, 0.238 dB, 0.07% | same (29, 29, 14.852 us) | yes |
+| filter_tones | fast | 498.74 kHz, -0.0241 dB, 25.765 dB, 1.1990 mW | 499.23 kHz, -0.0290 dB, 25.758 dB, 1.1991 mW | 0.10%, 0.0049 dB, 0.007 dB, 0.01% | same (36, 36, 14.652 us) | yes |
+| filter_enable, samples 1 and 2 | tt | 0.1901/0.2991 mV, 15.448 us, 0.1987/0.2911 mV, 15.348 us | 0.1839/0.2921 mV, 15.448 us, 0.1933/0.2850 mV, 15.348 us | 0.0070 mV, 0.0 us | same (28, 34; 29, 34; 14.052 us) | yes |
+| filter_enable, samples 1 and 2 | slow | 0.2608/0.2179 mV, 15.248 us, 0.2336/0.1604 mV, 15.248 us | 0.2394/0.2130 mV, 15.248 us, 0.2155/0.1586 mV, 15.248 us | 0.0214 mV, 0.0 us | same (25, 32; 27, 32; 14.052 us) | yes |
+| filter_enable, samples 1 and 2 | fast | 0.1490/0.1670 mV, 15.248 us, 0.1429/0.2119 mV, 15.248 us | 0.1502/0.1692 mV, 15.248 us, 0.1439/0.2136 mV, 15.248 us | 0.0022 mV, 0.0 us | same (32, 38; 32, 38; 13.951 us) | yes |
+| model, four tones | tt | 499.88 kHz, error 0.367% | 500.33 kHz, error 0.455% | 0.089 points | | yes |
+| model, four tones | slow | 501.91 kHz, error 0.741% | 502.28 kHz, error 0.812% | 0.072 points | | yes |
+| model, four tones | fast | 499.41 kHz, error 0.312% | 499.62 kHz, error 0.354% | 0.043 points | | yes |
+| filter_sfdr | tt | 80.97 dB | 80.47 dB whole filter; 80.64 dB core at 1e-5 | 0.50 dB; 0.32 dB | | yes |
+| filter_sfdr | slow | 80.54 dB | 80.54 dB whole filter; 80.81 dB core at 1e-5 | 0.00 dB; 0.28 dB | | yes |
+| filter_sfdr | fast | 89.70 dB | 89.91 dB whole filter; 89.40 dB core at 1e-5 | 0.22 dB; 0.30 dB | | yes |
+| filter_psrr | tt | 32.49 dB | 32.16 dB | 0.33 dB | | yes |
+| filter_psrr | slow | 33.81 dB | 33.60 dB | 0.21 dB | | yes |
+| filter_psrr | fast | 30.11 dB | 30.91 dB | 0.80 dB | | yes |
+
+The settings were chosen from these runs, each at tt, slow and fast against the same references:
+
+| Setting | What it gave | Taken |
+|---|---|---|
+| filter_tones and filter_enable at xtrtol 3, 10 ns ceiling | inside every window, with the same trim codes and done times (largest: 0.20 dB of rejection and 0.020 mV of offset at slow); 57,079 and about 25,000 accepted timepoints at tt | no, xtrtol 5 holds too |
+| filter_tones and filter_enable at xtrtol 5, 10 ns ceiling | as the table; 43,300 and about 19,800 accepted timepoints at tt | yes |
+| filter_sfdr at trtol 7 (reltol 1e-4) | 77.8, 76.2 and 88.8 dB, 2.7 and 4.4 dB under the whole filter at tt and slow | no |
+| filter_sfdr at trtol 3 | 79.8, 79.2 and 89.3 dB, 1.3 dB under the whole filter at slow | no |
+| filter_sfdr at trtol 2 | 80.2 and 88.4 dB at tt and fast, 1.5 dB under the whole filter at fast (slow not finished) | no |
+| filter_sfdr at trtol 1 | as the table; 125,578 accepted timepoints at fast over 18 us | yes |
+| filter_psrr at trtol 3, 16 us, record from 6.048 us | 32.35, 33.55 and 30.12 dB, within 0.8 dB | no, the shorter run holds too |
+| filter_psrr at trtol 3, 14 us, record from 4.048 us | as the table | yes |
+| filter_psrr at trtol 7, 16 us | 31.73, 33.60 and 27.96 dB, 2.95 dB under the reference at fast | no |
+| filter_enable at xtrtol 7 and 20.1 us | one sample at fast settled at 17.75 us against 15.25 us | no |
+
+At trtol 7 a record from 5.048 us read within 0.7 dB of one from 6.048 us, and at trtol 1 one from
+8.048 us within 0.07 dB, so the SFDR moved with the tolerance and not with the record's start.
+
+The run table of this revision comes from the `.ci/run` named below, on a fresh clone with an empty
+HOME and nothing else running on the machine (8 cores), timed with `/usr/bin/time -v`.
+
+<!-- run table: written by doc/runtable.py -->
+Written by `doc/runtable.py` from the run folders of the .ci/run of 99c4ad8. Timepoints a cycle are counted
+over the last 5 us of each run, where the filter is running; accepted timepoints are
+ngspice's own count (`rusage`), or the rows of the waveform where a deck printed none (marked *).
+
+| Configuration, bench | Runs | Accepted timepoints | Timepoints a cycle once running |
+|---|---|---|---|
+| filter, filter_enable | 6 | 119,720 | 153 to 165 |
+| filter, filter_psrr | 3 | 85,586 | 196 to 214 |
+| filter, filter_sfdr | 3 | 342,893 | 703 to 744 |
+| filter, filter_tones | 3 | 131,001 | 148 to 163 |
+| filter, model tones | 3 | 85,630 | 199 to 212 |
+| Whole-filter runs in all | 18 | 764,830 | |
+
+CPU time of the whole `.ci/run` (user plus system): 196.2 core-minutes. Wall time: 30.5 minutes.
+<!-- end of run table -->
+
+The same script on the run folders of the `.ci/run` of a0d622e, before the split and timed the same
+way, gave this table (copied here from its output; no deck printed rusage then, so every count is
+the rows of a waveform):
+
+| Configuration, bench | Runs | Accepted timepoints | Timepoints a cycle once running |
+|---|---|---|---|
+| filter, filter_enable | 6 | 261,647 * | 343 to 353 |
+| filter, filter_psrr | 3 | 123,531 * | 153 to 166 |
+| filter, filter_tones | 3 | 288,554 * | 339 to 345 |
+| filter, model sfdr | 3 | 620,081 * | 729 to 765 |
+| filter, model tones | 3 | 184,564 * | 339 to 345 |
+| Whole-filter runs in all | 18 | 1,478,377 | |
+
+| `.ci/run` on a fresh clone, nothing else running | CPU, user plus system (core-minutes) | Wall time on 8 cores (minutes) |
+|---|---|---|
+| a0d622e, before the split | 307.4 | 52.6 |
+| 99c4ad8, this revision | 196.2 | 30.5 |
+| budget | 120 | 25 |
+
+Against the run of a0d622e, one `.ci/run` takes 196.2 core-minutes instead of 307.4 and 30.5
+minutes instead of 52.6 on 8 cores, and its whole-filter runs hold about half the accepted
+timepoints. Neither figure reaches the budget of 120 core-minutes and 25 minutes, so the gap stands
+in `signoff/pending` (ci-budget) with three recorded attempts: the settings of one deck alone before
+the split (see Time step of the whole-filter runs), the split with the logic benches at xtrtol 3,
+and this revision with xtrtol 5 and the SFDR run at trtol 1. In the run above the whole-filter
+benches took about 158 core-minutes (the sum of their run times with every core busy), and
+the rest (the short benches, among them the 90 runs of monitor_threshold, the model's parameter
+decks, the flow, the tests, the layout and the faults) about 38, of which the model's parameter decks took 17.
+
+The SFDR run is the costliest. At reltol 1e-4 it needs trtol 1, as the whole filter has it, because
+trtol 2, 3 and 7 read 1.5, 1.3 and 4.4 dB low at one corner. filter_tones keeps its 38.1 us, since
+calibration ends near 14.8 us and the 50 kHz tone needs a 20 us record, and filter_enable its
+22.1 us, because the one shorter run that was tried (xtrtol 7 and 20.1 us) moved a settling time by
+2.5 us.
+
+On a machine of 2 cores, where `.ci/run` and the Makefile run two jobs, CI would take about half
+the core-minutes (98 minutes) plus the build and the tests (about 2 minutes), the flow (about 3)
+and the last long run (a filter_sfdr run, about 18 minutes of one core), about 121 minutes
+against CI's limit of 120. That leaves no margin, and it is the most urgent part of the open
+budget: the SFDR runs and the model's parameter decks are the next places to look.
 
 ### Time step of the whole-filter runs
 
-We profiled one filter_tones run at tt with ngspice's own counters (`rusage all` after the tran)
+Before the benches were split, we profiled one filter_tones run at tt with ngspice's own counters (`rusage all` after the tran)
 and the time column of its vout record. It took 77,412 accepted and 22,861 rejected timepoints
 and 345,000 iterations (3.4 a timepoint), in 807 s of analysis, of which 669 s went to loading the
 devices. Once the filter runs, a clock cycle takes 262 points. Of these, 218 fall within 5 ns of the
@@ -477,19 +587,14 @@ run.
 | chgtol 1e-13, tmax 10 ns | 312 | 108 | 497.44, -, - | 0.008, -, - |
 | method=trap, xtrtol 7, tmax 10 ns | 232 | 75 | 504.78, -, - | -0.082, -, - |
 
-No setting that saves a third or more keeps the corner within 0.1% (about 0.5 kHz) of the reltol
-1e-4 run at every corner. Looser steps at the clock edges move the gains, most of all at fast, where
-xtrtol 7 puts the corner 23 kHz high. Across the settings that keep the gain within 0.02 dB, the
-tt corner spreads from 502.2 to 503.8 kHz, and the committed settings already read 0.70 kHz low at
-fast, so a 0.1% window against reltol 1e-4 lies within the numerical scatter of reltol 1e-3. The
-benches therefore keep their time step. The power (within 0.07% at every setting), the rejection
-and filter_enable's offsets (within 0.006 mV at tt with tmax 10 ns) are far less sensitive than the
-corner.
-
-One more setting was tried on the circuit with the advanced phases, reltol 1e-4 with xtrtol 7 and
-tmax 10 ns, beside the plain reltol 1e-4 deck at tt, slow and fast. After 13.5 minutes of one core
-neither had finished, so it saves nothing against reltol 1e-4, and it was stopped. The cost target
-stays open in `signoff/pending` (whole-filter-cost).
+Against the windows of that time (0.1% of corner), no setting that saved a third kept the corner
+close enough at every corner, and the committed settings themselves read 0.70 kHz low at fast, within
+the numerical scatter of reltol 1e-3. The benches kept their time step then, and the windows are now
+a tenth of each row's own (see Cost of proof). Looser steps at the clock edges move the gains most at
+fast, where xtrtol 7 put the corner 23 kHz high. The power (within 0.07% at every setting), the
+rejection and filter_enable's offsets (within 0.006 mV at tt with tmax 10 ns) are far less sensitive
+than the corner. A run at reltol 1e-4 with xtrtol 7 and tmax 10 ns on the circuit with the advanced
+phases had not finished after 13.5 minutes of one core at any of the three corners and was stopped.
 
 ### Release
 
@@ -501,9 +606,9 @@ with an empty `signoff/pending`:
 | `signoff run signoff/filter.toml --release -j 8` | `SIGNOFF PASS filter: 4 passed; not applicable: logic, liberty, arcs, reference, rebuilt` | 28.0 minutes |
 | `signoff run signoff/opamp.toml --release -j 2` | `SIGNOFF PASS opamp: 6 passed; not applicable: lef, rebuilt, goals` | 0.5 minutes |
 
-No release run was made on the present revision, since `signoff/pending` holds model_sfdr_agreement
-and two parts of our own. Every locked row is met in the CI run named under Results. No row stands
-out of reach. The stretch rows are printed and gate nothing: the model's SFDR is met at every
+No release run was made on the present revision, since `signoff/pending` holds the goal
+model_sfdr_agreement and the budget of CI (ci-budget). Every locked row is met in the CI run named
+under Results. No row stands out of reach. The stretch rows are printed and gate nothing: the model's SFDR is met at every
 corner, and the op-amp noise stretch of 15 nV/rtHz is met only at slow.
 
 ### Runs kept outside CI
@@ -516,6 +621,7 @@ corner, and the op-amp noise stretch of 15 nV/rtHz is met only at slow.
 | Our LU.b and wide-line spacing measurement on the drawn op-amp | `make rules` (in `make check`) | no violation; the kit's deck agrees on these rules |
 | Whole filter calibrating during a 100 us supply ramp with en high, slow corner (schematic, nominal devices) | `make ramp` | ok released calibration near 1.03 V, done at 103.2 us, offsets after calibration 0.26 and 0.28 mV; run without mismatch, because signoff draws mismatch only for rows with samples |
 | Bias, switch, clock and sign buffer at slow and hot, fast and cold, fast and hot at 1.14 V (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
+| Reference runs of the whole filter with the logic at reltol 1e-4, and of the core at reltol 1e-5 | `make reference` | every bench of CI within its windows at tt, slow and fast; see Cost of proof |
 | The model bench at tt with Cc at half area, and without, both on Magic's own extraction | `signoff sim signoff/filter.toml model --corner tt` on two copies | GB read 118.5 against 61.1 MHz, model noise 190 against 137 uVrms; see Results |
 
 The crossings were run once with `make -j2 crossings`, the op-amp as its merged extraction and the
@@ -564,5 +670,6 @@ and settling measurements (`measure/`) have their own unit tests.
 | layout/ | the Magic script of the op-amp, its extraction and finger merging, our rule measurement and the layout picture |
 | signoff/ | filter.toml and opamp.toml, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings, run by hand |
+| reference/ | the reference runs of the whole filter at reltol 1e-4 and their configuration, run by hand |
 | tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
 | doc/ | datasheet, design review, design failures and the plots |

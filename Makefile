@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
 
 .PHONY: all setup rtl layout layout-png rules test bench demo demo-intro check signoff gbw trip ramp logic flow \
-	reference run-table clean
+	reference modes run-table clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -145,6 +145,21 @@ $(REFERENCE_OUT)/%.log: | setup layout rtl
 	@mkdir -p $(REFERENCE_OUT)
 	signoff sim reference/filter.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 		--out $(REFERENCE_OUT)/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
+		|| echo "error: signoff sim exited $$?" >> $@
+
+# the corner modes' tone benches at slow and fast, which CI runs at tt alone (README, Corner modes)
+MODE_BENCHES := filter_bw10 filter_bw01
+MODE_CORNERS := slow fast
+MODES_OUT ?= build/modes
+MODE_LOGS := $(foreach b,$(MODE_BENCHES),$(foreach c,$(MODE_CORNERS),$(MODES_OUT)/$(b).$(c).log))
+
+modes: $(MODE_LOGS)
+	@grep -H "^row \|error" $(MODE_LOGS) || true
+
+$(MODES_OUT)/%.log: | setup layout
+	@mkdir -p $(MODES_OUT)
+	signoff sim modes/filter.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
+		--out $(MODES_OUT)/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
 		|| echo "error: signoff sim exited $$?" >> $@
 
 # the README's run table from a CI run's folders and its /usr/bin/time -v report

@@ -24,10 +24,10 @@ rsign2 s2_src sign2 1k
 csign1 sign1 vss 10f
 csign2 sign2 vss 10f
 
-xlogic ck en ok sign1 sign2
+xlogic ck en ok sign1 sign2 vss vss
 + t1_0 t1_1 t1_2 t1_3 t1_4 t1_5
 + t2_0 t2_1 t2_2 t2_3 t2_4 t2_5
-+ cal zero run done vdd vss calib_logic
++ cal zero run done sel250 sel1m selnot500 vdd vss calib_logic
 
 .control
 save ck cal zero run done t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 vdd

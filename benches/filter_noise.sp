@@ -18,7 +18,7 @@ rin2 s2 vin2 1k
 * phase 1 frozen, trim code 32
 xbias1 on vref ib1a ib2a it1a it2a ok1 vdd vss bias
 xcore1 vin1 out1 vref vdd vss vss vdd vdd vss vss vdd vss vss ib1a ib2a it1a it2a
-+ vss vss vss vss vss vdd vss vss vss vss vss vdd sg1a sg2a n1a v1a n2a vdd vss filter_core
++ vss vss vss vss vss vdd vss vss vss vss vss vdd sg1a sg2a vss vss vss n1a v1a n2a vdd vss filter_core
 * Noiseless shunts give the held integrators a DC path. 10 MOhm, because the off switches leak
 * enough to pull the outputs 80 to 150 mV away from vref through 1e10 at tt.
 rsh1a n1a v1a 10meg noisy=0
@@ -28,7 +28,7 @@ XCload1 out1 vss cap_cmim w=25.82u l=25.82u
 * phase 2 frozen, trim code 32
 xbias2 on vref ib1b ib2b it1b it2b ok2 vdd vss bias
 xcore2 vin2 out2 vref vss vdd vdd vss vss vdd vdd vss vss vss ib1b ib2b it1b it2b
-+ vss vss vss vss vss vdd vss vss vss vss vss vdd sg1b sg2b n1b v1b n2b vdd vss filter_core
++ vss vss vss vss vss vdd vss vss vss vss vss vdd sg1b sg2b vss vss vss n1b v1b n2b vdd vss filter_core
 rsh2a n1b v1b 10meg noisy=0
 rsh2b n2b out2 10meg noisy=0
 XCload2 out2 vss cap_cmim w=25.82u l=25.82u

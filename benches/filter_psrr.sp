@@ -25,7 +25,7 @@ rin vrefs vin 1k
 
 * 100 samples from 4.048 us hold one ripple period, about eight time constants of the slowest pole
 * after the bias has started
-xdut vin vout vref clk en ok vdd vss filter_midtrim
+xdut vin vout vref clk en ok vss vss vss vdd vss filter_midtrim
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u

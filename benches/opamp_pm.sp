@@ -5,12 +5,36 @@ opamp loop gain in each filter phase and in the calibration step
 * and T = (Tv Ti - 1)/(Tv + Ti + 2). The probe sees the real switch and capacitor loads on both sides.
 * Branch capacitors are single cap_cmim instances of the filter's unit counts (CA 11, CB 9, cin 2,
 * cfb 2, ccp 6, cdamp 5 units), and a 54 fF cap_cmim stands in for the sign buffer's coupling capacitor.
+* bw picks the corner mode as the filter's input does (0, 1 and 2 for 500 kHz, 250 kHz and 1 MHz).
+* Each bank group is drawn as in the filter: its units as one cap_cmim, each plate switched by a
+* banksw to its branch node or to vref. A group is placed wherever its branch is in a loop, and the
+* far side of a branch node the loop leaves out is taken as vref, as for the branches themselves.
+* The bank lines are low in calibration, so the unity-gain loops see the off gates in every mode.
 * rdc (10 MOhm) only sets the DC level of the floating virtual ground and is gone above 100 kHz.
 * At 1 GOhm the off switches' leakage at 85 C pulled the outputs 0.44 V below vref, so the
 * operating point is checked before the loops are measured.
 
+.param bw = 0
+
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
+
+* bank lines while the filter runs
+vbw bwcode 0 {bw}
+vsel250 sel250 0 {bw == 1 ? vdd : 0}
+vsel250b sel250b 0 {bw == 1 ? 0 : vdd}
+vsel1m sel1m 0 {bw == 2 ? vdd : 0}
+vsel1mb sel1mb 0 {bw == 2 ? 0 : vdd}
+vselnot500 selnot500 0 {bw == 1 || bw == 2 ? vdd : 0}
+vselnot500b selnot500b 0 {bw == 1 || bw == 2 ? 0 : vdd}
+
+* bank group
+.subckt bank x y vref on onb vdd vss units=1
+xunits px py cap_cmim w=10u l={units * 10u}
+xx x px vref on onb vdd vss banksw
+xy y py vref on onb vdd vss banksw
+.ends bank
+
 * op-amps are biased by the bias cell, as in the filter
 venbias enbias 0 {vdd}
 
@@ -45,6 +69,11 @@ xr1e n1_1 vref 0 vdd vdd 0 tgate
 xr1f n1_1 vref 0 vdd vdd 0 tgate
 xr1g n1_1 vref 0 vdd vdd 0 tgate
 xr1h n1_1 vref 0 vdd vdd 0 tgate
+xbca1_1 n1_1 v1_1 vref selnot500 selnot500b vdd 0 bank units=1
+xbca1_2 n1_1 v1_1 vref sel250 sel250b vdd 0 bank units=6
+xbcin1 b1_1 a1_1 vref sel1m sel1mb vdd 0 bank units=3
+xbcfb1 b1_1 a2_1 vref sel1m sel1mb vdd 0 bank units=3
+xbccp1 b3_1 a3_1 vref sel1m sel1mb vdd 0 bank units=7
 xw1n n1_1 0 cparasitic c=15f
 xw1v v1_1 0 cparasitic c=25f
 
@@ -70,6 +99,8 @@ xr2e n1_2 vref 0 vdd vdd 0 tgate
 xr2f n1_2 vref 0 vdd vdd 0 tgate
 xr2g n1_2 vref 0 vdd vdd 0 tgate
 xr2h n1_2 vref 0 vdd vdd 0 tgate
+xbca2_1 n1_2 v1_2 vref selnot500 selnot500b vdd 0 bank units=1
+xbca2_2 n1_2 v1_2 vref sel250 sel250b vdd 0 bank units=6
 xw2n n1_2 0 cparasitic c=15f
 xw2v v1_2 0 cparasitic c=25f
 
@@ -93,6 +124,8 @@ xr3f n1_3 vref 0 vdd vdd 0 tgate
 xr3g n1_3 vref 0 vdd vdd 0 tgate
 xr3h n1_3 vref 0 vdd vdd 0 tgate
 xsb3 v1_3 vref cap_cmim w=6u l=6u
+xbca3_1 n1_3 v1_3 vref 0 vdd vdd 0 bank units=1
+xbca3_2 n1_3 v1_3 vref 0 vdd vdd 0 bank units=6
 xw3n n1_3 0 cparasitic c=15f
 xw3v v1_3 0 cparasitic c=25f
 
@@ -125,6 +158,10 @@ xr4e n2_4 vref 0 vdd vdd 0 tgate
 xr4f n2_4 vref 0 vdd vdd 0 tgate
 xr4g n2_4 vref 0 vdd vdd 0 tgate
 xr4h n2_4 vref 0 vdd vdd 0 tgate
+xbcb4 n2_4 vout_4 vref sel250 sel250b vdd 0 bank units=15
+xbccp4 b3_4 a3_4 vref sel1m sel1mb vdd 0 bank units=7
+xbcdamp4_1 b3_4 a4_4 vref selnot500 selnot500b vdd 0 bank units=1
+xbcdamp4_2 b3_4 a4_4 vref sel1m sel1mb vdd 0 bank units=7
 xw4n n2_4 0 cparasitic c=15f
 xw4v vout_4 0 cparasitic c=25f
 
@@ -155,6 +192,8 @@ xr5e n2_5 vref 0 vdd vdd 0 tgate
 xr5f n2_5 vref 0 vdd vdd 0 tgate
 xr5g n2_5 vref 0 vdd vdd 0 tgate
 xr5h n2_5 vref 0 vdd vdd 0 tgate
+xbcb5 n2_5 vout_5 vref sel250 sel250b vdd 0 bank units=15
+xbcfb5 b1_5 a2_5 vref sel1m sel1mb vdd 0 bank units=3
 xw5n n2_5 0 cparasitic c=15f
 xw5v vout_5 0 cparasitic c=25f
 
@@ -180,6 +219,7 @@ xr6f n2_6 vref 0 vdd vdd 0 tgate
 xr6g n2_6 vref 0 vdd vdd 0 tgate
 xr6h n2_6 vref 0 vdd vdd 0 tgate
 xsb6 vout_6 vref cap_cmim w=6u l=6u
+xbcb6 n2_6 vout_6 vref 0 vdd vdd 0 bank units=15
 xw6n n2_6 0 cparasitic c=15f
 xw6v vout_6 0 cparasitic c=25f
 
@@ -196,6 +236,11 @@ xl7d it7b it7b 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 .control
 op
+let code = v(bwcode)
+if abs(code * (code - 1) * (code - 2)) > 1e-6
+  echo "error: bw of $&code is not 0, 1 or 2"
+  quit 1
+end
 let force = v(o7)
 if abs(force - v(vref)) > 0.02
   echo "error: trim reference converter not in regulation, force node at $&force V"

@@ -1,21 +1,21 @@
-* 500 kHz switched-capacitor low-pass
-.subckt filter vin vout vref clk en done vdd vss
+* switched-capacitor low-pass, corner 500 kHz, 250 kHz or 1 MHz by bw
+.subckt filter vin vout vref clk en bw0 bw1 done vdd vss
 
 * bias, clock and calibration logic
 xbias en vref ibias1 ibias2 itrim1 itrim2 ok vdd vss bias
 xclock clk run p1 p1b p2 p2b p1a p1ab p2a p2ab ck vdd vss clockgen
-xlogic ck en ok sign1 sign2 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
-+ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 cal zero run done vdd vss calib_logic
+xlogic ck en ok sign1 sign2 bw0 bw1 trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5
++ trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5 cal zero run done sel250 sel1m selnot500 vdd vss calib_logic
 
 xcore vin vout vref p1 p1b p2 p2b p1a p1ab p2a p2ab zero cal ibias1 ibias2 itrim1 itrim2
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
-+ sign1 sign2 n1 v1 n2 vdd vss filter_core
++ sign1 sign2 sel250 sel1m selnot500 n1 v1 n2 vdd vss filter_core
 .ends filter
 
 * biquad, switches, op-amps and sign buffers
 .subckt filter_core vin vout vref p1 p1b p2 p2b p1a p1ab p2a p2ab zero cal ibias1 ibias2 itrim1 itrim2
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3 trim2_4 trim2_5
-+ sign1 sign2 n1 v1 n2 vdd vss
++ sign1 sign2 sel250 sel1m selnot500 n1 v1 n2 vdd vss
 
 * calibration switch drives
 * calsw is cal and not zero, so the switch to vref closes a gate delay after the zero switch opens.
@@ -86,6 +86,88 @@ xs_dampref a4 vref p2 p2b vdd vss tgate
 xs_vg2 b3 n2 p1a p1ab vdd vss tgate
 xs_vg2ref b3 vref p2a p2ab vdd vss tgate
 
+* corner banks
+* The bank lines are high only while the filter runs, so calibration sees CA and CB of 11 and 9
+* units in every mode. A unit that is out has both plates on vref, and the plate on the virtual
+* ground side only ever sees n1, n2, b1 or b3, so every branch stays stray-insensitive.
+xselinv250 sel250b sel250 vdd vss sg13g2_inv_2
+xselinv1m sel1mb sel1m vdd vss sg13g2_inv_2
+xselinvnot500 selnot500b selnot500 vdd vss sg13g2_inv_2
+
+* input branch, 1 MHz, 3 units
+XCcin_sel1m_1 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
+XCcin_sel1m_2 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
+XCcin_sel1m_3 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
+xkcin_sel1m_t b1 cin_sel1m_t vref sel1m sel1mb vdd vss banksw
+xkcin_sel1m_b a1 cin_sel1m_b vref sel1m sel1mb vdd vss banksw
+
+* feedback branch, 1 MHz, 3 units
+XCcfb_sel1m_1 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
+XCcfb_sel1m_2 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
+XCcfb_sel1m_3 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
+xkcfb_sel1m_t b1 cfb_sel1m_t vref sel1m sel1mb vdd vss banksw
+xkcfb_sel1m_b a2 cfb_sel1m_b vref sel1m sel1mb vdd vss banksw
+
+* first integrator, 250 kHz and 1 MHz, 1 unit
+XCca_selnot500_1 ca_selnot500_t ca_selnot500_b cap_cmim w=10u l=10u
+xkca_selnot500_t n1 ca_selnot500_t vref selnot500 selnot500b vdd vss banksw
+xkca_selnot500_b v1 ca_selnot500_b vref selnot500 selnot500b vdd vss banksw
+
+* first integrator, 250 kHz, 6 units
+XCca_sel250_1 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
+XCca_sel250_2 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
+XCca_sel250_3 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
+XCca_sel250_4 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
+XCca_sel250_5 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
+XCca_sel250_6 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
+xkca_sel250_t n1 ca_sel250_t vref sel250 sel250b vdd vss banksw
+xkca_sel250_b v1 ca_sel250_b vref sel250 sel250b vdd vss banksw
+
+* coupling branch, 1 MHz, 7 units
+XCccp_sel1m_1 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_2 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_3 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_4 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_5 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_6 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_7 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+xkccp_sel1m_t b3 ccp_sel1m_t vref sel1m sel1mb vdd vss banksw
+xkccp_sel1m_b a3 ccp_sel1m_b vref sel1m sel1mb vdd vss banksw
+
+* second integrator, 250 kHz, 15 units
+XCcb_sel250_1 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_2 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_3 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_4 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_5 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_6 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_7 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_8 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_9 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_10 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_11 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_12 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_13 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_14 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+XCcb_sel250_15 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
+xkcb_sel250_t n2 cb_sel250_t vref sel250 sel250b vdd vss banksw
+xkcb_sel250_b vout cb_sel250_b vref sel250 sel250b vdd vss banksw
+
+* damping branch, 250 kHz and 1 MHz, 1 unit
+XCcdamp_selnot500_1 cdamp_selnot500_t cdamp_selnot500_b cap_cmim w=10u l=10u
+xkcdamp_selnot500_t b3 cdamp_selnot500_t vref selnot500 selnot500b vdd vss banksw
+xkcdamp_selnot500_b a4 cdamp_selnot500_b vref selnot500 selnot500b vdd vss banksw
+
+* damping branch, 1 MHz, 7 units
+XCcdamp_sel1m_1 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+XCcdamp_sel1m_2 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+XCcdamp_sel1m_3 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+XCcdamp_sel1m_4 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+XCcdamp_sel1m_5 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+XCcdamp_sel1m_6 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+XCcdamp_sel1m_7 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
+xkcdamp_sel1m_t b3 cdamp_sel1m_t vref sel1m sel1mb vdd vss banksw
+xkcdamp_sel1m_b a4 cdamp_sel1m_b vref sel1m sel1mb vdd vss banksw
 * calibration switches
 * eight gates in parallel give about 220 Ohm at slow (Rcal CA 0.37 ns, Rcal CB 0.30 ns), so the open-loop ramp is barely slowed
 xz1 v1 n1 zero zerob vdd vss tgate

@@ -1,6 +1,7 @@
 # each block's shortest bench once at each crossing of the transistor corner with the opposite
 # passive corner, outside CI; `make -j2 crossings`, or with CROSSINGS_FLAGS=--schematic
 CROSSINGS := ss_bcs_cold ss_bcs_hot ff_wcs_cold ff_wcs_hot ff_wcs_hot_lowv
+# opamp_pm runs bw 0, 1 and 2 at each, since the phase_margin_modes row sweeps bw through its at key
 CROSSING_BENCHES := opamp_pm opamp_noise opamp_trim tgate_check clockgen_check signbuf_check \
 	calib_trip bias_check bias_startup
 CROSSINGS_FLAGS ?=

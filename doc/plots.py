@@ -24,6 +24,11 @@ LINE = re.compile(r"^gain_(\d+)k_db = (-?[\d.]+)$")
 # largest distance of the sign flip from zero offset in `make trip` (schematic), for both op-amps
 DECISION_ERROR_V = {"tt": 7.3e-6, "slow": 6.2e-6, "fast": 6.8e-6}
 CORNERS = (("tt", "o", "C0"), ("slow", "v", "C1"), ("fast", "^", "C2"))
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+TONE_FIGURE = re.compile(r"^gain_(\d+)k_db$")
+MODE_STYLE = (("250k", "250 kHz", "C0", "filter_bw01"), ("500k", "500 kHz", "C1", "filter_tones"),
+              ("1m", "1 MHz", "C2", "filter_bw10"))
+MARKERS = {corner: marker for corner, marker, _ in CORNERS}
 
 
 def fail(message):
@@ -140,6 +145,94 @@ def spectrum(spec, out):
     figure.savefig(out / "spectrum.png")
 
 
+def bench_points(post_log, mode):
+    """Gains that a tone bench of a mode printed, as (frequency, gain in dB) pairs.
+
+    The corner goes in 3.01 dB below the passband gain. Figures the bench did not print are left out.
+    """
+    printed = {}
+    for line in Path(post_log).read_text().splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                printed[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    nominal = coefficients.MODES[mode]["corner_hz"]
+    points = {}
+    for name, value in printed.items():
+        match = TONE_FIGURE.match(name)
+        if match:
+            points[float(match.group(1)) * 1e3] = value
+    if "gain_tenth_db" in printed:
+        points[nominal / 10] = printed["gain_tenth_db"]
+    if "gain_2x5_db" in printed:
+        points[model.STOP_TONE_HZ[mode]] = printed["gain_2x5_db"]
+    if "corner_khz" in printed:
+        passband = printed.get("gain_tenth_db", printed.get("gain_50k_db", 0.0))
+        points[printed["corner_khz"] * 1e3] = passband - 10 * np.log10(2)
+    return sorted(points.items())
+
+
+def modes(spec, out):
+    """Each corner mode's ideal response, with the gains of its tone bench where the spec folder holds them."""
+    frequency = np.logspace(4, np.log10(5e6), 400)
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    for mode, label, color, _ in MODE_STYLE:
+        k = coefficients.coefficients_of(model.mode_units(mode))
+        bw = coefficients.MODES[mode]["bw"]
+        axes.semilogx(frequency, 20 * np.log10(abs(coefficients.response(*k, frequency))), color=color,
+                      linewidth=1.0, label=f"{label} (bw {bw:02b}), ideal")
+
+    missing = []
+    for mode, label, color, bench in MODE_STYLE:
+        logs = sorted((spec / bench).glob("*/post.log")) if spec else []
+        runs = [(log.parent.name, bench_points(log, mode)) for log in logs]
+        runs = [(corner, points) for corner, points in runs if points]
+        if not runs:
+            missing.append(bench)
+        for corner, points in runs:
+            tones, gains = zip(*points)
+            axes.semilogx(tones, gains, MARKERS.get(corner, "s"), color=color, markersize=5, markerfacecolor="none",
+                          linestyle="none", label=f"{label}, transistors, {corner}")
+    if missing:
+        note = f"no transistor runs of {', '.join(missing)}"
+        print(f"note: {note} in {spec or 'the arguments'}")
+        axes.plot([], [], linestyle="none", label=note)
+    axes.axhline(-3.01, color="0.8", linestyle=":")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_xlim(1e4, 5e6)
+    axes.set_ylim(-35, 3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+    axes.set_title("corner modes at fclk = 10 MHz", fontsize=9)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "modes.png")
+
+
+def corner_fclk(spec, out):
+    """Ideal -3 dB corner of each mode's unit set against the clock."""
+    clocks = np.linspace(5e6, 20e6, 31)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    for mode, label, color, _ in MODE_STYLE:
+        k = coefficients.coefficients_of(model.mode_units(mode))
+        corners = np.array([coefficients.corner_hz(*k, clock) for clock in clocks])
+        axes.semilogy(clocks / 1e6, corners / 1e3, color=color, label=f"{label} mode")
+        axes.semilogy([model.CLOCK_HZ / 1e6], [coefficients.corner_hz(*k) / 1e3], "o", color=color, markersize=4)
+    axes.axvline(model.CLOCK_HZ / 1e6, color="0.8", linestyle=":")
+    axes.set_yticks([125, 250, 500, 1000, 2000])
+    axes.set_yticklabels(["125", "250", "500", "1000", "2000"])
+    axes.minorticks_off()
+    axes.grid(True, alpha=0.3)
+    axes.set_xlim(5, 20)
+    axes.set_xlabel("fclk (MHz)")
+    axes.set_ylabel("-3 dB corner (kHz)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "corner_fclk.png")
+
+
 def residuals(spec, out, count=10000):
     """Offsets after the model's sign search, for offsets drawn with each corner's sigma."""
     sigmas = {}
@@ -160,16 +253,26 @@ def residuals(spec, out, count=10000):
               f"rms {np.sqrt(np.mean(left**2)) * 1e3:.3f} mV")
 
 
+PLOTS = (response, calibration, spectrum, modes, corner_fclk)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("spec", help="spec folder of a signoff run, such as build/signoff/filter/spec")
+    parser.add_argument("spec", nargs="?", help="spec folder of a signoff run, such as build/signoff/filter/spec")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--only", nargs="+", choices=[plot.__name__ for plot in PLOTS] + ["residuals"],
+                        help="make only these (modes and corner_fclk need no spec folder)")
     args = parser.parse_args(argv)
-    spec, out = Path(args.spec), Path(args.out)
-    for plot in (response, calibration, spectrum):
-        plot(spec, out)
-        print(f"wrote {out / (plot.__name__ + '.png')}")
-    residuals(spec, out)
+    spec, out = Path(args.spec) if args.spec else None, Path(args.out)
+    chosen = args.only or [plot.__name__ for plot in PLOTS] + ["residuals"]
+    if spec is None and set(chosen) - {"modes", "corner_fclk"}:
+        fail("a spec folder is needed for response, calibration, spectrum and residuals")
+    for plot in PLOTS:
+        if plot.__name__ in chosen:
+            plot(spec, out)
+            print(f"wrote {out / (plot.__name__ + '.png')}")
+    if "residuals" in chosen:
+        residuals(spec, out)
 
 
 if __name__ == "__main__":

@@ -11,5 +11,8 @@ set_output_delay [expr {0.2 * $period}] -clock ck [all_outputs]
 # en and ok reset at once and are released through the synchroniser, so no edge times them
 set_false_path -from [get_ports {en ok}]
 
+# bw is static and passes its own two-flop synchroniser
+set_false_path -from [get_ports {bw[*]}]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

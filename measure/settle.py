@@ -2,6 +2,7 @@
 """Settling time after enable and the calibrated op-amp offsets."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -26,6 +27,38 @@ def settle_time(instants, vout, vref, enable, expected_step, band=0.01, step_tol
     if outside[-1] >= len(vout) - tail:
         raise MeasureError("the output is still moving at the end of the run")
     return instants[outside[-1] + 1] - enable
+
+
+def rise_time(instants, vout, vref, start, tail=10):
+    """10 to 90% rise of the output step that begins at start, between samples by linear interpolation."""
+    after = instants >= start
+    if np.count_nonzero(after) < tail + 3:
+        raise MeasureError("too few samples after the step begins")
+    times, step = instants[after], vout[after] - vref[after]
+    final = step[-tail:].mean()
+    if abs(final) < 1e-3:
+        raise MeasureError(f"no output step after {start * 1e6:.2f} us ({final * 1e3:.2f} mV)")
+    fraction = (step - step[0]) / (final - step[0])
+
+    def crossing(level):
+        above = np.nonzero(fraction >= level)[0]
+        if len(above) == 0 or above[0] == 0:
+            raise MeasureError(f"the step does not cross {level:.0%} after its start")
+        i = above[0]
+        return times[i - 1] + (times[i] - times[i - 1]) * (level - fraction[i - 1]) / (fraction[i] - fraction[i - 1])
+
+    return crossing(0.9) - crossing(0.1)
+
+
+def done_time(path, threshold):
+    """First rise of done above threshold, from a two-column wrdata file."""
+    data = load_columns(path, 2)
+    high = np.nonzero(data[:, 1] > threshold)[0]
+    if len(high) == 0 or high[0] == 0:
+        raise MeasureError(f"{path}: done never rises above {threshold:.2f} V")
+    i = high[0]
+    t0, t1, v0, v1 = data[i - 1, 0], data[i, 0], data[i - 1, 1], data[i, 1]
+    return t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
 
 
 def offsets(data_by_phase):
@@ -58,6 +91,13 @@ def figures(data, enable, expected_step, first_edge, period, offset_window):
     return settle, vos1, vos2
 
 
+def phase2_samples(data, first_edge, period):
+    """time, vout and vref at each end of phase 2, 2 ns before the rising clock edge."""
+    time = data[:, 0]
+    instants = first_edge - 2e-9 + period * np.arange(int((time[-1] - first_edge) / period))
+    return instants, np.interp(instants, time, data[:, 1]), np.interp(instants, time, data[:, 2])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/enable.txt)")
@@ -66,14 +106,25 @@ def main(argv=None):
     parser.add_argument("--first-edge", type=float, default=50e-9, help="first rising clock edge (s)")
     parser.add_argument("--period", type=float, default=100e-9, help="clock period (s)")
     parser.add_argument("--window", type=float, default=3e-6, help="offset averaging window at the end (s)")
+    parser.add_argument("--rise", action="store_true",
+                        help="also the 10 to 90%% rise of the output after done")
+    parser.add_argument("--done", help="wrdata file of done (default: $SIGNOFF_DIR/done.txt)")
     args = parser.parse_args(argv)
 
     try:
         data = load_columns(run_file(args.waveform, "enable.txt"), COLUMNS)
         settle, vos1, vos2 = figures(data, args.enable, args.step, args.first_edge, args.period, args.window)
+        if args.rise:
+            vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+            if not vdd > 0:
+                raise MeasureError("SIGNOFF_VDD is not set, so done has no threshold")
+            done = done_time(run_file(args.done, "done.txt"), 0.5 * vdd)
+            rise = rise_time(*phase2_samples(data, args.first_edge, args.period), done)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    if args.rise:
+        print(f"rise_us = {rise * 1e6:.4f}")
     print(f"settle_us = {settle * 1e6:.3f}")
     print(f"vos1_mv = {vos1 * 1e3:.4f}")
     print(f"vos2_mv = {vos2 * 1e3:.4f}")

@@ -8,9 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from filter import coefficients  # noqa: E402
+
 TONES_HZ = (50e3, 400e3, 450e3, 500e3, 550e3, 600e3, 2.5e6)
 PASSBAND_HZ = 50e3
 STOPBAND_HZ = 2.5e6
+
+# tones of the corner modes' benches: passband, three about the corner, and one near 2.5 times it
+MODE_TONES = {
+    "250k": {"passband": 50e3, "corner": (200e3, 250e3, 300e3), "stopband": 650e3},
+    "1m": {"passband": 100e3, "corner": (900e3, 1e6, 1.1e6), "stopband": 2.5e6},
+}
 
 
 class MeasureError(Exception):
@@ -116,8 +125,8 @@ def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ):
     }
 
 
-def gains_and_corner(samples, rate, amplitude, tones, reference):
-    """Gain of each tone (dB) and the -3 dB corner (Hz) of the tones from 400 to 600 kHz against the reference tone."""
+def gains_and_corner(samples, rate, amplitude, tones, reference, window=(400e3, 600e3)):
+    """Gain of each tone (dB) and the -3 dB corner (Hz) of the tones inside window against the reference tone."""
     if reference not in tones:
         raise MeasureError(f"the reference {reference:g} Hz is not among the tones")
     amplitudes = tone_amplitudes(np.asarray(samples, dtype=float), rate, tones)
@@ -127,10 +136,29 @@ def gains_and_corner(samples, rate, amplitude, tones, reference):
         if not amplitudes[tone] > 1e-2 * amplitude:
             raise MeasureError(f"the {tone:g} Hz tone is missing from the output")
         gains_db[tone] = 20 * np.log10(amplitudes[tone] / amplitude)
-    near_corner = {tone: gain for tone, gain in gains_db.items() if 400e3 <= tone <= 600e3}
+    near_corner = {tone: gain for tone, gain in gains_db.items() if window[0] <= tone <= window[1]}
     if len(near_corner) < 3:
-        raise MeasureError(f"{len(near_corner)} tones from 400 to 600 kHz, where the corner needs three")
+        raise MeasureError(f"{len(near_corner)} tones from {window[0] / 1e3:g} to {window[1] / 1e3:g} kHz, "
+                           "where the corner needs three")
     return gains_db, corner(near_corner, gains_db[reference])
+
+
+def mode_figures(time, vout, amplitude, first, period, count, mode, units):
+    """Corner, passband gain and the gain near 2.5 times the corner of a corner mode, against its unit set."""
+    plan = MODE_TONES[mode]
+    tones = (plan["passband"], *plan["corner"], plan["stopband"])
+    samples = sample(time, vout, first, period, count)
+    gains_db, corner_hz = gains_and_corner(samples, 1.0 / period, amplitude, tones, plan["passband"],
+                                           (plan["corner"][0], plan["corner"][-1]))
+    ideal = abs(coefficients.response(*coefficients.coefficients_of(units), plan["stopband"]))
+    stop_db = gains_db[plan["stopband"]] - gains_db[plan["passband"]]
+    return {
+        "corner_khz": corner_hz / 1e3,
+        "gain_pass_db": gains_db[plan["passband"]],
+        "gain_stop_db": stop_db,
+        "stop_error_db": stop_db - 20 * np.log10(ideal),
+        **{f"gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains_db.items() if tone != plan["passband"]},
+    }
 
 
 def report(compute):
@@ -152,10 +180,19 @@ def main(argv=None):
     parser.add_argument("--first", type=float, default=18.048e-6, help="first sampling instant (s)")
     parser.add_argument("--period", type=float, default=100e-9, help="sampling period (s)")
     parser.add_argument("--count", type=int, default=200, help="number of samples")
+    parser.add_argument("--mode", choices=sorted(MODE_TONES), help="corner mode of a bank bench")
+    parser.add_argument("--netlist", default=str(Path(__file__).resolve().parents[1] / "cells" / "filter.spice"),
+                        help="filter netlist whose unit set gives the mode's ideal response")
     args = parser.parse_args(argv)
 
     def compute():
         time, vout = load_waveform(run_file(args.waveform, "vout.txt"))
+        if args.mode:
+            try:
+                units = coefficients.units_in_netlist(args.netlist, args.mode)
+            except (OSError, ValueError) as error:
+                raise MeasureError(str(error)) from None
+            return mode_figures(time, vout, args.amplitude, args.first, args.period, args.count, args.mode, units)
         return figures(time, vout, args.amplitude, args.first, args.period, args.count)
 
     return report(compute)

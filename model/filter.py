@@ -22,11 +22,20 @@ UNIT_F = coefficients.UNIT_FF * 1e-15
 BAND_HZ = 500e3
 FULL_SCALE_PEAK = 0.25
 SFDR_TONE_HZ = 100e3
+PASSBAND_HZ = coefficients.PASSBAND_HZ
 # clockgen_check measures 1.2 to 2.2 ns between the phases, so each phase settles for about 48 ns
 NONOVERLAP_S = 2e-9
 PHASE_S = 0.5 / CLOCK_HZ - NONOVERLAP_S
 MID_CODE = 32
 TRIM_BITS = 6
+NETLIST = ROOT / "cells" / "filter.spice"
+
+# Tones of the mode figures. The tone near 2.5 times the corner is the mode bench's own (650 kHz
+# rather than 625 kHz in the 250 kHz mode, on the 50 kHz grid of its 20 us record), so that the
+# model's gain there is read against the transistors' at the same frequency.
+STOP_TONE_HZ = {"250k": 650e3, "500k": 1.25e6, "1m": 2.5e6}
+TONE_GRID = 40
+CORNER_STEP = 2
 
 SOURCES = ("cin", "cfb", "ccp", "cdamp", "oa1_int", "oa1_hold", "oa2_int", "oa2_hold")
 
@@ -38,6 +47,26 @@ NO_CHARGE = (0.0, 0.0, 0.0, 0.0)
 
 class ModelError(Exception):
     pass
+
+
+def mode_units(mode="500k", netlist=NETLIST):
+    """Unit counts of each branch in a corner mode, from the filter netlist."""
+    if mode not in coefficients.MODES:
+        raise ModelError(f"unknown mode {mode!r}, one of {', '.join(coefficients.MODES)}")
+    try:
+        return coefficients.units_in_netlist(netlist, mode)
+    except (OSError, ValueError) as error:
+        raise ModelError(str(error)) from None
+
+
+def loop_capacitance(units, name):
+    """Feedback and total capacitance on the virtual ground of one op-amp loop, in units."""
+    return {
+        "oa1_int": (units["ca"], units["ca"] + units["cin"] + units["cfb"]),
+        "oa1_hold": (units["ca"], units["ca"]),
+        "oa2_int": (units["cb"] + units["cdamp"], units["cb"] + units["cdamp"] + units["ccp"]),
+        "oa2_hold": (units["cb"], units["cb"]),
+    }[name]
 
 
 @dataclass
@@ -131,8 +160,8 @@ class Biquad:
     """
 
     def __init__(self, oa1, oa2, units=None, unit_f=UNIT_F, temperature_c=27.0, clock_hz=CLOCK_HZ,
-                 phase_s=None, charge=None):
-        units = units or coefficients.units_in_netlist(ROOT / "cells" / "filter.spice")
+                 phase_s=None, charge=None, mode="500k"):
+        units = units or mode_units(mode)
         self.c = {name: count * unit_f for name, count in units.items()}
         charge = charge or {}
         self.error = {name: tuple(float(q) for q in charge.get(name, NO_CHARGE)) for name in BRANCH_KINDS}
@@ -291,6 +320,54 @@ def tone_gains(biquad, tones_hz, amplitude, reference_hz=None):
         raise ModelError(str(error)) from None
 
 
+def mode_figures(biquad, mode, amplitude=0.03):
+    """Corner (against the gain at a tenth of it) and tone gains of one corner mode.
+
+    Each tone gets a record of its own, because the tones about the corner are evenly spaced and
+    their intermodulation would fall on one another's bins. The three tones about the corner start
+    at 0.95, 1 and 1.05 times the nominal corner and move along the grid until they bracket it, so
+    a set far from its mode still gives a corner.
+    """
+    nominal = coefficients.MODES[mode]["corner_hz"]
+    count = round(TONE_GRID * biquad.clock_hz / nominal)
+    resolution = biquad.clock_hz / count
+    tenth, stop = nominal / 10, STOP_TONE_HZ[mode]
+    gains = {}
+
+    def gain(tone):
+        if tone not in gains:
+            try:
+                record = tone_record(biquad, [tone], amplitude, count=count)
+                level = tones.tone_amplitudes(record, biquad.clock_hz, [tone])[tone]
+            except tones.MeasureError as error:
+                raise ModelError(str(error)) from None
+            if not level > 1e-2 * amplitude:
+                raise ModelError(f"the {tone:g} Hz tone is missing from the output")
+            gains[tone] = 20 * math.log10(level / amplitude)
+        return gains[tone]
+
+    reference = gain(tenth) - 10 * math.log10(2)
+    middle = TONE_GRID
+    for _ in range(count // CORNER_STEP):
+        near = [(middle + step * CORNER_STEP) * resolution for step in (-1, 0, 1)]
+        if near[0] <= tenth or near[-1] >= biquad.clock_hz / 2:
+            break
+        if gain(near[-1]) > reference:
+            middle += CORNER_STEP
+        elif gain(near[0]) <= reference:
+            middle -= CORNER_STEP
+        else:
+            break
+    if not gain(near[0]) > reference >= gain(near[-1]):
+        raise ModelError(f"mode {mode}: no -3 dB point between {tenth / 1e3:g} kHz and half the clock")
+    try:
+        corner_hz = tones.corner({tone: gain(tone) for tone in near}, gains[tenth])
+    except tones.MeasureError as error:
+        raise ModelError(f"mode {mode}: {error}") from None
+    return {"corner_khz": float(corner_hz) / 1e3, "gain_tenth_db": gains[tenth], "gain_50k_db": gain(PASSBAND_HZ),
+            "gain_2x5_db": gain(stop)}
+
+
 def sfdr(biquad, count=65536, cycles=None, level_dbfs=-6.0, seed=1, settle_periods=1000, noise=True):
     """SFDR of a coherent tone near 100 kHz, and the noise floor of the same record (dBc a bin).
 
@@ -397,20 +474,28 @@ def load_parameters(path):
     return result
 
 
-def biquad_from(parameters, offsets=(0.0, 0.0)):
+def biquad_from(parameters, offsets=(0.0, 0.0), mode="500k", units=None):
     vref = parameters["vref"]
     level = np.array(parameters["a0"]["vout"]) - vref
     gain = np.array(parameters["a0"]["a0"])
+    units = units or mode_units(mode)
+    measured = coefficients.MODES["500k"]["units"]
 
+    # opamp_pm measures each loop with the 500 kHz set. Another set scales the measured beta, and
+    # the loop's unity-gain frequency with it, by the change of the capacitive feedback factor.
+    # The op-amp's GB and slew rate are kept, although the larger loads of the 1 MHz mode lower both.
     def phase(name):
         config = parameters["configs"][name]
-        return Phase(config["ugf_mhz"] * 1e6, config["beta"], config["sr_v_us"] * 1e6)
+        feedback, total = loop_capacitance(units, name)
+        feedback_measured, total_measured = loop_capacitance(measured, name)
+        scale = feedback / total * total_measured / feedback_measured
+        return Phase(config["ugf_mhz"] * 1e6 * scale, config["beta"] * scale, config["sr_v_us"] * 1e6)
 
     amplifiers = [Amplifier(level, gain, phase(f"{name}_int"), phase(f"{name}_hold"),
                             parameters["vn_100k_nv"] * 1e-9, offset)
                   for name, offset in zip(("oa1", "oa2"), offsets)]
     charge = {name: parameters["branch_charge"][kind] for name, kind in BRANCH_KINDS.items()}
-    return Biquad(*amplifiers, temperature_c=parameters["temp"], charge=charge)
+    return Biquad(*amplifiers, units=units, temperature_c=parameters["temp"], charge=charge)
 
 
 def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, reference_hz=100e3, record=None):
@@ -443,9 +528,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="JSON parameter file written by the model bench")
     parser.add_argument("--record", type=int, help="samples of the SFDR record (default: enough for a 90 dB floor)")
+    parser.add_argument("--mode", choices=list(coefficients.MODES),
+                        help="only the corner and tone gains of this corner mode, with its unit set")
     args = parser.parse_args(argv)
     try:
-        result = figures(load_parameters(args.parameters), record=args.record)
+        parameters = load_parameters(args.parameters)
+        if args.mode:
+            units = mode_units(args.mode)
+            ideal_hz = coefficients.corner_hz(*coefficients.coefficients_of(units))
+            result = mode_figures(biquad_from(parameters, mode=args.mode), args.mode)
+            for name, value in {**result, "ideal_corner_khz": ideal_hz / 1e3}.items():
+                print(f"{name} = {value:.4f}")
+            return 0
+        result = figures(parameters, record=args.record)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -25,7 +25,7 @@ vt3 t3 t2 sin(0 30m 500k)
 vt4 t4 t3 sin(0 30m 600k)
 rin t4 vin 1k
 
-xdut vin vout vref clk en ok vdd vss filter_midtrim
+xdut vin vout vref clk en ok vss vss vss vdd vss filter_midtrim
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u

@@ -23,7 +23,7 @@ rclk clks clk 50
 vstep t1 vrefs 0.1
 rin t1 vin 1k
 
-xdut vin vout vref clk en done vdd vss filter
+xdut vin vout vref clk en vss vss done vdd vss filter
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u

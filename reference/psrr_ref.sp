@@ -23,7 +23,7 @@ rclk clks clk 50
 rin vrefs vin 1k
 
 * 200 samples from 19.048 us hold two ripple periods, after calibration
-xdut vin vout vref clk en done vdd vss filter
+xdut vin vout vref clk en vss vss done vdd vss filter
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u

@@ -25,7 +25,7 @@ rclk clks clk 50
 vtone t1 vrefs sin(0 125m 100k)
 rin t1 vin 1k
 
-xdut vin vout vref clk en ok vdd vss filter_midtrim
+xdut vin vout vref clk en ok vss vss vss vdd vss filter_midtrim
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u

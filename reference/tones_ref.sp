@@ -28,7 +28,7 @@ vt6 t6 t5 sin(0 30m 600k)
 vt7 t7 t6 sin(0 30m 2.5meg)
 rin t7 vin 1k
 
-xdut vin vout vref clk en done vdd vss filter
+xdut vin vout vref clk en vss vss done vdd vss filter
 
 * next stage, 1 pF
 XCload vout vss cap_cmim w=25.82u l=25.82u

@@ -1,8 +1,9 @@
-// Start-up offset calibration of the two filter op-amps.
+// Start-up offset calibration of the two filter op-amps, and the corner select of the capacitor banks.
 // After reset leaves through two flip-flops on ck, the logic waits 30 cycles for the bias and op-amps,
 // then runs one successive-approximation search for both trim codes at once, MSB first. Each decision
 // is 2 cycles of auto-zero (zero high) and 14 cycles of open loop, and the sign read at the last edge
-// keeps or clears the trial bit. A last 2-cycle zero step empties the integrating capacitors before run.
+// keeps or clears the trial bit. A last 2-cycle zero step empties the integrating capacitors, then run
+// rises and the bank lines take the mode on bw (01 for 250 kHz, 10 for 1 MHz, 00 and 11 for 500 kHz).
 
 `timescale 1ns / 1ps
 
@@ -12,12 +13,16 @@ module calib (
     input  logic       ok,
     input  logic       sign1,
     input  logic       sign2,
+    input  logic [1:0] bw,
     output logic [5:0] trim1,
     output logic [5:0] trim2,
     output logic       cal,
     output logic       zero,
     output logic       run,
-    output logic       done
+    output logic       done,
+    output logic       sel250,
+    output logic       sel1m,
+    output logic       selnot500
 );
 
     localparam int WAIT_CYCLES = 30;
@@ -41,6 +46,19 @@ module calib (
     logic reset_n;
     assign reset_n = sync[1];
 
+    // bw synchroniser
+    logic [1:0] bw_capture;
+    logic [1:0] mode;
+
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            bw_capture <= 2'b00;
+            mode       <= 2'b00;
+        end else begin
+            bw_capture <= bw;
+            mode       <= bw_capture;
+        end
+
     // Sequencer
     state_t     state;
     logic [4:0] count;
@@ -57,6 +75,9 @@ module calib (
             zero  <= 1'b0;
             run   <= 1'b0;
             done  <= 1'b0;
+            sel250    <= 1'b0;
+            sel1m     <= 1'b0;
+            selnot500 <= 1'b0;
         end else begin
             case (state)
                 WAIT: begin
@@ -93,6 +114,12 @@ module calib (
                         zero  <= 1'b0;
                         run   <= 1'b1;
                         done  <= 1'b1;
+
+                        // The bank lines stay low until here, so the search always sees the
+                        // 500 kHz integrating capacitors. They then hold until the next reset.
+                        sel250    <= mode == 2'b01;
+                        sel1m     <= mode == 2'b10;
+                        selnot500 <= ^mode;
                     end else begin
                         count <= count + 1'b1;
                     end

@@ -3,24 +3,28 @@
 `timescale 1ns / 1ps
 
 module calib_cosim (
-    input  logic [4:0]  din,
-    output logic [15:0] dout
+    input  logic [6:0]  din,
+    output logic [18:0] dout
 );
 
     // d_cosim lists a vector most significant bit first, so the bridge order
-    // [ck en ok sign1 sign2] is din[4:0] and the first output is dout[15].
+    // [ck en ok sign1 sign2 bw1 bw0] is din[6:0] and the first output is dout[18].
     calib core (
-        .clk  (din[4]),
-        .en   (din[3]),
-        .ok   (din[2]),
-        .sign1(din[1]),
-        .sign2(din[0]),
-        .trim1(dout[15:10]),
-        .trim2(dout[9:4]),
-        .cal  (dout[3]),
-        .zero (dout[2]),
-        .run  (dout[1]),
-        .done (dout[0])
+        .clk      (din[6]),
+        .en       (din[5]),
+        .ok       (din[4]),
+        .sign1    (din[3]),
+        .sign2    (din[2]),
+        .bw       (din[1:0]),
+        .trim1    (dout[18:13]),
+        .trim2    (dout[12:7]),
+        .cal      (dout[6]),
+        .zero     (dout[5]),
+        .run      (dout[4]),
+        .done     (dout[3]),
+        .sel250   (dout[2]),
+        .sel1m    (dout[1]),
+        .selnot500(dout[0])
     );
 
 endmodule

@@ -18,8 +18,10 @@ module tb_calib;
     logic en = 1'b0;
     logic ok = 1'b1;
     logic sign1, sign2;
+    logic [1:0] bw = 2'b00;
     logic [5:0] trim1, trim2;
     logic cal, zero, run, done;
+    logic sel250, sel1m, selnot500;
 
     int failures = 0;
 
@@ -55,17 +57,31 @@ module tb_calib;
     endtask
 
     task automatic check_known(string where);
-        if ((^{trim1, trim2, cal, zero, run, done}) === 1'bx)
-            fail($sformatf("unknown output %s: %b %b %b%b%b%b", where, trim1, trim2, cal, zero, run, done));
+        if ((^{trim1, trim2, cal, zero, run, done, sel250, sel1m, selnot500}) === 1'bx)
+            fail($sformatf("unknown output %s: %b %b %b%b%b%b %b%b%b", where, trim1, trim2, cal, zero, run, done,
+                           sel250, sel1m, selnot500));
     endtask
+
+    // bank lines {sel250, sel1m, selnot500} of each bw code in run
+    function automatic logic [2:0] bank_lines(logic [1:0] code);
+        case (code)
+            2'b01:   return 3'b101;
+            2'b10:   return 3'b011;
+            default: return 3'b000;
+        endcase
+    endfunction
 
     // One whole calibration, edge by edge, after en and ok are both high.
     // Edge n is the n-th rising ck edge after the release, and outputs are read 1 ns after it.
+    // The bank lines take bw as read two edges before run rises, since bw passes two synchroniser flops.
     task automatic follow_calibration(string name);
         logic [5:0] want1, want2;
         logic want_cal, want_zero, want_run;
+        logic [1:0] mode;
+        logic [2:0] want_bank;
         int step, decision;
         int mismatched = 0;
+        int bank_mismatched = 0;
 
         want1 = expected_code(offset1);
         want2 = expected_code(offset2);
@@ -81,6 +97,15 @@ module tb_calib;
                 want_zero = (edge_count - CAL_START) % DECISION_CYCLES < ZERO_CYCLES;
             else
                 want_zero = edge_count >= FINAL_START && edge_count < RUN_START;
+
+            if (edge_count <= RUN_START - 2) mode = bw;
+            want_bank = want_run ? bank_lines(mode) : 3'b000;
+            if ({sel250, sel1m, selnot500} !== want_bank) begin
+                if (bank_mismatched == 0)
+                    fail($sformatf("%s: edge %0d has bank lines %b%b%b, expected %b for bw %b",
+                                   name, edge_count, sel250, sel1m, selnot500, want_bank, mode));
+                bank_mismatched++;
+            end
 
             if (cal !== want_cal || zero !== want_zero || run !== want_run || done !== want_run) begin
                 if (mismatched == 0)
@@ -105,6 +130,21 @@ module tb_calib;
                                name, offset1, offset2, trim1, trim2, want1, want2));
         end
         if (mismatched > 1) failures += mismatched - 1;
+        if (bank_mismatched > 1) failures += bank_mismatched - 1;
+    endtask
+
+    // A new bw while the filter runs must leave every output where it is.
+    task automatic change_bw_in_run(logic [1:0] code);
+        logic [18:0] held;
+        @(negedge clk);
+        held = {trim1, trim2, cal, zero, run, done, sel250, sel1m, selnot500};
+        #13 bw = code;
+        repeat (6) begin
+            @(posedge clk);
+            #1;
+            if ({trim1, trim2, cal, zero, run, done, sel250, sel1m, selnot500} !== held)
+                fail($sformatf("bw changed to %b in run and the outputs moved", code));
+        end
     endtask
 
     // en low long enough for a clean reset, then raised between clock edges
@@ -116,9 +156,12 @@ module tb_calib;
     endtask
 
     task automatic check_reset_values(string where);
-        if (cal !== 1'b0 || zero !== 1'b0 || run !== 1'b0 || done !== 1'b0 || trim1 !== 6'd32 || trim2 !== 6'd32)
+        if (cal !== 1'b0 || zero !== 1'b0 || run !== 1'b0 || done !== 1'b0 || trim1 !== 6'd32 || trim2 !== 6'd32
+            || sel250 !== 1'b0 || sel1m !== 1'b0 || selnot500 !== 1'b0)
             fail({"outputs not at their reset values ", where});
     endtask
+
+    logic [1:0] codes[] = '{2'b01, 2'b10, 2'b11, 2'b00, 2'b10, 2'b01, 2'b00};
 
     real offsets[] = '{-40.0, -32.6, -31.5, -31.4, -20.3, -10.7, -1.2, -0.6, -0.5, -0.2, 0.0,
                        0.3, 0.5, 0.7, 1.1, 7.9, 15.5, 30.4, 31.2, 31.6, 40.0};
@@ -186,6 +229,42 @@ module tb_calib;
         repeat (50) @(posedge clk);
         if (trim1 !== expected_code(3.3) || trim2 !== expected_code(-3.3) || !run)
             fail("codes moved while the filter runs");
+
+        // Every bw code, each one applied while the previous mode runs and taken at the next enable
+        offset1 = 6.6;
+        offset2 = -9.1;
+        bw = 2'b00;
+        restart();
+        follow_calibration("bw 00");
+        foreach (codes[index]) begin
+            change_bw_in_run(codes[index]);
+            restart();
+            follow_calibration($sformatf("bw %b", codes[index]));
+        end
+
+        // bw changed in the wait and in the search is taken when run rises, and a change after
+        // edge RUN_START - 2 is still in the synchroniser then
+        change_bw_in_run(2'b11);
+        restart();
+        fork
+            follow_calibration("bw changed before run");
+            begin
+                repeat (10) @(posedge clk);
+                #20 bw = 2'b10;
+                repeat (CAL_START) @(posedge clk);
+                #20 bw = 2'b01;
+                repeat (RUN_START - 2 - CAL_START - 10) @(posedge clk);
+                #20 bw = 2'b00;
+            end
+        join
+        if ({sel250, sel1m, selnot500} !== 3'b101) fail("bw changed before run did not end in the 250 kHz mode");
+
+        // en glitch in the 250 kHz mode clears the bank lines at once
+        #30 en = 1'b0;
+        #2 check_reset_values("during an en glitch in the 250 kHz mode");
+        #1 en = 1'b1;
+        bw = 2'b10;
+        follow_calibration("after an en glitch in the 250 kHz mode");
 
         $display("failures = %0d", failures);
         $finish;

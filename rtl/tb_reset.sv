@@ -8,11 +8,13 @@ module tb_reset;
     logic en = 1'b1;
     logic ok = 1'bx;
     logic sign1, sign2;
+    logic [1:0] bw = 2'bxx;
     logic [5:0] trim1, trim2;
     logic cal, zero, run, done;
+    logic sel250, sel1m, selnot500;
 
-    logic [15:0] outputs;
-    assign outputs = {trim1, trim2, cal, zero, run, done};
+    logic [18:0] outputs;
+    assign outputs = {trim1, trim2, cal, zero, run, done, sel250, sel1m, selnot500};
 
     int unknowns = 0;
     bit checking = 1'b0;
@@ -32,7 +34,7 @@ module tb_reset;
     always @(clk) begin
         #1;
         if (checking)
-            for (int index = 0; index < 16; index++)
+            for (int index = 0; index < $bits(outputs); index++)
                 if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) unknowns++;
         if (checking && done === 1'b1) finished = 1'b1;
     end
@@ -46,9 +48,10 @@ module tb_reset;
     endtask
 
     initial begin
-        // The supply ramps with en tied high. ok is unknown, then low until the bias has started,
-        // and rises between clock edges.
+        // The supply ramps with en tied high. ok and bw are unknown, then ok is low until the bias
+        // has started and rises between clock edges.
         #5 ok = 1'b0;
+        bw = 2'b01;
         #1 checking = 1'b1;
         #1027 ok = 1'b1;
         #15000;
@@ -59,7 +62,9 @@ module tb_reset;
         finished = 1'b0;
         force clk = 1'bx;
         ok = 1'bx;
+        bw = 2'bxx;
         #300 ok = 1'b0;
+        bw = 2'b10;
         release clk;
         clk = 1'b0;
         #1 checking = 1'b1;

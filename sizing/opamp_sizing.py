@@ -13,6 +13,10 @@ capacitance beside Cc, the output conductances, and the move of M5's gate while
 the output slews. Each reduces to the paper's equation when those terms are zero,
 which is the case for the square-law worked example.
 
+A case whose [filter] section names no netlist takes the feedback factor and load of
+every phase of every corner mode from the unit sets of filter/coefficients.py, and Cc
+is set by the worst of them.
+
 A case with an [evaluate] section also evaluates the drawn op-amp
 (cells/opamp.spice) at the case's corner with the same equations, from the drawn
 device sizes, the drawn Cc and the bias current at that corner; that is what the
@@ -29,8 +33,10 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import characterize  # noqa: E402
+from filter import coefficients  # noqa: E402
 
 # typical cap_cmim (the kit's cap_typ): area and perimeter terms, used for the filter's branches and
 # for a square-law case; a kit case takes both from the characterisation at its corner
@@ -54,6 +60,7 @@ class Configuration:
     name: str
     beta: float
     cl: float
+    mode: str = None
 
 
 # input checks
@@ -131,6 +138,26 @@ def filter_configurations(caps, load, parasitic_in, parasitic_out, sense):
     ]
 
 
+def mode_configurations(load, parasitic_in, parasitic_out, sense, modes=None):
+    """Every phase of every corner mode from the unit sets of filter/coefficients.py.
+
+    The banks are out while the filter calibrates, so the unity-gain steps are the same in every
+    mode and are listed once."""
+    modes = modes or coefficients.MODES
+    configurations = []
+    for mode, entry in modes.items():
+        caps = {branch: entry["units"][branch] * coefficients.UNIT_FF * 1e-15 for branch in BRANCHES}
+        for configuration in filter_configurations(caps, load, parasitic_in, parasitic_out, sense):
+            if configuration.name.endswith("_unity"):
+                if not any(c.name == configuration.name for c in configurations):
+                    configurations.append(configuration)
+                continue
+            configuration.name = f"{configuration.name}_{mode}"
+            configuration.mode = mode
+            configurations.append(configuration)
+    return configurations
+
+
 def read_configurations(case, base, filter_override=None):
     if "config" in case:
         entries = case["config"]
@@ -147,20 +174,22 @@ def read_configurations(case, base, filter_override=None):
         return configurations
 
     section = _section(case, "filter")
-    netlist = filter_override or section.get("netlist")
-    if not netlist:
-        raise SizingError("missing filter.netlist")
-    netlist = Path(netlist)
-    if not netlist.is_absolute() and filter_override is None:
-        netlist = base / netlist
-    caps, _ = filter_capacitors(netlist)
-    return filter_configurations(
-        caps,
+    loads = (
         _number(section, "load_pf", "filter") * 1e-12,
         _number(section, "parasitic_in_pf", "filter") * 1e-12,
         _number(section, "parasitic_out_pf", "filter") * 1e-12,
         _number(section, "sense_pf", "filter") * 1e-12,
     )
+
+    # a netlist gives its one capacitor set; without one, every corner mode is sized for
+    netlist = filter_override or section.get("netlist")
+    if not netlist:
+        return mode_configurations(*loads)
+    netlist = Path(netlist)
+    if not netlist.is_absolute() and filter_override is None:
+        netlist = base / netlist
+    caps, _ = filter_capacitors(netlist)
+    return filter_configurations(caps, *loads)
 
 
 # drawn netlists
@@ -917,7 +946,7 @@ def sizing_rows(result):
         ("VEB6 = VEB7", f"{result['mirror_veb']['veb']:.3f}", f"V, {result['mirror_veb']['from']}"),
         ("gm1", f"{result['gm1'] * 1e3:.4g}", "mS"),
         ("gm5", f"{result['gm5'] * 1e3:.4g}", "mS"),
-        ("Cc (9a)", f"{result['cc'] * 1e12:.3f}", f"pF, set by {result['cc_worst']}"),
+        ("Cc (9a)", f"{result['cc'] * 1e12:.3f}", f"pF, set by {result['cc_worst']} ({_worst_case(result)})"),
         ("Cc units", f"{result['cc_units']['count']}", _units_row(result["cc_units"])),
         ("Cc (24)", f"{result['cc_eq24'] * 1e12:.3f}", "pF"),
         ("GB (25)", f"{result['gb_eq25_hz'] / 1e6:.2f}", "MHz"),
@@ -938,6 +967,12 @@ def sizing_rows(result):
         rows.append((f"Cc {name}", f"{cc * 1e12:.3f}",
                      f"pF, beta {configuration['beta']:.3f}, CL {configuration['cl'] * 1e12:.3f} pF"))
     return rows
+
+
+def _worst_case(result):
+    worst = next(c for c in result["configurations"] if c["name"] == result["cc_worst"])
+    text = f"beta {worst['beta']:.3f}, CL {worst['cl'] * 1e12:.3f} pF"
+    return text if worst["mode"] is None else f"{worst['mode']} mode, {text}"
 
 
 def drawn_rows(drawn):

@@ -84,3 +84,47 @@ def test_cli_fails_on_bad_file(tmp_path, content):
 def test_cli_fails_on_missing_file(tmp_path):
     result = run_cli(tmp_path / "absent.txt")
     assert result.returncode != 0
+
+
+def first_order_step(start, tau, step=-0.1, stop=22.1e-6, sample=1e-9):
+    time = np.arange(0, stop, sample)
+    vout = VREF + step * (1 - np.exp(-np.clip(time - start, 0, None) / tau))
+    return time, vout, np.full_like(time, VREF)
+
+
+@pytest.mark.parametrize("tau", [0.15e-6, 0.6e-6])
+def test_known_rise_time(tau):
+    time, vout, vref = first_order_step(14.05e-6, tau)
+    instants = np.arange(50e-9 - 2e-9, time[-1], 100e-9)
+    rise = settle.rise_time(instants, np.interp(instants, time, vout), np.interp(instants, time, vref), 14.05e-6)
+    # a single pole rises from 10 to 90% in tau ln 9
+    assert rise == pytest.approx(tau * np.log(9), rel=0.03)
+
+
+def test_rise_of_a_falling_and_a_rising_step_agree():
+    instants = np.arange(48e-9, 22e-6, 100e-9)
+    rises = []
+    for step in (-0.1, 0.1):
+        time, vout, vref = first_order_step(14.05e-6, 0.3e-6, step)
+        rises.append(settle.rise_time(instants, np.interp(instants, time, vout), np.interp(instants, time, vref),
+                                      14.05e-6))
+    assert rises[0] == pytest.approx(rises[1], rel=1e-6)
+
+
+def test_no_step_after_start_fails():
+    instants = np.arange(48e-9, 22e-6, 100e-9)
+    with pytest.raises(MeasureError):
+        settle.rise_time(instants, np.full_like(instants, VREF), np.full_like(instants, VREF), 14e-6)
+
+
+def test_done_time_and_missing_done(tmp_path):
+    path = tmp_path / "done.txt"
+    time = np.arange(0, 20e-6, 10e-9)
+    done = np.where(time > 14.05e-6, 1.2, 0.0)
+    np.savetxt(path, np.column_stack([time, done]))
+    assert settle.done_time(path, 0.6) == pytest.approx(14.05e-6, abs=11e-9)
+    np.savetxt(path, np.column_stack([time, np.zeros_like(time)]))
+    with pytest.raises(MeasureError):
+        settle.done_time(path, 0.6)
+    with pytest.raises(MeasureError):
+        settle.done_time(tmp_path / "absent.txt", 0.6)

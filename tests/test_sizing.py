@@ -258,6 +258,29 @@ def test_filter_configurations():
     assert configurations["oa1_unity"].beta == 1.0
 
 
+# corner modes from filter/coefficients.py
+
+def test_case_without_netlist_sizes_every_mode():
+    case = example()
+    case.pop("config")
+    case["filter"] = {"load_pf": 1.0, "parasitic_in_pf": 0.35, "parasitic_out_pf": 0.1, "sense_pf": 0.05}
+    result = run_case(case)
+    # the unity-gain steps once, since the banks are out in calibration, and four phases a mode
+    assert len(result["cc_by_configuration"]) == 2 + 4 * len(opamp_sizing.coefficients.MODES)
+    assert result["cc"] == max(result["cc_by_configuration"].values())
+    assert result["cc_worst"].startswith("oa2_phase2")
+
+
+def test_worst_mode_has_the_largest_load():
+    # with gm5 far above gm1, (9) goes as beta CL; OA2's hold phase has the same beta in the 500 kHz
+    # and 1 MHz modes, and the 1 MHz mode's five cfb units give it the largest load
+    configurations = opamp_sizing.mode_configurations(1e-12, 0.35e-12, 0.1e-12, 0.05e-12)
+    largest = max((c for c in configurations if c.name.startswith("oa2_phase2")), key=lambda c: c.cl)
+    cc = opamp_sizing.compensation(configurations, 1e-3, 10e-3, 1 / math.sqrt(2))
+    assert largest.mode == "1m"
+    assert max(cc, key=cc.get) == largest.name
+
+
 def test_filter_without_a_branch_fails(tmp_path):
     netlist = tmp_path / "filter.spice"
     text = (CASES / "filter_units.spice").read_text()

@@ -184,3 +184,61 @@ def test_cli_needs_a_folder():
     env = {key: value for key, value in __import__("os").environ.items() if key != "SIGNOFF_DIR"}
     result = run_cli(env=env)
     assert result.returncode != 0
+
+
+MODE_RECORDS = {"250k": (7.248e-6, 200), "1m": (3.048e-6, 100)}
+
+
+def mode_gains(mode, scale_stop=1.0):
+    units = coefficients.MODES[mode]["units"]
+    plan = tones.MODE_TONES[mode]
+    frequencies = (plan["passband"], *plan["corner"], plan["stopband"])
+    gains = {tone: abs(coefficients.response(*coefficients.coefficients_of(units), tone)) for tone in frequencies}
+    gains[plan["stopband"]] *= scale_stop
+    return gains, units
+
+
+@pytest.mark.parametrize("mode", sorted(tones.MODE_TONES))
+def test_known_mode_filter_is_measured(mode):
+    gains, units = mode_gains(mode)
+    first, count = MODE_RECORDS[mode]
+    time, vout = held_output(gains, stop=first + count * PERIOD + 1e-6)
+    result = tones.mode_figures(time, vout, 0.03, first, PERIOD, count, mode, units)
+    ideal = coefficients.corner_hz(*coefficients.coefficients_of(units)) / 1e3
+    # three tones 20% apart put the quadratic's crossing within 0.5% of the ideal corner
+    assert result["corner_khz"] == pytest.approx(ideal, rel=0.005)
+    assert result["gain_pass_db"] == pytest.approx(20 * np.log10(gains[tones.MODE_TONES[mode]["passband"]]), abs=0.005)
+    assert abs(result["stop_error_db"]) < 0.02
+
+
+@pytest.mark.parametrize("mode", sorted(tones.MODE_TONES))
+def test_halved_stopband_tone_is_six_db_off(mode):
+    gains, units = mode_gains(mode, scale_stop=0.5)
+    first, count = MODE_RECORDS[mode]
+    time, vout = held_output(gains, stop=first + count * PERIOD + 1e-6)
+    result = tones.mode_figures(time, vout, 0.03, first, PERIOD, count, mode, units)
+    assert result["stop_error_db"] == pytest.approx(-6.02, abs=0.05)
+
+
+def test_mode_set_of_the_other_mode_is_caught():
+    gains, _ = mode_gains("1m")
+    first, count = MODE_RECORDS["1m"]
+    time, vout = held_output(gains, stop=first + count * PERIOD + 1e-6)
+    wrong = coefficients.MODES["500k"]["units"]
+    result = tones.mode_figures(time, vout, 0.03, first, PERIOD, count, "1m", wrong)
+    assert abs(result["stop_error_db"]) > 5
+
+
+def test_mode_record_off_the_grid_fails():
+    gains, units = mode_gains("250k")
+    time, vout = held_output(gains, stop=20e-6)
+    with pytest.raises(tones.MeasureError):
+        # 100 samples are a 10 us record, on which 50 and 650 kHz are no bins
+        tones.mode_figures(time, vout, 0.03, 7.248e-6, PERIOD, 100, "250k", units)
+
+
+def test_mode_cli_fails_on_missing_waveform(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "tones.py"), str(tmp_path / "absent.txt"),
+                             "--mode", "1m", "--first", "3.048e-6", "--count", "100"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "error" in result.stderr

@@ -4,7 +4,8 @@
 power_mw = 0.35
 vdd = 1.2
 theta = 2.0
-theta_max = 4.0
+# the 250 kHz mode's hold phase sets Cc, and GB is met at theta 5.15
+theta_max = 6.0
 gb_min_mhz = 65
 q = 0.7071067811865476
 # the drawn Rz, rppd 1u by 3.6u
@@ -25,8 +26,8 @@ l7_um = 2.8
 [process]
 corner = "tt"
 
+# every corner mode's unit set from filter/coefficients.py
 [filter]
-netlist = "cells/filter.spice"
 load_pf = 1.0
 parasitic_in_pf = 0.35
 parasitic_out_pf = 0.1

@@ -7,8 +7,9 @@ opamp loop gain in each filter phase and in the calibration step
 * cfb 2, ccp 6, cdamp 5 units), and a 54 fF cap_cmim stands in for the sign buffer's coupling capacitor.
 * bw picks the corner mode as the filter's input does (0, 1 and 2 for 500 kHz, 250 kHz and 1 MHz).
 * Each bank group is drawn as in the filter: its units as one cap_cmim, each plate switched by a
-* banksw to its branch node or to vref. A group is placed wherever its branch is in a loop, and the
-* far side of a branch node the loop leaves out is taken as vref, as for the branches themselves.
+* banksw to its branch node or to vref, and the 1 MHz groups with phase switches of their own. A
+* group is placed wherever its branch is in a loop, and the far side of a branch node the loop
+* leaves out is taken as vref, as for the branches themselves.
 * The bank lines are low in calibration, so the unity-gain loops see the off gates in every mode.
 * rdc (10 MOhm) only sets the DC level of the floating virtual ground and is gone above 100 kHz.
 * At 1 GOhm the off switches' leakage at 85 C pulled the outputs 0.44 V below vref, so the
@@ -34,6 +35,15 @@ xunits px py cap_cmim w=10u l={units * 10u}
 xx x px vref on onb vdd vss banksw
 xy y py vref on onb vdd vss banksw
 .ends bank
+
+* 1 MHz group, a branch of its own whose phase switches are frozen like its base branch's
+.subckt group1m x y vref on onb vdd vss units=1
+xunits px py cap_cmim w=10u l={units * 10u}
+xx x px on onb vdd vss tgate
+xy y py on onb vdd vss tgate
+xxout px vref onb on vdd vss tgate
+xyout py vref onb on vdd vss tgate
+.ends group1m
 
 * op-amps are biased by the bias cell, as in the filter
 venbias enbias 0 {vdd}
@@ -71,9 +81,9 @@ xr1g n1_1 vref 0 vdd vdd 0 tgate
 xr1h n1_1 vref 0 vdd vdd 0 tgate
 xbca1_1 n1_1 v1_1 vref selnot500 selnot500b vdd 0 bank units=1
 xbca1_2 n1_1 v1_1 vref sel250 sel250b vdd 0 bank units=6
-xbcin1 b1_1 a1_1 vref sel1m sel1mb vdd 0 bank units=3
-xbcfb1 b1_1 a2_1 vref sel1m sel1mb vdd 0 bank units=3
-xbccp1 b3_1 a3_1 vref sel1m sel1mb vdd 0 bank units=7
+xbcin1 n1_1 vin_1 vref sel1m sel1mb vdd 0 group1m units=3
+xbcfb1 n1_1 vref vref sel1m sel1mb vdd 0 group1m units=3
+xbccp1 vref v1_1 vref sel1m sel1mb vdd 0 group1m units=7
 xw1n n1_1 0 cparasitic c=15f
 xw1v v1_1 0 cparasitic c=25f
 
@@ -159,9 +169,9 @@ xr4f n2_4 vref 0 vdd vdd 0 tgate
 xr4g n2_4 vref 0 vdd vdd 0 tgate
 xr4h n2_4 vref 0 vdd vdd 0 tgate
 xbcb4 n2_4 vout_4 vref sel250 sel250b vdd 0 bank units=15
-xbccp4 b3_4 a3_4 vref sel1m sel1mb vdd 0 bank units=7
+xbccp4 n2_4 vref vref sel1m sel1mb vdd 0 group1m units=7
 xbcdamp4_1 b3_4 a4_4 vref selnot500 selnot500b vdd 0 bank units=1
-xbcdamp4_2 b3_4 a4_4 vref sel1m sel1mb vdd 0 bank units=7
+xbcdamp4_2 n2_4 vout_4 vref sel1m sel1mb vdd 0 group1m units=7
 xw4n n2_4 0 cparasitic c=15f
 xw4v vout_4 0 cparasitic c=25f
 
@@ -193,7 +203,7 @@ xr5f n2_5 vref 0 vdd vdd 0 tgate
 xr5g n2_5 vref 0 vdd vdd 0 tgate
 xr5h n2_5 vref 0 vdd vdd 0 tgate
 xbcb5 n2_5 vout_5 vref sel250 sel250b vdd 0 bank units=15
-xbcfb5 b1_5 a2_5 vref sel1m sel1mb vdd 0 bank units=3
+xbcfb5 vref vout_5 vref sel1m sel1mb vdd 0 group1m units=3
 xw5n n2_5 0 cparasitic c=15f
 xw5v vout_5 0 cparasitic c=25f
 

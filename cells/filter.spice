@@ -94,20 +94,6 @@ xselinv250 sel250b sel250 vdd vss sg13g2_inv_2
 xselinv1m sel1mb sel1m vdd vss sg13g2_inv_2
 xselinvnot500 selnot500b selnot500 vdd vss sg13g2_inv_2
 
-* input branch, 1 MHz, 3 units
-XCcin_sel1m_1 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
-XCcin_sel1m_2 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
-XCcin_sel1m_3 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
-xkcin_sel1m_t b1 cin_sel1m_t vref sel1m sel1mb vdd vss banksw
-xkcin_sel1m_b a1 cin_sel1m_b vref sel1m sel1mb vdd vss banksw
-
-* feedback branch, 1 MHz, 3 units
-XCcfb_sel1m_1 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
-XCcfb_sel1m_2 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
-XCcfb_sel1m_3 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
-xkcfb_sel1m_t b1 cfb_sel1m_t vref sel1m sel1mb vdd vss banksw
-xkcfb_sel1m_b a2 cfb_sel1m_b vref sel1m sel1mb vdd vss banksw
-
 * first integrator, 250 kHz and 1 MHz, 1 unit
 XCca_selnot500_1 ca_selnot500_t ca_selnot500_b cap_cmim w=10u l=10u
 xkca_selnot500_t n1 ca_selnot500_t vref selnot500 selnot500b vdd vss banksw
@@ -122,17 +108,6 @@ XCca_sel250_5 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
 XCca_sel250_6 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
 xkca_sel250_t n1 ca_sel250_t vref sel250 sel250b vdd vss banksw
 xkca_sel250_b v1 ca_sel250_b vref sel250 sel250b vdd vss banksw
-
-* coupling branch, 1 MHz, 7 units
-XCccp_sel1m_1 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-XCccp_sel1m_2 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-XCccp_sel1m_3 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-XCccp_sel1m_4 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-XCccp_sel1m_5 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-XCccp_sel1m_6 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-XCccp_sel1m_7 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
-xkccp_sel1m_t b3 ccp_sel1m_t vref sel1m sel1mb vdd vss banksw
-xkccp_sel1m_b a3 ccp_sel1m_b vref sel1m sel1mb vdd vss banksw
 
 * second integrator, 250 kHz, 15 units
 XCcb_sel250_1 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
@@ -158,6 +133,56 @@ XCcdamp_selnot500_1 cdamp_selnot500_t cdamp_selnot500_b cap_cmim w=10u l=10u
 xkcdamp_selnot500_t b3 cdamp_selnot500_t vref selnot500 selnot500b vdd vss banksw
 xkcdamp_selnot500_b a4 cdamp_selnot500_b vref selnot500 selnot500b vdd vss banksw
 
+* 1 MHz groups
+* Each is a whole branch with its own phase switches, gated by sel1m, because its units through
+* the shared switches settled too slowly at 1 MHz (corner 3.7% high at tt). With sel1m low every
+* gated phase stays off and both plates sit on vref.
+xg1m_p1 p1b_1m p1 sel1m vdd vss sg13g2_nand2_2
+xg1m_p1i p1_1m p1b_1m vdd vss sg13g2_inv_2
+xg1m_p2 p2b_1m p2 sel1m vdd vss sg13g2_nand2_2
+xg1m_p2i p2_1m p2b_1m vdd vss sg13g2_inv_2
+xg1m_p1a p1ab_1m p1a sel1m vdd vss sg13g2_nand2_2
+xg1m_p1ai p1a_1m p1ab_1m vdd vss sg13g2_inv_2
+xg1m_p2a p2ab_1m p2a sel1m vdd vss sg13g2_nand2_2
+xg1m_p2ai p2a_1m p2ab_1m vdd vss sg13g2_inv_2
+
+* input branch, 1 MHz, 3 units
+XCcin_sel1m_1 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
+XCcin_sel1m_2 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
+XCcin_sel1m_3 cin_sel1m_t cin_sel1m_b cap_cmim w=10u l=10u
+xs_cin1m vin cin_sel1m_b p2_1m p2b_1m vdd vss tgate
+xs_cin1mref cin_sel1m_b vref p1_1m p1b_1m vdd vss tgate
+xs_cin1mvg cin_sel1m_t n1 p2a_1m p2ab_1m vdd vss tgate
+xs_cin1mvgref cin_sel1m_t vref p1a_1m p1ab_1m vdd vss tgate
+xo_cin1m_t cin_sel1m_t vref sel1mb sel1m vdd vss tgate
+xo_cin1m_b cin_sel1m_b vref sel1mb sel1m vdd vss tgate
+
+* feedback branch, 1 MHz, 3 units
+XCcfb_sel1m_1 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
+XCcfb_sel1m_2 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
+XCcfb_sel1m_3 cfb_sel1m_t cfb_sel1m_b cap_cmim w=10u l=10u
+xs_cfb1m vout cfb_sel1m_b p2_1m p2b_1m vdd vss tgate
+xs_cfb1mref cfb_sel1m_b vref p1_1m p1b_1m vdd vss tgate
+xs_cfb1mvg cfb_sel1m_t n1 p2a_1m p2ab_1m vdd vss tgate
+xs_cfb1mvgref cfb_sel1m_t vref p1a_1m p1ab_1m vdd vss tgate
+xo_cfb1m_t cfb_sel1m_t vref sel1mb sel1m vdd vss tgate
+xo_cfb1m_b cfb_sel1m_b vref sel1mb sel1m vdd vss tgate
+
+* coupling branch, 1 MHz, 7 units
+XCccp_sel1m_1 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_2 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_3 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_4 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_5 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_6 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+XCccp_sel1m_7 ccp_sel1m_t ccp_sel1m_b cap_cmim w=10u l=10u
+xs_ccp1m v1 ccp_sel1m_b p2_1m p2b_1m vdd vss tgate
+xs_ccp1mref ccp_sel1m_b vref p1_1m p1b_1m vdd vss tgate
+xs_ccp1mvg ccp_sel1m_t n2 p1a_1m p1ab_1m vdd vss tgate
+xs_ccp1mvgref ccp_sel1m_t vref p2a_1m p2ab_1m vdd vss tgate
+xo_ccp1m_t ccp_sel1m_t vref sel1mb sel1m vdd vss tgate
+xo_ccp1m_b ccp_sel1m_b vref sel1mb sel1m vdd vss tgate
+
 * damping branch, 1 MHz, 7 units
 XCcdamp_sel1m_1 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
 XCcdamp_sel1m_2 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
@@ -166,8 +191,13 @@ XCcdamp_sel1m_4 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
 XCcdamp_sel1m_5 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
 XCcdamp_sel1m_6 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
 XCcdamp_sel1m_7 cdamp_sel1m_t cdamp_sel1m_b cap_cmim w=10u l=10u
-xkcdamp_sel1m_t b3 cdamp_sel1m_t vref sel1m sel1mb vdd vss banksw
-xkcdamp_sel1m_b a4 cdamp_sel1m_b vref sel1m sel1mb vdd vss banksw
+xs_cdamp1m vout cdamp_sel1m_b p1_1m p1b_1m vdd vss tgate
+xs_cdamp1mref cdamp_sel1m_b vref p2_1m p2b_1m vdd vss tgate
+xs_cdamp1mvg cdamp_sel1m_t n2 p1a_1m p1ab_1m vdd vss tgate
+xs_cdamp1mvgref cdamp_sel1m_t vref p2a_1m p2ab_1m vdd vss tgate
+xo_cdamp1m_t cdamp_sel1m_t vref sel1mb sel1m vdd vss tgate
+xo_cdamp1m_b cdamp_sel1m_b vref sel1mb sel1m vdd vss tgate
+
 * calibration switches
 * eight gates in parallel give about 220 Ohm at slow (Rcal CA 0.37 ns, Rcal CB 0.30 ns), so the open-loop ramp is barely slowed
 xz1 v1 n1 zero zerob vdd vss tgate

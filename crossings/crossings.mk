@@ -7,6 +7,9 @@ CROSSING_BENCHES := opamp_pm opamp_noise opamp_trim tgate_check clockgen_check s
 CROSSINGS_FLAGS ?=
 CROSSINGS_OUT ?= build/crossings
 CROSSING_LOGS := $(foreach b,$(CROSSING_BENCHES),$(foreach c,$(CROSSINGS),$(CROSSINGS_OUT)/$(b).$(c).log))
+# the corner modes' tone benches, about 10 core-minutes a run
+CROSSING_MODE_BENCHES := filter_bw10 filter_bw01
+CROSSING_LOGS += $(foreach b,$(CROSSING_MODE_BENCHES),$(foreach c,$(CROSSINGS),$(CROSSINGS_OUT)/$(b).$(c).log))
 # trim reach and offset sigma with vref at 0.55 V, where the trim coverage is lowest
 LOW_VREF := tt_vref055 slow_vref055 fast_vref055
 LOW_VREF_BENCHES := opamp_trim opamp_offset

@@ -133,7 +133,7 @@ flow:
 # The reference runs of the whole filter with the logic at reltol 1e-4 over the long records, which
 # the settings and records of the benches in CI are held against (README, Cost of proof). Hours of
 # core time, outside CI.
-REFERENCE_BENCHES := tones_ref model_tones_ref enable_ref psrr_ref sfdr_ref sfdr_core_ref
+REFERENCE_BENCHES := tones_ref model_tones_ref enable_ref psrr_ref sfdr_ref sfdr_core_ref bw10_ref bw01_ref
 REFERENCE_CORNERS := tt slow fast
 REFERENCE_OUT ?= build/reference
 REFERENCE_LOGS := $(foreach b,$(REFERENCE_BENCHES),$(foreach c,$(REFERENCE_CORNERS),$(REFERENCE_OUT)/$(b).$(c).log))

@@ -72,6 +72,10 @@ Pins
    * - en
      - in
      - enable; a rising en, a supply ramp with en high or an en glitch starts a calibration
+   * - bw0, bw1
+     - in
+     - corner mode, static: 00 and 11 give 500 kHz, 01 gives 250 kHz and 10 gives 1 MHz; taken while
+       the filter calibrates and held until the next enable
    * - done
      - out
      - high once calibration has finished and the filter runs
@@ -264,6 +268,32 @@ benches).
    Tone gains of the whole filter after calibration at tt, slow and fast (extracted, filter_tones),
    against the model's response at the same corner and the response of the capacitor set with
    ideal op-amps.
+
+Corner modes
+------------
+
+bw moves the corner at the same 10 MHz clock. Each mode has its own whole-unit capacitor set, and
+the units that a mode adds join through bank switches once the filter runs, so calibration is the
+same in every mode. The figures come from the filter core with mid-scale trim on nominal devices
+(filter_bw10 and filter_bw01, the 1 MHz mode's rise from the whole filter with the logic,
+filter_enable_bw10). DS_MODE_SOURCE
+
+DS_MODE_TABLE
+
+The 1 MHz mode sits 1.4 to 3.7% above its nominal corner with less attenuation at 2.5 MHz than its
+capacitor set gives, because at a clock ratio of 10 each phase leaves the branches and OA2 too
+little time to settle. At slow the gain at 2.5 MHz lies 1.29 dB above the set's ideal, over the
+1 dB that we hold it to. The 250 kHz mode lies within 0.3% of its set. The corner of every mode
+follows fclk.
+
+.. figure:: modes.png
+
+   Ideal responses of the three capacitor sets with ideal op-amps, and the tone gains of the mode
+   benches on the transistors.
+
+.. figure:: corner_fclk.png
+
+   Corner of each mode against the clock, from its capacitor set with ideal op-amps.
 
 Model
 -----

@@ -5,8 +5,8 @@ Before design work the plan was read against the requirements alone, by working 
 it by hand, and a second such reading added the cases R1 to R5. A third reading, of the first landing
 and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs.
 A fourth reading, of the drawn op-amp and model landing with held-out runs and of the plan beyond the
-specification, added the cases 20 to 30, of which 25 and 28 belong to the programmable corner and the
-fourth-order cascade and are not in this table yet. A fifth reading, of the bottom-plate landing and
+specification, added the cases 20 to 30, of which 28 belongs to the fourth-order cascade and is not
+in this table yet. A fifth reading, of the bottom-plate landing and
 of the plan for the cost of proof, added the cases 31 to 36. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
 quoted in the state column that say extracted are from the last CI run named in the README, with the
@@ -257,6 +257,18 @@ that the row names.
      - the side-by-side table in the README; tests/test_merge_fingers.py extracts the layout twice
        and compares the files
      - met for the linearity run and the extraction order: SFDR 80.47 against 80.78 dB at 1e-5 at tt, h2 and h3 within 0.3 and 0.9 dB; two extractions give the same file; the windows are now those of row 31, a tenth of each row's own
+   * - 25
+     - The 1 MHz mode's larger branch capacitors load OA2's hold phase (1.45 to 1.82 pF), and a
+       two-pole estimate put the worst margin near 51.5 degrees at ss, bcs, -40 C.
+     - major
+     - The sizing script takes the feedback factor and load of every phase of every mode from the
+       unit sets of filter/coefficients.py and keeps the largest Cc. Cc and Rz did not have to
+       change. No bw-switched Cc segment was needed.
+     - phase_margin_modes (opamp_pm at bw 1 and 2) at every corner in CI, and at the five crossings
+       and with 10 mismatch samples at ss, bcs, -40 C by hand
+     - met: on nominal devices at least 62.7 degrees in every mode at every corner and crossing
+       (OA2's calibration step), and at least 65.7 in a running phase (the 250 kHz mode's hold
+       phase, not the 1 MHz one); 61.97 over 10 mismatch samples, README (Corner modes)
    * - 26
      - The trim reach goes as vref RB/RT, so with vref at 0.55 V the coverage falls (1.12 at fast,
        measured outside CI).
@@ -282,8 +294,9 @@ that the row names.
      - Rz lengthened from 2.4 to 3.6 um (about 2.5/gm5), in the schematic and the layout script.
      - opamp_pm at every corner in CI, and by hand at the five crossings and with 10 mismatch
        samples at ss, bcs, -40 C
-     - met: worst loop 64.1 degrees on nominal devices at that crossing and 61.7 over 10 mismatch
-       samples; at least 68.3 at tt, slow and fast and 64.7 at the other crossings
+     - met in every mode: worst loop 62.7 degrees on nominal devices at that crossing (64.1 before
+       the banks' off switches) and 61.97 over 10 mismatch samples in each of the three modes; at
+       least 67.0 at tt, slow and fast and 63.3 at the other crossings
    * - 30
      - 10 mV of 100 kHz ripple on the supply gives 242 uV at the output at tt (32.3 dB), more than
        the in-band noise, and no document states it.
@@ -321,8 +334,9 @@ that the row names.
      - A 250 kHz mode with its passband tone at a tenth of its corner needs a 40 us record.
      - major
      - The 250 kHz mode takes its passband gain at 50 kHz on the same 20 us record as the others.
-     - the mode benches, when the programmable corner is built
-     - open: the programmable corner is not built yet
+     - filter_bw01 and filter_bw10
+     - met: the 250 kHz bench samples 200 points from 7.248 us in a 27.2 us run, and the 1 MHz bench,
+       whose tones lie on a 100 kHz grid, 100 points from 3.048 us in 13.1 us
    * - 34
      - filter4 cannot run every row at every corner within its CI budget.
      - major
@@ -336,8 +350,11 @@ that the row names.
      - major
      - Every bench on the core counts the falls of ok after its first rise (measure/okfalls.py),
        and own rows hold the count at zero.
-     - ok_falls_sfdr, ok_falls_model and ok_falls_psrr at every corner; the mode benches, when built
-     - met: no fall of ok in any core run at tt, slow and fast, with 10 mV of ripple in filter_psrr
+     - ok_falls_sfdr, ok_falls_model and ok_falls_psrr at every corner, ok_falls_1m and
+       ok_falls_250k; rise_1m, bank_lines_1m and bank_lines_calibration in filter_enable_bw10
+     - met: no fall of ok in any core run, with 10 mV of ripple in filter_psrr; the 1 MHz run with
+       the logic rises in 0.34 us (ideal 0.35, 0.69 in the 500 kHz mode) with the bank lines at 0
+       in calibration and at sel1m and selnot500 once it runs
    * - 36
      - With seed 23, opamp_offset at vref 0.55 V gives a sigma of 0.807 mV at fast, a coverage of
        1.06.

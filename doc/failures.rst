@@ -14,6 +14,23 @@ corner and flatness fit, and this one sat far from the ideal poles, so its Q was
 only takes sets within 4% of the maximally flat K4K5 and K6, and the chosen set (cin 2, CA 11, ccp 6,
 CB 9, cdamp 5) gives 26.3 dB.
 
+The first search for the corner modes ranked a 250 kHz set with ccp and cdamp of 3 units, below
+the 500 kHz set's 6 and 5. It needed bank switches in the 500 kHz path and shrank the branches whose
+kT/C the slower mode should keep. The search now lets no count fall below the 500 kHz set's.
+
+The 1 MHz units first joined their branches through static bank switches behind the shared phase
+switches. The 1 MHz core bench at tt (``signoff sim signoff/filter.toml filter_bw10``) gave a corner of
+1037.1 kHz and 1.31 dB less attenuation at 2.5 MHz than the capacitor set's ideal, against a limit of
+1 dB. Copies of that run showed the cause: with ideal phase switches the corner was 1011.8 kHz, with
+ideal bank switches 1028.9 kHz, with a single-pole op-amp of 1 GHz 1022.4 kHz, and with ideal
+switches and that op-amp 1000.9 kHz, the set's own 1000.3 kHz. The 13 units of ccp and 13 of
+cdamp did not settle through the one switch on b3 within a phase. Widening every phase switch
+threefold gave 1022.4 kHz and 0.90 dB, but it would have changed the 500 kHz path. The 1 MHz groups
+are now branches of their own on phase switches gated by sel1m, which gives 1020.8 kHz and 0.78 dB at
+tt, 0.57 dB at fast and still 1.29 dB at slow. Doubling the groups' own switches gave 0.76 and
+1.28 dB, so what remains at slow is the base branches' switches, which the 500 kHz mode shares, and
+the op-amps' settling.
+
 Op-amp
 ------
 

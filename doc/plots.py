@@ -31,6 +31,15 @@ MODE_STYLE = (("250k", "250 kHz", "C0", "filter_bw01"), ("500k", "500 kHz", "C1"
 MARKERS = {corner: marker for corner, marker, _ in CORNERS}
 
 
+def response_axes(axes):
+    """Gain against frequency from 10 kHz to 5 MHz, with the -3 dB line."""
+    axes.axhline(-3.01, color="0.8", linestyle=":")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.set_xlim(1e4, 5e6)
+    axes.set_ylim(-35, 3)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("gain (dB)")
+
 def fail(message):
     raise SystemExit(f"error: {message}")
 
@@ -76,13 +85,9 @@ def response(spec, out):
             plot(bins / scale, 20 * np.log10(abs(spectrum[1:])), color=color, linewidth=0.8, label=f"{corner}, model")
             plot(np.array(list(gains)) / scale, list(gains.values()), marker, color=color,
                  label=f"{corner}, transistors")
-    for panel in (axes, zoom):
-        panel.axhline(-3.01, color="0.8", linestyle=":")
-        panel.grid(True, which="both", alpha=0.3)
-    axes.set_xlim(1e4, 5e6)
-    axes.set_ylim(-35, 3)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
+    response_axes(axes)
+    zoom.axhline(-3.01, color="0.8", linestyle=":")
+    zoom.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=7, ncol=2)
     zoom.set_xlim(380, 620)
     zoom.set_ylim(-5.5, -1)
@@ -199,12 +204,7 @@ def modes(spec, out):
         note = f"no transistor runs of {', '.join(missing)}"
         print(f"note: {note} in {spec or 'the arguments'}")
         axes.plot([], [], linestyle="none", label=note)
-    axes.axhline(-3.01, color="0.8", linestyle=":")
-    axes.grid(True, which="both", alpha=0.3)
-    axes.set_xlim(1e4, 5e6)
-    axes.set_ylim(-35, 3)
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("gain (dB)")
+    response_axes(axes)
     axes.set_title("corner modes at fclk = 10 MHz", fontsize=9)
     axes.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

@@ -6,6 +6,7 @@ import pytest
 
 from filter import coefficients
 from model import filter as model
+from test_model import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "model_params.json"
@@ -20,13 +21,6 @@ def ideal_parameters():
         config.update(ugf_mhz=1e6 * config["beta"], gb_mhz=1e6, sr_v_us=1e9)
     parameters["branch_charge"] = {kind: [0.0] * model.CHARGE_TERMS for kind in ("transfer", "sampling")}
     return parameters
-
-
-def transfer(biquad, count=2048):
-    impulse = np.zeros(count)
-    impulse[0] = 1e-3
-    spectrum = np.fft.rfft(biquad.run(impulse)) / 1e-3
-    return np.arange(len(spectrum)) * model.CLOCK_HZ / count, spectrum
 
 
 def deviation(units, expected):

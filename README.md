@@ -6,7 +6,8 @@ single-ended Fleischer-Laker biquad on sg13_lv devices, cap_cmim capacitors and 
 IHP SG13G2 PDK. Its two Miller op-amps each carry a 6-bit current trim DAC, and a successive-approximation
 search trims both offsets below 1 mV at start-up, with no comparator. It runs from 1.14 to 1.26 V over
 -40 to 85 C, with a reference (vref, 0.55 to 0.7 V) and the clock supplied from outside. Full scale is
-0.5 V peak-to-peak around vref. The output is inverting (DC gain -1 about vref).
+0.5 V peak-to-peak around vref. The output is inverting (DC gain -1 about vref). A two-bit input bw
+moves the corner to 250 kHz or 1 MHz at the same clock, and bw tied low gives the 500 kHz filter.
 
 ```
             vref
@@ -20,8 +21,9 @@ search trims both offsets below 1 mV at start-up, with no comparator. It runs fr
   clk -- clockgen -- p1 p1b p2 p2b p1a p1ab p2a p2ab (held low until run)
              |ck              |                       |
              +--------- calib (SAR, SystemVerilog) ---+
-              ^          | trim1[5:0] trim2[5:0] cal zero run done
-              | ok
+              ^    ^     | trim1[5:0] trim2[5:0] cal zero run done
+              | ok |     | sel250 sel1m selnot500 (corner banks, low until run)
+                   bw[1:0]
   en --- bias (beta multiplier, start-up, supply monitor, vref/RT trim reference)
 ```
 
@@ -152,7 +154,8 @@ Other targets: `make test` (unit tests), `make bench BENCH=opamp_pm CORNER=slow`
 corner), `make layout` (the op-amp's GDS and its merged extraction), `make rules`, `make layout-png`,
 `make gbw` (op-amp gm1, GB and slew rate against the sizing script), `make trip` (one calibration
 decision against a forced residual at each corner), `make crossings`, `make reference` (the
-reference runs of Cost of proof), `make run-table`, `make logic` and `make flow`.
+reference runs of Cost of proof), `make modes` (the corner modes' tone benches at slow and fast),
+`make run-table`, `make logic` and `make flow`.
 
 ## Design
 
@@ -166,8 +169,10 @@ the excess bias voltages are the inputs. Because the devices sit in moderate inv
 excess bias of each device as 2 ID/gm and take the current density for it from an ngspice sweep of the
 kit's devices, so the method's gm, GB and pole-Q equations hold as written. Cc comes from the method's
 equation (9) for a pole Q of 1/sqrt(2), evaluated for every configuration the op-amp meets in the filter
-(each phase and the calibration unity-gain step) with the feedback factor and load read from
-`cells/filter.spice`. The largest Cc is kept. The unit tests reproduce the paper's worked example.
+(each phase of each corner mode and the calibration unity-gain step) with the feedback factor and load
+taken from the unit sets of `filter/coefficients.py`. The largest Cc is kept, and it is set by the
+250 kHz mode's hold phase of OA2, where the 24-unit CB raises the feedback factor to about 0.91. The
+unit tests reproduce the paper's worked example.
 
 ### Biquad
 
@@ -178,6 +183,50 @@ and K6 = 0.5593 for a maximally flat magnitude with its -3 dB point at 500.0 kHz
 150 fF cap_cmim units near those values. The chosen set is cin = cfb = 2, CA = 11, ccp = 6, CB = 9 and
 cdamp = 5 units, whose ideal corner is 499.1 kHz with 26.3 dB of rejection at 2.5 MHz. OA1 integrates
 in phase 2 (clk low) and OA2 in phase 1, so vout is valid during phase 2.
+
+### Corner modes
+
+bw selects the corner at the 10 MHz clock. The corner of a switched-capacitor filter follows its
+clock, so each mode also scales with fclk (`doc/corner_fclk.png`), and at a fixed clock the modes come
+from capacitor banks. `filter/coefficients.py` solves each mode's poles for a maximally flat
+magnitude with its -3 dB point at the mode's corner and searches whole-unit sets that share as many
+units as possible. No count falls below the 500 kHz set's, so the 500 kHz path holds no bank switch
+and the slower mode keeps the 500 kHz set's kT/C floor. The table holds the sets
+that the search ranks first.
+
+| bw | Corner | K4 K5, K6 | cin = cfb | CA | ccp | CB | cdamp | Ideal corner | Gain at a tenth of the corner |
+|---|---|---|---|---|---|---|---|---|---|
+| 00, 11 | 500 kHz | 0.1222, 0.5593 | 2 | 11 | 6 | 9 | 5 | 499.1 kHz | -0.0001 dB |
+| 01 | 250 kHz | 0.0275, 0.2487 | 2 | 18 | 6 | 24 | 6 | 251.1 kHz | -0.0004 dB |
+| 10 | 1 MHz | 0.5953, 1.4286 | 5 | 12 | 13 | 9 | 13 | 1000.3 kHz | -0.0011 dB |
+
+The logic passes bw through two flip-flops while run is low and, on the edge where run rises, sets
+three bank lines, which hold until the next enable. A change of bw while the filter runs changes
+nothing.
+
+| Bank line | High in | Units it adds |
+|---|---|---|
+| sel250 | 250 kHz | CA +6, CB +15 |
+| selnot500 | 250 kHz and 1 MHz | CA +1, cdamp +1 |
+| sel1m | 1 MHz | cin +3, cfb +3, ccp +7, cdamp +7 |
+
+The bank lines are low while the filter calibrates, so calibration sees CA and CB of 11 and 9 units
+in every mode and its decision gain does not change. The units of sel250 and selnot500 join their
+branch through a static switch on each plate (`cells/banksw.spice`, four times the branch switch's
+width, since it never switches while the filter runs), which ties the plate to vref while the line
+is low. The 1 MHz groups are branches of their own, with four phase switches each, driven by the
+phases gated with sel1m, and two small switches that hold both plates on vref while sel1m is low.
+Each group's plate on the virtual-ground side only ever sees n1, n2, b1, b3 or vref, so every branch
+stays stray-insensitive. The gated phases lag the clock generator's by two gate delays, and the
+advanced pair still turns off before the late one.
+
+The 1 MHz groups first hung on the shared branch switches through static switches like the others.
+The charge of 13 units of ccp and 13 of cdamp then had to pass the same switch on b3 within a
+phase, and the corner came out 3.7% high at tt with 1.31 dB too little attenuation at 2.5 MHz
+(doc/failures.rst). Copies of that run with ideal phase switches gave 1011.8 kHz, so the shared
+switches' resistance was the larger part. With the groups on switches of their own the corner is
+1020.8 kHz at tt. What remains comes from the base branches' switches, which the 500 kHz mode
+shares, and from the op-amps' settling (see Corner modes under Verification).
 
 ### Clock generator
 
@@ -360,6 +409,57 @@ reltol 1e-5. The second harmonic agreed within 0.01 dB, and the third harmonic r
 other jobs on the machine, and the one at 1e-4 about 30 minutes of wall time.
 
 
+### Corner modes
+
+filter_bw10 and filter_bw01 run the bias cell, the clock generator and the filter core with the trim
+codes at mid-scale and no logic, with the bank lines tied high for the mode as run is, at trtol 3.
+The 1 MHz bench puts 30 mV tones at 100 kHz, 0.9, 1 and 1.1 MHz and 2.5 MHz and samples 100 points
+from 3.048 us, nine time constants of its slowest pole (0.23 us) after the bias has started. The
+250 kHz bench puts them at 50, 200, 250, 300 and 650 kHz and samples 200 points from 7.248 us, seven
+time constants of 0.9 us after the bias has started. Every tone falls on a bin of its record. The
+corner comes from the three tones around it, the passband gain is read at a tenth of the 1 MHz
+corner and at a fifth of the 250 kHz one (ideal -0.007 dB), and the stopband figure is the gain at
+2.5 MHz or 650 kHz against the passband tone, less the ideal of the mode's capacitor set
+(`measure/tones.py --mode`). The rows are our own. CI runs them at tt, and `make modes` runs the
+same benches at slow and fast (`modes/filter.toml`), because the modes' share of the CI budget holds
+one run a mode. `make crossings` runs them at the five crossings.
+
+MODE_TABLE
+
+One filter_enable_bw10 run at tt keeps the whole filter with the logic in the 1 MHz mode (bw1
+high). Its rows hold the 10 to 90% rise of the output step after done, which tells the modes apart
+(ideal 0.35, 0.69 and 1.36 us in the 1 MHz, 500 kHz and 250 kHz modes), and the bank lines read at
+the bank ports, so a bw that the logic ignored or swapped fails there as well as in the logic
+bench. ENABLE_SENTENCE
+
+The model takes each mode's capacitor set from the netlist (`python3 model/filter.py PARAMS --mode
+1m`). With the op-amp parameters that the model bench measured at tt it gives MODEL_SENTENCE
+
+Phase margin of the worst loop, extracted op-amp, nominal devices (`signoff sim signoff/filter.toml
+opamp_pm` and `signoff sim crossings/filter.toml opamp_pm`, whose row phase_margin_modes runs bw 1
+and 2 through its `at` key). The first figure is the worst of all seven loops, which is OA2's
+calibration step (loop 6), the same in every mode because the banks are out while the filter
+calibrates. The others are the worst of the four running-phase loops of each mode, each time OA2's
+hold phase (loop 5).
+
+| Corner | All loops | 500 kHz | 250 kHz | 1 MHz |
+|---|---|---|---|---|
+| tt | 69.0 | 77.6 | 71.9 | 74.8 |
+| slow | 70.4 | 79.0 | 72.5 | 76.8 |
+| fast | 67.0 | 76.2 | 69.7 | 73.3 |
+| ss, bcs, -40 C | 62.7 | 74.0 | 65.7 | 72.0 |
+| ss, bcs, 85 C | 63.3 | 74.9 | 67.3 | 72.6 |
+| ff, wcs, -40 C | 74.8 | 80.7 | 75.9 | 77.4 |
+| ff, wcs, 85 C | 75.5 | 81.5 | 76.4 | 78.5 |
+| ff, wcs, 85 C, 1.14 V | 73.8 | 80.8 | 75.1 | 77.9 |
+
+Over 10 mismatch samples at ss, bcs, -40 C, the worst crossing of every mode (`--at bw=N --samples
+10`), the worst loop keeps 61.97 degrees in every mode, and the running phases keep 72.8, 64.7 and
+70.7 degrees in the 500 kHz, 250 kHz and 1 MHz modes. The 250 kHz mode's hold phase is the weakest
+running loop, because its 24-unit CB raises OA2's feedback factor there to about 0.91, and not the
+1 MHz mode's as the plan expected. The off bank switches cost the 500 kHz mode about 1.3 degrees in
+OA2's calibration step (70.3 to 69.0 at tt). Cc and Rz are unchanged.
+
 ### Phase margin headroom
 
 With the drawn op-amp extracted, OA2's calibration step (unity gain, 1 pF load) kept 55.4 degrees at
@@ -439,6 +539,9 @@ which a 100 kHz tone or ripple is bin 1 and the four tones of the model bench ar
 | model, four tones | core, trim at mid-scale | reltol 1e-3, trtol 3, 10 ns step ceiling | 14 us | 100 samples from 4.048 us |
 | filter_sfdr | core, trim at mid-scale | reltol 1e-4, trtol 1, 10 ns step ceiling | 16 us | 100 samples from 6.048 us |
 | filter_psrr | core, trim at mid-scale | reltol 1e-3, trtol 3, 10 ns step ceiling | 14 us | 100 samples from 4.048 us |
+| filter_bw10 | core, trim at mid-scale, 1 MHz mode | reltol 1e-3, trtol 3, 10 ns step ceiling | 13.1 us | 100 samples from 3.048 us |
+| filter_bw01 | core, trim at mid-scale, 250 kHz mode | reltol 1e-3, trtol 3, 10 ns step ceiling | 27.2 us | 200 samples from 7.248 us |
+| filter_enable_bw10 | whole filter with the logic, 1 MHz mode, nominal devices | reltol 1e-3, xtrtol 5, 10 ns step ceiling | 18.1 us | phase ends after done, offsets over the last 3 us |
 
 Each setting was held at tt, slow and fast against the whole filter with the logic at reltol 1e-4,
 trtol 1 and a 2 ns step ceiling over the long record, the decks of `reference/filter.toml` (`make
@@ -622,6 +725,8 @@ corner, and the op-amp noise stretch of 15 nV/rtHz is met only at slow.
 | Whole filter calibrating during a 100 us supply ramp with en high, slow corner (schematic, nominal devices) | `make ramp` | ok released calibration near 1.03 V, done at 103.2 us, offsets after calibration 0.26 and 0.28 mV; run without mismatch, because signoff draws mismatch only for rows with samples |
 | Bias, switch, clock and sign buffer at slow and hot, fast and cold, fast and hot at 1.14 V (schematic) | `make bench BENCH=bias_check` and the like | every figure in range; see doc/failures.rst for what was mended |
 | Reference runs of the whole filter with the logic at reltol 1e-4, and of the core at reltol 1e-5 | `make reference` | every bench of CI within its windows at tt, slow and fast; see Cost of proof |
+| The corner modes' tone benches at slow and fast | `make modes` | see Corner modes under Verification; the 1 MHz mode's stopband misses at slow and is on the pending list |
+| The corner modes' tone benches at the five crossings | `make crossings` (filter_bw10 and filter_bw01) | see Corner modes under Verification |
 | The model bench at tt with Cc at half area, and without, both on Magic's own extraction | `signoff sim signoff/filter.toml model --corner tt` on two copies | GB read 118.5 against 61.1 MHz, model noise 190 against 137 uVrms; see Results |
 
 The crossings were run once with `make -j2 crossings`, the op-amp as its merged extraction and the
@@ -636,6 +741,7 @@ loads cut from 20 a phase to those of the filter. Worst figure of each bench:
 | Bench | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V | Bar |
 |---|---|---|---|---|---|---|
 | opamp_pm, worst of seven loops, extracted, Rz 3.6 um (Rz 2.4 um) (deg) | 64.1 (55.4) | 64.7 (56.1) | 76.0 (65.3) | 75.6 (66.2) | 75.0 (64.9) | at least 55 |
+| opamp_pm with the corner banks, worst loop in any mode (deg) | 62.7 | 63.3 | 74.8 | 75.5 | 73.8 | at least 55 |
 | opamp_noise at 100 kHz, extracted (nV/rtHz) | 14.1 | 19.7 | 13.1 | 18.7 | 18.7 | at most 25 |
 | opamp_trim reach / step (mV) | 5.20 / 0.167 | 5.31 / 0.170 | 4.63 / 0.149 | 4.87 / 0.156 | 4.94 / 0.159 | reach at least 0 |
 | calib_trip trip point, both op-amps (uV) | -4.3 | -6.5 | 3.9 | 7.4 | -1.7 | within one 20 uV step |

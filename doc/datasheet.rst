@@ -276,9 +276,58 @@ bw moves the corner at the same 10 MHz clock. Each mode has its own whole-unit c
 the units that a mode adds join through bank switches once the filter runs, so calibration is the
 same in every mode. The figures come from the filter core with mid-scale trim on nominal devices
 (filter_bw10 and filter_bw01, the 1 MHz mode's rise from the whole filter with the logic,
-filter_enable_bw10). DS_MODE_SOURCE
+filter_enable_bw10).
+The tt column is from the CI run named in the README, and slow and fast from `make modes` on the same
+revision.
 
-DS_MODE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - 250 kHz mode (bw 01), corner
+     - 250.79
+     - 250.57
+     - 250.81
+     - kHz
+   * - 250 kHz mode, gain at 50 kHz
+     - -0.036
+     - -0.047
+     - -0.039
+     - dB
+   * - 250 kHz mode, gain at 650 kHz less the capacitor set's ideal
+     - 0.07
+     - 0.19
+     - 0.06
+     - dB
+   * - 1 MHz mode (bw 10), corner
+     - 1020.8
+     - 1037.5
+     - 1013.9
+     - kHz
+   * - 1 MHz mode, gain at 100 kHz
+     - -0.054
+     - -0.024
+     - -0.045
+     - dB
+   * - 1 MHz mode, gain at 2.5 MHz less the capacitor set's ideal
+     - 0.78
+     - 1.29
+     - 0.57
+     - dB
+   * - 1 MHz mode, 10 to 90% rise of a step after done (whole filter)
+     - 0.33
+     -
+     -
+     - us
+   * - Phase margin, worst loop in the 250 kHz and 1 MHz modes (extracted)
+     - 69.0
+     - 70.4
+     - 67.0
+     - deg
 
 The 1 MHz mode sits 1.4 to 3.7% above its nominal corner with less attenuation at 2.5 MHz than its
 capacitor set gives, because at a clock ratio of 10 each phase leaves the branches and OA2 too

@@ -78,6 +78,15 @@ one item that misses is the goal model_sfdr_agreement at fast, which is on the p
 | Falls of ok after its first rise, in the core runs (filter_sfdr, the model's four tones, filter_psrr) | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | In-band output noise with kT/C, model (uVrms) | none | 139 | 110 | 180 | printed by the model bench |
 | Dynamic range, model (dB) | none | 62.1 | 64.1 | 59.8 | printed by the model bench |
+| 1 MHz mode: corner from tones, core (kHz) | 950 to 1050 (own row) | 1020.8 | 1037.5 | 1013.9 | met (slow and fast from make modes) |
+| 1 MHz mode: gain at 100 kHz (dB) | -0.3 to 0.3 (own row) | -0.054 | -0.024 | -0.045 | met |
+| 1 MHz mode: gain at 2.5 MHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.78 | 1.29 | 0.57 | missed at slow, pending |
+| 250 kHz mode: corner from tones, core (kHz) | 237.5 to 262.5 (own row) | 250.79 | 250.57 | 250.81 | met |
+| 250 kHz mode: gain at 50 kHz (dB) | -0.3 to 0.3 (own row) | -0.036 | -0.047 | -0.039 | met |
+| 250 kHz mode: gain at 650 kHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.07 | 0.19 | 0.06 | met |
+| 1 MHz mode with the logic: 10 to 90% rise after done (us), bank lines in calibration and running | 0.25 to 0.5, 0 and 3 (own rows) | 0.33 | | | met |
+| 1 MHz mode with the logic: offset after calibration, nominal devices (mV) | at most 1 (own row) | 0.29 and 0.29 | | | met |
+| Phase margin in the 250 kHz and 1 MHz modes, worst of seven loops (deg) | at least 55 (own row) | 69.0 | 70.4 | 67.0 | met, extracted |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
 | Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty) |
 | Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
@@ -217,8 +226,9 @@ width, since it never switches while the filter runs), which ties the plate to v
 is low. The 1 MHz groups are branches of their own, with four phase switches each, driven by the
 phases gated with sel1m, and two small switches that hold both plates on vref while sel1m is low.
 Each group's plate on the virtual-ground side only ever sees n1, n2, b1, b3 or vref, so every branch
-stays stray-insensitive. The gated phases lag the clock generator's by two gate delays, and the
-advanced pair still turns off before the late one.
+stays stray-insensitive. Each gated phase passes the same two kit gates (NAND2 and inverter) and
+drives four switches, so the advanced pair of the 1 MHz groups keeps its lead on the late one. That
+lead was not measured on its own, and the rows of the 1 MHz mode judge it only through the response.
 
 The 1 MHz groups first hung on the shared branch switches through static switches like the others.
 The charge of 13 units of ccp and 13 of cdamp then had to pass the same switch on b3 within a
@@ -424,16 +434,40 @@ corner and at a fifth of the 250 kHz one (ideal -0.007 dB), and the stopband fig
 same benches at slow and fast (`modes/filter.toml`), because the modes' share of the CI budget holds
 one run a mode. `make crossings` runs them at the five crossings.
 
-MODE_TABLE
+| Corner | 1 MHz: corner (kHz) | gain at 100 kHz (dB) | 2.5 MHz against ideal (dB) | 250 kHz: corner (kHz) | gain at 50 kHz (dB) | 650 kHz against ideal (dB) |
+|---|---|---|---|---|---|---|
+| tt (CI) | 1020.8 | -0.054 | 0.78 | 250.79 | -0.036 | 0.07 |
+| slow (make modes) | 1037.5 | -0.024 | 1.29 | 250.57 | -0.047 | 0.19 |
+| fast (make modes) | 1013.9 | -0.045 | 0.57 | 250.81 | -0.039 | 0.06 |
+| ss, bcs, -40 C | 1023.9 | -0.027 | 1.01 | 250.48 | -0.035 | 0.11 |
+| ss, bcs, 85 C | 1020.6 | -0.047 | 0.89 | 250.23 | -0.043 | 0.07 |
+| ff, wcs, -40 C | 1020.2 | -0.051 | 0.71 | 251.23 | -0.034 | 0.08 |
+| ff, wcs, 85 C | 1020.5 | -0.050 | 0.81 | 250.80 | -0.042 | 0.08 |
+| ff, wcs, 85 C, 1.14 V | 1022.4 | -0.056 | 0.90 | 250.48 | -0.047 | 0.08 |
+
+Nominal corners are 1000.3 and 251.1 kHz for the two sets with ideal op-amps. ok never fell after
+its first rise in any of these runs. The 1 MHz mode lies 1.4 to 3.7% above its nominal corner with
+less attenuation at 2.5 MHz than its set gives. At a clock ratio of 10, each phase leaves the base
+branches' switches and OA2, whose feedback factor in phase 1 is 0.26, too little time to settle,
+and the error grows where both are slow. At slow the gain at 2.5 MHz lies 1.29 dB above the set's
+ideal, and at ss, bcs, -40 C 1.01 dB, over the 1 dB that we hold it to. That item is on the
+pending list with three recorded attempts (doc/failures.rst). The 250 kHz mode lies within 0.4% of
+its set at every corner and crossing.
 
 One filter_enable_bw10 run at tt keeps the whole filter with the logic in the 1 MHz mode (bw1
 high). Its rows hold the 10 to 90% rise of the output step after done, which tells the modes apart
 (ideal 0.35, 0.69 and 1.36 us in the 1 MHz, 500 kHz and 250 kHz modes), and the bank lines read at
 the bank ports, so a bw that the logic ignored or swapped fails there as well as in the logic
-bench. ENABLE_SENTENCE
+bench. In the CI run it rose in 0.33 us, with the bank lines at 0 while the filter calibrated
+and at sel1m and selnot500 once it ran, and it settled with offsets of 0.29 and 0.29 mV after calibration
+(nominal devices, trim codes 32 and 32).
 
 The model takes each mode's capacitor set from the netlist (`python3 model/filter.py PARAMS --mode
-1m`). With the op-amp parameters that the model bench measured at tt it gives MODEL_SENTENCE
+1m`). With the op-amp parameters that the model bench measured at tt it gives 250.71 kHz in the 250 kHz mode, 0.03% from the transistors'
+250.79 kHz in CI, and 996.9 kHz in the 1 MHz mode, 2.3% under their 1020.8 kHz
+(params.json of `signoff sim signoff/filter.toml model --corner tt` on this revision's netlist).
+The model settles each phase with one time constant of its loop's measured bandwidth and leaves out
+the switches' resistance, so it does not show the 1 MHz mode's settling error.
 
 Phase margin of the worst loop, extracted op-amp, nominal devices (`signoff sim signoff/filter.toml
 opamp_pm` and `signoff sim crossings/filter.toml opamp_pm`, whose row phase_margin_modes runs bw 1
@@ -551,6 +585,14 @@ the model's corner error) and 0.05 mV of offset, 1% of power and 1 dB of SFDR or
 The SFDR is also held within 1 dB of the same core deck at reltol 1e-5. A logic bench must find
 exactly the reference's trim codes and done time.
 
+The corner modes' benches are held against the same core decks at reltol 1e-4 and trtol 1
+(bw10_ref and bw01_ref), not against the whole filter with the logic, whose calibration before a
+20 us record would have taken hours a run. Their windows are a tenth of each row's: 0.5% of corner,
+0.03 dB of passband gain and 0.2 dB of the stopband figure. The 1 MHz bench was held at tt, slow and
+fast, and the 250 kHz bench at tt only. At slow the 1 MHz bench reads its stopband figure 0.19 dB
+above the reference, just inside the window, so the reference's 1.10 dB is the better figure of the
+item on the pending list.
+
 The figures of the CI settings come from `signoff sim` of each bench at each corner, on the merged
 extraction. The model bench ran as committed, and filter_tones, filter_enable, filter_sfdr and
 filter_psrr ran as copies with the same circuit and settings (filter_sfdr to 18 us, with its record
@@ -576,6 +618,10 @@ Offsets are the magnitudes that offset_trimmed judges, OA1/OA2.
 | filter_psrr | tt | 32.49 dB | 32.16 dB | 0.33 dB | | yes |
 | filter_psrr | slow | 33.81 dB | 33.60 dB | 0.21 dB | | yes |
 | filter_psrr | fast | 30.11 dB | 30.91 dB | 0.80 dB | | yes |
+| filter_bw10 | tt | 1020.8 kHz, -0.054 dB, 0.78 dB | 1020.7 kHz, -0.047 dB, 0.74 dB | 0.01%, 0.007 dB, 0.045 dB | | yes |
+| filter_bw10 | slow | 1037.5 kHz, -0.024 dB, 1.29 dB | 1033.9 kHz, -0.017 dB, 1.10 dB | 0.35%, 0.007 dB, 0.19 dB | | yes |
+| filter_bw10 | fast | 1013.9 kHz, -0.045 dB, 0.57 dB | 1014.5 kHz, -0.044 dB, 0.57 dB | 0.06%, 0.001 dB, 0.002 dB | | yes |
+BW01_REF_ROW
 
 The settings were chosen from these runs, each at tt, slow and fast against the same references:
 
@@ -768,7 +814,7 @@ and settling measurements (`measure/`) have their own unit tests.
 | cells/ | one SPICE file a block, and filter.spice, the top level |
 | rtl/ | calib.sv, its d_cosim wrapper and its Icarus benches |
 | sizing/ | the excess-bias sizing script and its device characterisation |
-| filter/ | the coefficient and capacitor-unit script |
+| filter/ | the coefficient and capacitor-unit script, with the corner modes' unit sets |
 | benches/ | one ngspice deck a bench, the logic co-simulation fixture and the logic bench |
 | measure/ | post-processing that benches run |
 | model/ | the Python model of the filter, the model bench and its decks |
@@ -776,6 +822,7 @@ and settling measurements (`measure/`) have their own unit tests.
 | layout/ | the Magic script of the op-amp, its extraction and finger merging, our rule measurement and the layout picture |
 | signoff/ | filter.toml and opamp.toml, the locked limits copies and the pending list |
 | crossings/ | the configuration of the crossings, run by hand |
+| modes/ | the configuration of the corner modes' tone benches at slow and fast, run by hand |
 | reference/ | the reference runs of the whole filter at reltol 1e-4 and their configuration, run by hand |
 | tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
 | doc/ | datasheet, design review, design failures and the plots |

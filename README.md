@@ -621,7 +621,7 @@ Offsets are the magnitudes that offset_trimmed judges, OA1/OA2.
 | filter_bw10 | tt | 1020.8 kHz, -0.054 dB, 0.78 dB | 1020.7 kHz, -0.047 dB, 0.74 dB | 0.01%, 0.007 dB, 0.045 dB | | yes |
 | filter_bw10 | slow | 1037.5 kHz, -0.024 dB, 1.29 dB | 1033.9 kHz, -0.017 dB, 1.10 dB | 0.35%, 0.007 dB, 0.19 dB | | yes |
 | filter_bw10 | fast | 1013.9 kHz, -0.045 dB, 0.57 dB | 1014.5 kHz, -0.044 dB, 0.57 dB | 0.06%, 0.001 dB, 0.002 dB | | yes |
-BW01_REF_ROW
+| filter_bw01 | tt | 250.79 kHz, -0.036 dB, 0.07 dB | 250.80 kHz, -0.036 dB, 0.08 dB | 0.004%, 0.000 dB, 0.008 dB | | yes |
 
 The settings were chosen from these runs, each at tt, slow and fast against the same references:
 

@@ -32,7 +32,7 @@ vselnot500b selnot500b 0 {bw == 1 || bw == 2 ? 0 : vdd}
 * bank group
 .subckt bank x y vref on onb vdd vss units=1
 xunits px py cap_cmim w=10u l={units * 10u}
-xx x px vref on onb vdd vss banksw
+xx x px vref on onb vdd vss bankvg
 xy y py vref on onb vdd vss banksw
 .ends bank
 

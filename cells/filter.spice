@@ -96,7 +96,7 @@ xselinvnot500 selnot500b selnot500 vdd vss sg13g2_inv_2
 
 * first integrator, 250 kHz and 1 MHz, 1 unit
 XCca_selnot500_1 ca_selnot500_t ca_selnot500_b cap_cmim w=10u l=10u
-xkca_selnot500_t n1 ca_selnot500_t vref selnot500 selnot500b vdd vss banksw
+xkca_selnot500_t n1 ca_selnot500_t vref selnot500 selnot500b vdd vss bankvg
 xkca_selnot500_b v1 ca_selnot500_b vref selnot500 selnot500b vdd vss banksw
 
 * first integrator, 250 kHz, 6 units
@@ -106,7 +106,7 @@ XCca_sel250_3 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
 XCca_sel250_4 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
 XCca_sel250_5 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
 XCca_sel250_6 ca_sel250_t ca_sel250_b cap_cmim w=10u l=10u
-xkca_sel250_t n1 ca_sel250_t vref sel250 sel250b vdd vss banksw
+xkca_sel250_t n1 ca_sel250_t vref sel250 sel250b vdd vss bankvg
 xkca_sel250_b v1 ca_sel250_b vref sel250 sel250b vdd vss banksw
 
 * second integrator, 250 kHz, 15 units
@@ -125,12 +125,12 @@ XCcb_sel250_12 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
 XCcb_sel250_13 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
 XCcb_sel250_14 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
 XCcb_sel250_15 cb_sel250_t cb_sel250_b cap_cmim w=10u l=10u
-xkcb_sel250_t n2 cb_sel250_t vref sel250 sel250b vdd vss banksw
+xkcb_sel250_t n2 cb_sel250_t vref sel250 sel250b vdd vss bankvg
 xkcb_sel250_b vout cb_sel250_b vref sel250 sel250b vdd vss banksw
 
 * damping branch, 250 kHz and 1 MHz, 1 unit
 XCcdamp_selnot500_1 cdamp_selnot500_t cdamp_selnot500_b cap_cmim w=10u l=10u
-xkcdamp_selnot500_t b3 cdamp_selnot500_t vref selnot500 selnot500b vdd vss banksw
+xkcdamp_selnot500_t b3 cdamp_selnot500_t vref selnot500 selnot500b vdd vss bankvg
 xkcdamp_selnot500_b a4 cdamp_selnot500_b vref selnot500 selnot500b vdd vss banksw
 
 * 1 MHz groups

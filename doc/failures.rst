@@ -31,6 +31,15 @@ tt, 0.57 dB at fast and still 1.29 dB at slow. Doubling the groups' own switches
 1.28 dB, so what remains at slow is the base branches' switches, which the 500 kHz mode shares, and
 the op-amps' settling.
 
+The first banks joined every unit through transmission gates four times the branch switch's
+width, also on the virtual-ground side (n1, n2 and b3). In the CI run of fd2f859 the supply rejection
+of the core fell from 32.5, 33.8 and 30.1 dB to 27.5, 28.8 and 26.0 dB at tt, slow and fast, because
+the gates' PMOS n-wells on vdd coupled the ripple into both virtual grounds, as the base switches'
+already did. The static switches on the virtual-ground side are now NMOS only (``cells/bankvg.spice``),
+since both of their nodes sit at vref, which gives 31.1 and 29.1 dB at tt and fast in single
+``signoff sim`` runs of filter_psrr. What remains of the loss comes from the 1 MHz groups' switches on
+n1 and n2, which are clocked and keep both devices.
+
 Op-amp
 ------
 

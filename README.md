@@ -221,9 +221,11 @@ nothing.
 
 The bank lines are low while the filter calibrates, so calibration sees CA and CB of 11 and 9 units
 in every mode and its decision gain does not change. The units of sel250 and selnot500 join their
-branch through a static switch on each plate (`cells/banksw.spice`, four times the branch switch's
-width, since it never switches while the filter runs), which ties the plate to vref while the line
-is low. The 1 MHz groups are branches of their own, with four phase switches each, driven by the
+branch through a static switch on each plate, which ties the plate to vref while the line is low. On
+the driven side it is a transmission gate four times the branch switch's width, since it never
+switches while the filter runs (`cells/banksw.spice`). On the virtual-ground side, where both of its
+nodes sit at vref, it is an NMOS alone (`cells/bankvg.spice`), because a PMOS n-well there couples
+supply ripple into n1 and n2 (doc/failures.rst). The 1 MHz groups are branches of their own, with four phase switches each, driven by the
 phases gated with sel1m, and two small switches that hold both plates on vref while sel1m is low.
 Each group's plate on the virtual-ground side only ever sees n1, n2, b1, b3 or vref, so every branch
 stays stray-insensitive. Each gated phase passes the same two kit gates (NAND2 and inverter) and

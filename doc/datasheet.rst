@@ -98,7 +98,7 @@ example, loses 0.02 dB at 500 kHz and gives 27 dB at 9.5 MHz.
 Performance
 -----------
 
-Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65 V. Every locked row is met there. The source column says where each figure comes from. The SFDR, the supply rejection and the model bench's transistor corner come from the filter core with the trim codes at mid-scale on nominal devices, without the calibration logic, and were held against the whole filter after calibration within the windows of the README (Cost of proof).
+Figures from the CI run named in the README (commit 4edea4e), all at vref = 0.65 V. Every locked row is met there. The source column says where each figure comes from. The SFDR, the supply rejection and the model bench's transistor corner come from the filter core with the trim codes at mid-scale on nominal devices, without the calibration logic, and were held against the whole filter after calibration within the windows of the README (Cost of proof).
 
 .. list-table::
    :header-rows: 1
@@ -112,14 +112,14 @@ Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65
      - Source
    * - -3 dB corner, seven tones after calibration
      - 499.8
-     - 501.5
-     - 498.7
+     - 501.6
+     - 498.9
      - kHz
      - extracted (filter_tones)
    * - Gain at 50 kHz
-     - -0.027
-     - -0.026
-     - -0.024
+     - -0.028
+     - -0.028
+     - -0.023
      - dB
      - extracted (filter_tones)
    * - Rejection at 2.5 MHz against 50 kHz
@@ -129,8 +129,8 @@ Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65
      - dB
      - extracted (filter_tones)
    * - Supply power, transistors
-     - 0.791
-     - 0.488
+     - 0.792
+     - 0.489
      - 1.199
      - mW
      - extracted (filter_tones)
@@ -141,27 +141,27 @@ Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65
      - us
      - extracted (filter_enable, two mismatch samples)
    * - Offset after calibration, worst op-amp
-     - 0.30
-     - 0.26
-     - 0.21
+     - 0.23
+     - 0.28
+     - 0.29
      - mV
      - extracted (filter_enable, two mismatch samples)
    * - SFDR, 100 kHz at -6 dBFS
-     - 81.0
-     - 80.5
-     - 89.7
+     - 80.7
+     - 80.2
+     - 89.8
      - dB
      - extracted, core with mid-scale trim on nominal devices (filter_sfdr, reltol 1e-4)
    * - Second and third harmonic of that tone
-     - -81.0, -98.2
-     - -86.5, -80.5
-     - -89.7, -95.4
+     - -80.7, -95.4
+     - -88.7, -80.2
+     - -89.8, -95.3
      - dBc
      - extracted, core (filter_sfdr)
    * - Supply rejection, 10 mV of 100 kHz ripple, input at vref
-     - 32.5
-     - 33.8
-     - 30.1
+     - 31.1
+     - 32.4
+     - 29.1
      - dB
      - extracted, core with mid-scale trim on nominal devices (filter_psrr)
    * - Op-amp input noise at 100 kHz
@@ -171,9 +171,9 @@ Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65
      - nV/rtHz
      - extracted, .noise estimate (opamp_noise)
    * - Worst phase margin, seven loops
-     - 70.3
-     - 71.7
-     - 68.3
+     - 69.3
+     - 70.7
+     - 67.3
      - deg
      - extracted (opamp_pm)
    * - Op-amp offset sigma before trim, 30 samples
@@ -189,9 +189,9 @@ Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65
      - mV
      - extracted (opamp_trim)
    * - Filter output noise to 500 kHz, phase 1 and phase 2 frozen
-     - 17.6, 15.1
-     - 15.1, 12.3
-     - 27.5, 26.6
+     - 18.1, 15.6
+     - 15.5, 12.6
+     - 29.1, 28.6
      - uVrms
      - extracted, .noise estimate (filter_noise)
    * - Advance of the virtual-ground switches' phases
@@ -207,15 +207,15 @@ Figures from the CI run named in the README (commit 99c4ad8), all at vref = 0.65
      - ns
      - schematic (clockgen_check)
    * - -3 dB corner, four tones, 100 kHz reference
-     - 499.9
-     - 501.9
+     - 500.0
+     - 502.2
      - 499.4
      - kHz
      - extracted, core with mid-scale trim (model bench)
    * - -3 dB corner, four tones, 100 kHz reference
+     - 498.0
      - 498.1
-     - 498.2
-     - 497.9
+     - 497.8
      - kHz
      - model
    * - Model corner against the transistors
@@ -289,12 +289,12 @@ revision.
      - fast
      - Unit
    * - 250 kHz mode (bw 01), corner
-     - 250.79
+     - 250.83
      - 250.57
      - 250.81
      - kHz
    * - 250 kHz mode, gain at 50 kHz
-     - -0.036
+     - -0.037
      - -0.047
      - -0.039
      - dB
@@ -304,29 +304,29 @@ revision.
      - 0.06
      - dB
    * - 1 MHz mode (bw 10), corner
-     - 1020.8
+     - 1020.6
      - 1037.5
      - 1013.9
      - kHz
    * - 1 MHz mode, gain at 100 kHz
-     - -0.054
+     - -0.056
      - -0.024
      - -0.045
      - dB
    * - 1 MHz mode, gain at 2.5 MHz less the capacitor set's ideal
-     - 0.78
+     - 0.77
      - 1.29
      - 0.57
      - dB
    * - 1 MHz mode, 10 to 90% rise of a step after done (whole filter)
-     - 0.33
+     - 0.37
      -
      -
      - us
    * - Phase margin, worst loop in the 250 kHz and 1 MHz modes (extracted)
-     - 69.0
-     - 70.4
-     - 67.0
+     - 69.3
+     - 70.7
+     - 67.3
      - deg
 
 The 1 MHz mode sits 1.4 to 3.7% above its nominal corner with less attenuation at 2.5 MHz than its
@@ -526,10 +526,10 @@ typical Liberty.
      - 0.013 mW
      - 1%
    * - Calibration logic, routed (flow bench)
-     - 0.020 mW
-     - 2%
+     - 0.025 mW
+     - 3%
    * - Total
-     - 0.812 mW
+     - 0.816 mW
      - 
 
 The limit is 1.1 mW at 1.2 V and 27 C. At fast the transistors draw 1.20 mW, which the specification

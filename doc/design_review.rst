@@ -266,9 +266,9 @@ that the row names.
        change. No bw-switched Cc segment was needed.
      - phase_margin_modes (opamp_pm at bw 1 and 2) at every corner in CI, and at the five crossings
        and with 10 mismatch samples at ss, bcs, -40 C by hand
-     - met: on nominal devices at least 62.7 degrees in every mode at every corner and crossing
-       (OA2's calibration step), and at least 65.7 in a running phase (the 250 kHz mode's hold
-       phase, not the 1 MHz one); 61.97 over 10 mismatch samples, README (Corner modes)
+     - met: on nominal devices at least 63.1 degrees in every mode at every corner and crossing
+       (OA2's calibration step), and at least 66.3 in a running phase (the 250 kHz mode's hold
+       phase, not the 1 MHz one); 61.70 over 10 mismatch samples, README (Corner modes)
    * - 26
      - The trim reach goes as vref RB/RT, so with vref at 0.55 V the coverage falls (1.12 at fast,
        measured outside CI).
@@ -294,9 +294,9 @@ that the row names.
      - Rz lengthened from 2.4 to 3.6 um (about 2.5/gm5), in the schematic and the layout script.
      - opamp_pm at every corner in CI, and by hand at the five crossings and with 10 mismatch
        samples at ss, bcs, -40 C
-     - met in every mode: worst loop 62.7 degrees on nominal devices at that crossing (64.1 before
-       the banks' off switches) and 61.97 over 10 mismatch samples in each of the three modes; at
-       least 67.0 at tt, slow and fast and 63.3 at the other crossings
+     - met in every mode: worst loop 63.1 degrees on nominal devices at that crossing (64.1 before
+       the banks' off switches) and 61.70 over 10 mismatch samples in each of the three modes; at
+       least 67.3 at tt, slow and fast and 63.6 at the other crossings
    * - 30
      - 10 mV of 100 kHz ripple on the supply gives 242 uV at the output at tt (32.3 dB), more than
        the in-band noise, and no document states it.
@@ -353,7 +353,7 @@ that the row names.
      - ok_falls_sfdr, ok_falls_model and ok_falls_psrr at every corner, ok_falls_1m and
        ok_falls_250k; rise_1m, bank_lines_1m and bank_lines_calibration in filter_enable_bw10
      - met: no fall of ok in any core run, with 10 mV of ripple in filter_psrr; the 1 MHz run with
-       the logic rises in 0.34 us (ideal 0.35, 0.69 in the 500 kHz mode) with the bank lines at 0
+       the logic rises in 0.37 us (ideal 0.35, 0.69 in the 500 kHz mode) with the bank lines at 0
        in calibration and at sel1m and selnot500 once it runs
    * - 36
      - With seed 23, opamp_offset at vref 0.55 V gives a sigma of 0.807 mV at fast, a coverage of

@@ -38,7 +38,7 @@ generators, and its extraction replaces the schematic of both op-amps in every b
 ## Results
 
 The figures below are from one `.ci/run` on a fresh clone with an empty HOME and nothing else
-running, on commit 99c4ad8, taken from its `build/signoff/filter/spec/table.md`, `values.csv` and run
+running, on commit 4edea4e, taken from its `build/signoff/filter/spec/table.md`, `values.csv` and run
 folders. In every bench that holds an op-amp, the op-amp is the Magic extraction of the drawn layout
 (capacitance only) with its parallel fingers merged, which enters through the `extracted` key, so
 signoff's own table calls it a netlist and marks the rows "on the schematic". Every other block
@@ -46,49 +46,50 @@ signoff's own table calls it a netlist and marks the rows "on the schematic". Ev
 netlist with estimated wire loads. filter_tones and filter_enable run the whole filter with the
 logic after calibration. The SFDR, the supply rejection and the model bench's transistor corner come
 from the filter core with the trim codes at mid-scale on nominal devices, without the logic (see
-Cost of proof). Model figures come from the Python model with the parameters that the model bench
-measured on that netlist at the same corner. The run ended with `SIGNOFF OPEN` for the filter (the
-one item that misses is the goal model_sfdr_agreement at fast, which is on the pending list),
-`SIGNOFF PASS` for the op-amp, and exit code 0.
+Cost of proof). The corner modes' tone figures come from the core in the mode at tt, and their slow
+and fast columns from `make modes` on the same revision (see Corner modes). Model figures come from
+the Python model with the parameters that the model bench measured on that netlist at the same
+corner. The run ended with `SIGNOFF OPEN` for the filter (the one item that misses is the goal
+model_sfdr_agreement, which is on the pending list), `SIGNOFF PASS` for the op-amp, and exit code 0.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
-| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.58 | 24.92 | 25.76 | met |
-| -3 dB corner from tones (kHz) | 475 to 525 | 499.79 | 501.45 | 498.74 | met, extracted op-amps |
-| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.027 | -0.026 | -0.024 | met |
-| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.791 | 0.488 | 1.199 | met at tt, transistors only (see below); slow and fast printed |
+| Rejection of 2.5 MHz against 50 kHz (dB) | at least 20 | 25.55 | 24.88 | 25.76 | met |
+| -3 dB corner from tones (kHz) | 475 to 525 | 499.82 | 501.57 | 498.93 | met, extracted op-amps |
+| Passband gain at 50 kHz (dB) | -0.3 to 0.3 | -0.028 | -0.028 | -0.023 | met |
+| Power at 1.2 V, 27 C (mW) | at most 1.1 | 0.792 | 0.489 | 1.199 | met at tt, transistors only (see below); slow and fast printed |
 | Op-amp input noise at 100 kHz (nV/rtHz), .noise estimate | at most 25 (stretch 15) | 16.0 | 13.9 | 19.8 | met, extracted; stretch missed at tt and fast |
-| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 17.6, 15.1 | 15.1, 12.3 | 27.5, 26.6 | printed |
-| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 70.3 | 71.7 | 68.3 | met, extracted (worst of seven loops) |
+| Filter output noise to 500 kHz (uVrms), frozen-phase .noise estimate, phase 1 and 2 | none | 18.1, 15.6 | 15.5, 12.6 | 29.1, 28.6 | printed |
+| Phase margin, six op-amp configurations and the trim reference loop (deg) | at least 55 | 69.3 | 70.7 | 67.3 | met, extracted (worst of seven loops) |
 | Op-amp offset sigma before trim, 30 samples (mV) | none | 0.703 | 0.666 | 0.753 | printed |
 | Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
 | Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.31 | met |
-| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.299 | 0.261 | 0.212 | met |
+| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.225 | 0.282 | 0.287 | met |
 | Enable to output settled within 1% (us) | at most 20 | 15.45 | 15.25 | 15.25 | met |
 | Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.09 | 0, 0.12 | 0, 0.12 | met |
 | Supply at which ok rises with vref at 0.7 V, 30 samples (V) | at most 1.14 (own row) | 1.104 to 1.128 | 1.103 to 1.127 | 1.106 to 1.130 | met |
 | Rising edges of ok on a 1 ms ramp with 20 mV of 1 MHz ripple | exactly 1 (own row) | 1 | 1 | 1 | met |
 | Advance of the four turn-off edges of the advanced phases (ns) | 1 to 2 (own row) | 1.41 to 1.42 | 1.79 to 1.80 | 1.20 to 1.21 | met |
 | Non-overlap of the two phases, both ways (ns) | 1 to 3 (own row) | 1.62 | 1.72 | 1.56 | met |
-| Model corner against transistors, four tones on the core (%) | at most 3 | 0.37 | 0.74 | 0.31 | met (model 498.1, 498.2, 497.9 kHz; transistors 499.9, 501.9, 499.4 kHz) |
-| SFDR, tone near 100 kHz at -6 dBFS, transistors, core with mid-scale trim (dB) | at least 60 (own row) | 81.0 | 80.5 | 89.7 | met (second harmonic -81.0, -86.5, -89.7 dBc; third -98.2, -80.5, -95.4 dBc) |
-| SFDR, tone near 100 kHz at -6 dBFS, model (dB) | at least 60 (stretch) | 77.8 | 86.5 | 71.8 | met |
-| Model SFDR against the transistors', goal model_sfdr_agreement (dB) | at most 6 (own goal) | 3.1 | 5.95 | 17.9 | missed at fast, pending |
-| Supply rejection at 100 kHz, 10 mV of ripple, core (dB) | none (own row) | 32.5 | 33.8 | 30.1 | printed (237, 204 and 312 uV at the output) |
+| Model corner against transistors, four tones on the core (%) | at most 3 | 0.40 | 0.81 | 0.33 | met (model 498.0, 498.1, 497.8 kHz; transistors 500.0, 502.2, 499.4 kHz) |
+| SFDR, tone near 100 kHz at -6 dBFS, transistors, core with mid-scale trim (dB) | at least 60 (own row) | 80.7 | 80.2 | 89.8 | met (second harmonic -80.7, -88.7, -89.8 dBc; third -95.4, -80.2, -95.3 dBc) |
+| SFDR, tone near 100 kHz at -6 dBFS, model (dB) | at least 60 (stretch) | 77.7 | 86.2 | 71.8 | met |
+| Model SFDR against the transistors', goal model_sfdr_agreement (dB) | at most 6 (own goal) | 3.0 | 6.05 | 18.0 | missed at slow and fast, pending |
+| Supply rejection at 100 kHz, 10 mV of ripple, core (dB) | none (own row) | 31.1 | 32.4 | 29.1 | printed (277, 239 and 351 uV at the output; 32.5, 33.8 and 30.1 dB before the banks) |
 | Falls of ok after its first rise, in the core runs (filter_sfdr, the model's four tones, filter_psrr) | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
-| In-band output noise with kT/C, model (uVrms) | none | 139 | 110 | 180 | printed by the model bench |
-| Dynamic range, model (dB) | none | 62.1 | 64.1 | 59.8 | printed by the model bench |
-| 1 MHz mode: corner from tones, core (kHz) | 950 to 1050 (own row) | 1020.8 | 1037.5 | 1013.9 | met (slow and fast from make modes) |
-| 1 MHz mode: gain at 100 kHz (dB) | -0.3 to 0.3 (own row) | -0.054 | -0.024 | -0.045 | met |
-| 1 MHz mode: gain at 2.5 MHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.78 | 1.29 | 0.57 | missed at slow, pending |
-| 250 kHz mode: corner from tones, core (kHz) | 237.5 to 262.5 (own row) | 250.79 | 250.57 | 250.81 | met |
-| 250 kHz mode: gain at 50 kHz (dB) | -0.3 to 0.3 (own row) | -0.036 | -0.047 | -0.039 | met |
+| In-band output noise with kT/C, model (uVrms) | none | 140 | 111 | 183 | printed by the model bench |
+| Dynamic range, model (dB) | none | 62.0 | 64.0 | 59.7 | printed by the model bench |
+| 1 MHz mode: corner from tones, core (kHz) | 950 to 1050 (own row) | 1020.6 | 1037.5 | 1013.9 | met (slow and fast from make modes) |
+| 1 MHz mode: gain at 100 kHz (dB) | -0.3 to 0.3 (own row) | -0.056 | -0.024 | -0.045 | met |
+| 1 MHz mode: gain at 2.5 MHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.77 | 1.29 | 0.57 | missed at slow, pending |
+| 250 kHz mode: corner from tones, core (kHz) | 237.5 to 262.5 (own row) | 250.83 | 250.57 | 250.81 | met |
+| 250 kHz mode: gain at 50 kHz (dB) | -0.3 to 0.3 (own row) | -0.037 | -0.047 | -0.039 | met |
 | 250 kHz mode: gain at 650 kHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.07 | 0.19 | 0.06 | met |
-| 1 MHz mode with the logic: 10 to 90% rise after done (us), bank lines in calibration and running | 0.25 to 0.5, 0 and 3 (own rows) | 0.33 | | | met |
-| 1 MHz mode with the logic: offset after calibration, nominal devices (mV) | at most 1 (own row) | 0.29 and 0.29 | | | met |
-| Phase margin in the 250 kHz and 1 MHz modes, worst of seven loops (deg) | at least 55 (own row) | 69.0 | 70.4 | 67.0 | met, extracted |
+| 1 MHz mode with the logic: 10 to 90% rise after done (us), bank lines in calibration and running | 0.25 to 0.5, 0 and 3 (own rows) | 0.37, 0, 3 | | | met |
+| 1 MHz mode with the logic: offset after calibration, nominal devices (mV) | at most 1 (own row) | 0.291, 0.286 | | | met |
+| Phase margin in the 250 kHz and 1 MHz modes, worst of seven loops (deg) | at least 55 (own row) | 69.3 | 70.7 | 67.3 | met, extracted |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
-| Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty) |
+| Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.117, 0 | | | met (ORFS, slow and fast Liberty) |
 | Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
 | Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.0 | 13.9 | 19.8 | met (signoff/opamp.toml) |
 
@@ -108,8 +109,9 @@ leakage, nor in the fit, nor in the virtual ground, so the goal stays on the pen
 three recorded attempts (see doc/failures.rst).
 
 The power row counts the transistors only, because the co-simulated logic draws no current in
-ngspice. The routed logic adds 20.1 uW at the kit's typical Liberty (1.2 V, 25 C) and the 10 MHz clock
-(the flow bench's power_uw), so the filter draws 0.812 mW in all, within the 1.1 mW limit.
+ngspice. The routed logic adds 24.8 uW at the kit's typical Liberty (1.2 V, 25 C) and the 10 MHz clock
+(the flow bench's power_uw, 20.1 uW before the bw synchroniser and the bank-line registers), so the
+filter draws 0.816 mW in all, within the 1.1 mW limit.
 
 Planted faults: a Metal2 strap left across the nulling resistor (phase margin 33.4 deg at fast) and
 Cc drawn at half area (43.1 deg at fast) are caught by phase_margin, a search that keeps a bit on the
@@ -237,7 +239,7 @@ The charge of 13 units of ccp and 13 of cdamp then had to pass the same switch o
 phase, and the corner came out 3.7% high at tt with 1.31 dB too little attenuation at 2.5 MHz
 (doc/failures.rst). Copies of that run with ideal phase switches gave 1011.8 kHz, so the shared
 switches' resistance was the larger part. With the groups on switches of their own the corner is
-1020.8 kHz at tt. What remains comes from the base branches' switches, which the 500 kHz mode
+1020.6 kHz at tt. What remains comes from the base branches' switches, which the 500 kHz mode
 shares, and from the op-amps' settling (see Corner modes under Verification).
 
 ### Clock generator
@@ -438,7 +440,7 @@ one run a mode. `make crossings` runs them at the five crossings.
 
 | Corner | 1 MHz: corner (kHz) | gain at 100 kHz (dB) | 2.5 MHz against ideal (dB) | 250 kHz: corner (kHz) | gain at 50 kHz (dB) | 650 kHz against ideal (dB) |
 |---|---|---|---|---|---|---|
-| tt (CI) | 1020.8 | -0.054 | 0.78 | 250.79 | -0.036 | 0.07 |
+| tt (CI) | 1020.6 | -0.056 | 0.77 | 250.83 | -0.037 | 0.07 |
 | slow (make modes) | 1037.5 | -0.024 | 1.29 | 250.57 | -0.047 | 0.19 |
 | fast (make modes) | 1013.9 | -0.045 | 0.57 | 250.81 | -0.039 | 0.06 |
 | ss, bcs, -40 C | 1023.9 | -0.027 | 1.01 | 250.48 | -0.035 | 0.11 |
@@ -447,7 +449,9 @@ one run a mode. `make crossings` runs them at the five crossings.
 | ff, wcs, 85 C | 1020.5 | -0.050 | 0.81 | 250.80 | -0.042 | 0.08 |
 | ff, wcs, 85 C, 1.14 V | 1022.4 | -0.056 | 0.90 | 250.48 | -0.047 | 0.08 |
 
-Nominal corners are 1000.3 and 251.1 kHz for the two sets with ideal op-amps. ok never fell after
+The crossing rows ran on fd2f859, before the static bank switches on the virtual-ground side became
+NMOS only, which moved the tt figures by at most 0.2 kHz and 0.01 dB. Nominal corners are 1000.3
+and 251.1 kHz for the two sets with ideal op-amps. ok never fell after
 its first rise in any of these runs. The 1 MHz mode lies 1.4 to 3.7% above its nominal corner with
 less attenuation at 2.5 MHz than its set gives. At a clock ratio of 10, each phase leaves the base
 branches' switches and OA2, whose feedback factor in phase 1 is 0.26, too little time to settle,
@@ -460,41 +464,41 @@ One filter_enable_bw10 run at tt keeps the whole filter with the logic in the 1 
 high). Its rows hold the 10 to 90% rise of the output step after done, which tells the modes apart
 (ideal 0.35, 0.69 and 1.36 us in the 1 MHz, 500 kHz and 250 kHz modes), and the bank lines read at
 the bank ports, so a bw that the logic ignored or swapped fails there as well as in the logic
-bench. In the CI run it rose in 0.33 us, with the bank lines at 0 while the filter calibrated
+bench. In the CI run it rose in 0.37 us, with the bank lines at 0 while the filter calibrated
 and at sel1m and selnot500 once it ran, and it settled with offsets of 0.29 and 0.29 mV after calibration
 (nominal devices, trim codes 32 and 32).
 
 The model takes each mode's capacitor set from the netlist (`python3 model/filter.py PARAMS --mode
-1m`). With the op-amp parameters that the model bench measured at tt it gives 250.71 kHz in the 250 kHz mode, 0.03% from the transistors'
-250.79 kHz in CI, and 996.9 kHz in the 1 MHz mode, 2.3% under their 1020.8 kHz
-(params.json of `signoff sim signoff/filter.toml model --corner tt` on this revision's netlist).
+1m`). With the op-amp parameters that the model bench measured at tt in the CI run it gives
+250.72 kHz in the 250 kHz mode, 0.04% from the transistors' 250.83 kHz, and 997.1 kHz in the 1 MHz
+mode, 2.3% under their 1020.6 kHz (params.json of that run's model bench).
 The model settles each phase with one time constant of its loop's measured bandwidth and leaves out
 the switches' resistance, so it does not show the 1 MHz mode's settling error.
 
 Phase margin of the worst loop, extracted op-amp, nominal devices (`signoff sim signoff/filter.toml
 opamp_pm` and `signoff sim crossings/filter.toml opamp_pm`, whose row phase_margin_modes runs bw 1
 and 2 through its `at` key). The first figure is the worst of all seven loops, which is OA2's
-calibration step (loop 6), the same in every mode because the banks are out while the filter
-calibrates. The others are the worst of the four running-phase loops of each mode, each time OA2's
+calibration step (loop 6, at ff, wcs, 85 C the trim reference loop), the same in every mode because
+the banks are out while the filter calibrates. The others are the worst of the four running-phase loops of each mode, each time OA2's
 hold phase (loop 5).
 
 | Corner | All loops | 500 kHz | 250 kHz | 1 MHz |
 |---|---|---|---|---|
-| tt | 69.0 | 77.6 | 71.9 | 74.8 |
-| slow | 70.4 | 79.0 | 72.5 | 76.8 |
-| fast | 67.0 | 76.2 | 69.7 | 73.3 |
-| ss, bcs, -40 C | 62.7 | 74.0 | 65.7 | 72.0 |
-| ss, bcs, 85 C | 63.3 | 74.9 | 67.3 | 72.6 |
-| ff, wcs, -40 C | 74.8 | 80.7 | 75.9 | 77.4 |
-| ff, wcs, 85 C | 75.5 | 81.5 | 76.4 | 78.5 |
-| ff, wcs, 85 C, 1.14 V | 73.8 | 80.8 | 75.1 | 77.9 |
+| tt | 69.3 | 77.6 | 72.2 | 74.8 |
+| slow | 70.7 | 79.0 | 73.1 | 76.7 |
+| fast | 67.3 | 76.1 | 70.1 | 73.2 |
+| ss, bcs, -40 C | 63.1 | 74.0 | 66.3 | 71.9 |
+| ss, bcs, 85 C | 63.6 | 74.8 | 67.8 | 72.5 |
+| ff, wcs, -40 C | 75.1 | 80.7 | 76.1 | 77.4 |
+| ff, wcs, 85 C | 75.6 | 81.5 | 76.8 | 78.4 |
+| ff, wcs, 85 C, 1.14 V | 74.1 | 80.7 | 75.6 | 77.8 |
 
 Over 10 mismatch samples at ss, bcs, -40 C, the worst crossing of every mode (`--at bw=N --samples
-10`), the worst loop keeps 61.97 degrees in every mode, and the running phases keep 72.8, 64.7 and
-70.7 degrees in the 500 kHz, 250 kHz and 1 MHz modes. The 250 kHz mode's hold phase is the weakest
+10`), the worst loop keeps 61.70 degrees in every mode, and the running phases keep 73.2, 65.6 and
+71.1 degrees in the 500 kHz, 250 kHz and 1 MHz modes. The 250 kHz mode's hold phase is the weakest
 running loop, because its 24-unit CB raises OA2's feedback factor there to about 0.91, and not the
-1 MHz mode's as the plan expected. The off bank switches cost the 500 kHz mode about 1.3 degrees in
-OA2's calibration step (70.3 to 69.0 at tt). Cc and Rz are unchanged.
+1 MHz mode's as the plan expected. The off bank switches cost the 500 kHz mode about 1 degree in
+OA2's calibration step (70.3 to 69.3 at tt). Cc and Rz are unchanged.
 
 ### Phase margin headroom
 
@@ -593,7 +597,9 @@ The corner modes' benches are held against the same core decks at reltol 1e-4 an
 0.03 dB of passband gain and 0.2 dB of the stopband figure. The 1 MHz bench was held at tt, slow and
 fast, and the 250 kHz bench at tt only. At slow the 1 MHz bench reads its stopband figure 0.19 dB
 above the reference, just inside the window, so the reference's 1.10 dB is the better figure of the
-item on the pending list.
+item on the pending list. These pairs ran on fd2f859, before the static bank switches on the
+virtual-ground side became NMOS only; the CI run of 4edea4e gives 1020.6 kHz, -0.056 dB and 0.77 dB
+for the 1 MHz bench and 250.83 kHz, -0.037 dB and 0.07 dB for the 250 kHz bench at tt.
 
 The figures of the CI settings come from `signoff sim` of each bench at each corner, on the merged
 extraction. The model bench ran as committed, and filter_tones, filter_enable, filter_sfdr and
@@ -647,20 +653,23 @@ The run table of this revision comes from the `.ci/run` named below, on a fresh 
 HOME and nothing else running on the machine (8 cores), timed with `/usr/bin/time -v`.
 
 <!-- run table: written by doc/runtable.py -->
-Written by `doc/runtable.py` from the run folders of the .ci/run of 99c4ad8. Timepoints a cycle are counted
+Written by `doc/runtable.py` from the run folders of the .ci/run of 4edea4e. Timepoints a cycle are counted
 over the last 5 us of each run, where the filter is running; accepted timepoints are
 ngspice's own count (`rusage`), or the rows of the waveform where a deck printed none (marked *).
 
 | Configuration, bench | Runs | Accepted timepoints | Timepoints a cycle once running |
 |---|---|---|---|
-| filter, filter_enable | 6 | 119,720 | 153 to 165 |
-| filter, filter_psrr | 3 | 85,586 | 196 to 214 |
-| filter, filter_sfdr | 3 | 342,893 | 703 to 744 |
-| filter, filter_tones | 3 | 131,001 | 148 to 163 |
-| filter, model tones | 3 | 85,630 | 199 to 212 |
-| Whole-filter runs in all | 18 | 764,830 | |
+| filter, filter_bw01 | 1 | 57,543 | 213 |
+| filter, filter_bw10 | 1 | 31,713 | 248 |
+| filter, filter_enable | 6 | 118,722 | 151 to 169 |
+| filter, filter_enable_bw10 | 1 | 14,735 | 170 |
+| filter, filter_psrr | 3 | 86,379 | 202 to 215 |
+| filter, filter_sfdr | 3 | 343,318 | 707 to 742 |
+| filter, filter_tones | 3 | 129,396 | 152 to 157 |
+| filter, model tones | 3 | 86,798 | 202 to 216 |
+| Whole-filter runs in all | 21 | 868,604 | |
 
-CPU time of the whole `.ci/run` (user plus system): 196.2 core-minutes. Wall time: 30.5 minutes.
+CPU time of the whole `.ci/run` (user plus system): 252.8 core-minutes. Wall time: 39.5 minutes.
 <!-- end of run table -->
 
 The same script on the run folders of the `.ci/run` of a0d622e, before the split and timed the same
@@ -679,15 +688,27 @@ the rows of a waveform):
 | `.ci/run` on a fresh clone, nothing else running | CPU, user plus system (core-minutes) | Wall time on 8 cores (minutes) |
 |---|---|---|
 | a0d622e, before the split | 307.4 | 52.6 |
-| 99c4ad8, this revision | 196.2 | 30.5 |
-| budget | 120 | 25 |
+| 99c4ad8, the split | 196.2 | 30.5 |
+| fd2f859, corner modes with transmission gates on the virtual-ground side | 288.3 | 42.1 |
+| 4edea4e, this revision | 252.8 | 39.5 |
+| budget | 120, and 145 with the corner modes | 25 |
 
-Against the run of a0d622e, one `.ci/run` takes 196.2 core-minutes instead of 307.4 and 30.5
+The corner modes cost more than their share of 25 core-minutes. Their own benches (filter_bw10 and
+filter_bw01 at tt, filter_enable_bw10 and six more opamp_pm runs) take about 30 core-minutes, and
+the bank devices make every other whole-filter and core run about 30% slower with the same
+timepoints: filter_sfdr at tt solves 1932 circuit equations against 1528 before, and its three runs
+now take about 70 core-minutes of run time. On 2 cores the run would take about 136 minutes, over
+CI's 120, which the ci-budget item on the pending list records. Fewer bank devices (one out device
+a plate, shared top-plate switches in the 1 MHz groups) or moving the slow and fast runs of
+filter_sfdr and filter_psrr to a make target are the next steps; the second moves rows out of CI
+and needs a decision of its own.
+
+Against the run of a0d622e, the split took one `.ci/run` to 196.2 core-minutes instead of 307.4 and 30.5
 minutes instead of 52.6 on 8 cores, and its whole-filter runs hold about half the accepted
 timepoints. Neither figure reaches the budget of 120 core-minutes and 25 minutes, so the gap stands
 in `signoff/pending` (ci-budget) with three recorded attempts: the settings of one deck alone before
 the split (see Time step of the whole-filter runs), the split with the logic benches at xtrtol 3,
-and this revision with xtrtol 5 and the SFDR run at trtol 1. In the run above the whole-filter
+and the split with xtrtol 5 and the SFDR run at trtol 1. In the run of 99c4ad8 the whole-filter
 benches took about 158 core-minutes (the sum of their run times with every core busy), and
 the rest (the short benches, among them the 90 runs of monitor_threshold, the model's parameter
 decks, the flow, the tests, the layout and the faults) about 38, of which the model's parameter decks took 17.
@@ -789,7 +810,7 @@ loads cut from 20 a phase to those of the filter. Worst figure of each bench:
 | Bench | ss, bcs, -40 C | ss, bcs, 85 C | ff, wcs, -40 C | ff, wcs, 85 C | ff, wcs, 85 C, 1.14 V | Bar |
 |---|---|---|---|---|---|---|
 | opamp_pm, worst of seven loops, extracted, Rz 3.6 um (Rz 2.4 um) (deg) | 64.1 (55.4) | 64.7 (56.1) | 76.0 (65.3) | 75.6 (66.2) | 75.0 (64.9) | at least 55 |
-| opamp_pm with the corner banks, worst loop in any mode (deg) | 62.7 | 63.3 | 74.8 | 75.5 | 73.8 | at least 55 |
+| opamp_pm with the corner banks, worst loop in any mode (deg) | 63.1 | 63.6 | 75.1 | 75.6 | 74.1 | at least 55 |
 | opamp_noise at 100 kHz, extracted (nV/rtHz) | 14.1 | 19.7 | 13.1 | 18.7 | 18.7 | at most 25 |
 | opamp_trim reach / step (mV) | 5.20 / 0.167 | 5.31 / 0.170 | 4.63 / 0.149 | 4.87 / 0.156 | 4.94 / 0.159 | reach at least 0 |
 | calib_trip trip point, both op-amps (uV) | -4.3 | -6.5 | 3.9 | 7.4 | -1.7 | within one 20 uV step |

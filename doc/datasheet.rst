@@ -290,13 +290,13 @@ revision.
      - Unit
    * - 250 kHz mode (bw 01), corner
      - 250.83
-     - 250.57
-     - 250.81
+     - 250.67
+     - 250.90
      - kHz
    * - 250 kHz mode, gain at 50 kHz
      - -0.037
-     - -0.047
-     - -0.039
+     - -0.048
+     - -0.040
      - dB
    * - 250 kHz mode, gain at 650 kHz less the capacitor set's ideal
      - 0.07
@@ -305,18 +305,18 @@ revision.
      - dB
    * - 1 MHz mode (bw 10), corner
      - 1020.6
-     - 1037.5
-     - 1013.9
+     - 1037.8
+     - 1014.0
      - kHz
    * - 1 MHz mode, gain at 100 kHz
      - -0.056
-     - -0.024
-     - -0.045
+     - -0.027
+     - -0.049
      - dB
    * - 1 MHz mode, gain at 2.5 MHz less the capacitor set's ideal
      - 0.77
      - 1.29
-     - 0.57
+     - 0.55
      - dB
    * - 1 MHz mode, 10 to 90% rise of a step after done (whole filter)
      - 0.37

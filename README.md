@@ -79,11 +79,11 @@ model_sfdr_agreement, which is on the pending list), `SIGNOFF PASS` for the op-a
 | Falls of ok after its first rise, in the core runs (filter_sfdr, the model's four tones, filter_psrr) | 0 (own rows) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
 | In-band output noise with kT/C, model (uVrms) | none | 140 | 111 | 183 | printed by the model bench |
 | Dynamic range, model (dB) | none | 62.0 | 64.0 | 59.7 | printed by the model bench |
-| 1 MHz mode: corner from tones, core (kHz) | 950 to 1050 (own row) | 1020.6 | 1037.5 | 1013.9 | met (slow and fast from make modes) |
-| 1 MHz mode: gain at 100 kHz (dB) | -0.3 to 0.3 (own row) | -0.056 | -0.024 | -0.045 | met |
-| 1 MHz mode: gain at 2.5 MHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.77 | 1.29 | 0.57 | missed at slow, pending |
-| 250 kHz mode: corner from tones, core (kHz) | 237.5 to 262.5 (own row) | 250.83 | 250.57 | 250.81 | met |
-| 250 kHz mode: gain at 50 kHz (dB) | -0.3 to 0.3 (own row) | -0.037 | -0.047 | -0.039 | met |
+| 1 MHz mode: corner from tones, core (kHz) | 950 to 1050 (own row) | 1020.6 | 1037.8 | 1014.0 | met (slow and fast from make modes) |
+| 1 MHz mode: gain at 100 kHz (dB) | -0.3 to 0.3 (own row) | -0.056 | -0.027 | -0.049 | met |
+| 1 MHz mode: gain at 2.5 MHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.77 | 1.29 | 0.55 | missed at slow, pending |
+| 250 kHz mode: corner from tones, core (kHz) | 237.5 to 262.5 (own row) | 250.83 | 250.67 | 250.90 | met |
+| 250 kHz mode: gain at 50 kHz (dB) | -0.3 to 0.3 (own row) | -0.037 | -0.048 | -0.040 | met |
 | 250 kHz mode: gain at 650 kHz against the capacitor set's ideal (dB) | -1 to 1 (own row) | 0.07 | 0.19 | 0.06 | met |
 | 1 MHz mode with the logic: 10 to 90% rise after done (us), bank lines in calibration and running | 0.25 to 0.5, 0 and 3 (own rows) | 0.37, 0, 3 | | | met |
 | 1 MHz mode with the logic: offset after calibration, nominal devices (mV) | at most 1 (own row) | 0.291, 0.286 | | | met |
@@ -441,8 +441,8 @@ one run a mode. `make crossings` runs them at the five crossings.
 | Corner | 1 MHz: corner (kHz) | gain at 100 kHz (dB) | 2.5 MHz against ideal (dB) | 250 kHz: corner (kHz) | gain at 50 kHz (dB) | 650 kHz against ideal (dB) |
 |---|---|---|---|---|---|---|
 | tt (CI) | 1020.6 | -0.056 | 0.77 | 250.83 | -0.037 | 0.07 |
-| slow (make modes) | 1037.5 | -0.024 | 1.29 | 250.57 | -0.047 | 0.19 |
-| fast (make modes) | 1013.9 | -0.045 | 0.57 | 250.81 | -0.039 | 0.06 |
+| slow (make modes) | 1037.8 | -0.027 | 1.29 | 250.67 | -0.048 | 0.19 |
+| fast (make modes) | 1014.0 | -0.049 | 0.55 | 250.90 | -0.040 | 0.06 |
 | ss, bcs, -40 C | 1023.9 | -0.027 | 1.01 | 250.48 | -0.035 | 0.11 |
 | ss, bcs, 85 C | 1020.6 | -0.047 | 0.89 | 250.23 | -0.043 | 0.07 |
 | ff, wcs, -40 C | 1020.2 | -0.051 | 0.71 | 251.23 | -0.034 | 0.08 |

@@ -70,11 +70,14 @@ def offsets(data_by_phase):
     return result
 
 
+def phase2_ends(time, first_edge, period, before=2e-9):
+    """Ends of phase 2, just before each rising clock edge, within the run."""
+    return first_edge - before + period * np.arange(int((time[-1] - first_edge) / period))
+
+
 def figures(data, enable, expected_step, first_edge, period, offset_window):
     time = data[:, 0]
-    before = 2e-9
-    count = int((time[-1] - first_edge) / period)
-    ends_phase2 = first_edge - before + period * np.arange(count)
+    ends_phase2 = phase2_ends(time, first_edge, period)
     ends_phase1 = ends_phase2 + period / 2
     ends_phase1 = ends_phase1[ends_phase1 <= time[-1]]
 
@@ -94,7 +97,7 @@ def figures(data, enable, expected_step, first_edge, period, offset_window):
 def phase2_samples(data, first_edge, period):
     """time, vout and vref at each end of phase 2, 2 ns before the rising clock edge."""
     time = data[:, 0]
-    instants = first_edge - 2e-9 + period * np.arange(int((time[-1] - first_edge) / period))
+    instants = phase2_ends(time, first_edge, period)
     return instants, np.interp(instants, time, data[:, 1]), np.interp(instants, time, data[:, 2])
 
 

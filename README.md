@@ -650,7 +650,9 @@ At trtol 7 a record from 5.048 us read within 0.7 dB of one from 6.048 us, and a
 8.048 us within 0.07 dB, so the SFDR moved with the tolerance and not with the record's start.
 
 The run table of this revision comes from the `.ci/run` named below, on a fresh clone with an empty
-HOME and nothing else running on the machine (8 cores), timed with `/usr/bin/time -v`.
+HOME on the machine (8 cores), timed with `/usr/bin/time -v`. In the run of 4edea4e one short job
+of ours (opamp_pm AC runs of 10 mismatch samples, one core) was still running for its first few
+minutes; nothing else ran.
 
 <!-- run table: written by doc/runtable.py -->
 Written by `doc/runtable.py` from the run folders of the .ci/run of 4edea4e. Timepoints a cycle are counted

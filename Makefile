@@ -8,9 +8,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
 RTL_SOURCES := rtl/calib.sv rtl/calib_cosim.sv
+RTL4_SOURCES := rtl/calib.sv rtl/calib4.sv rtl/calib_cosim4.sv
 
 .PHONY: all setup rtl layout layout-png rules test bench demo demo-intro check signoff gbw trip ramp logic flow \
-	reference modes run-table clean
+	reference modes cascade run-table clean
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -20,12 +21,16 @@ all: rtl layout
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
-# logic for the co-simulation
-rtl: build/rtl/calib_cosim.vvp
+# logic for the co-simulation, of the filter and of the four-op-amp cascade
+rtl: build/rtl/calib_cosim.vvp build/rtl/calib_cosim4.vvp
 
 build/rtl/calib_cosim.vvp: $(RTL_SOURCES)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s calib_cosim $(RTL_SOURCES)
+
+build/rtl/calib_cosim4.vvp: $(RTL4_SOURCES)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s calib_cosim4 $(RTL4_SOURCES)
 
 # drawn op-amp; the script stops on any message of the kit's check procedures
 # the filter benches simulate its extraction with the parallel fingers merged (run time)
@@ -161,6 +166,17 @@ $(MODES_OUT)/%.log: | setup layout
 	signoff sim modes/filter.toml $(basename $*) --corner $(subst .,,$(suffix $*)) \
 		--out $(MODES_OUT)/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
 		|| echo "error: signoff sim exited $$?" >> $@
+
+# filter4's SFDR on the transistors, its model against the transistors and its calibration at slow
+# and fast, which CI leaves out of its budget (README, Fourth-order cascade); the model's goal pairs
+# the corners, so the whole configuration runs in one signoff run
+CASCADE_OUT ?= build/cascade
+
+cascade: setup layout rtl
+	@rm -rf $(CASCADE_OUT) && mkdir -p build
+	signoff run cascade/filter4.toml -j $(JOBS) --out $(CASCADE_OUT) > $(CASCADE_OUT).log 2>&1 \
+		|| echo "error: signoff run exited $$?" >> $(CASCADE_OUT).log
+	@tail -40 $(CASCADE_OUT).log
 
 # the README's run table from a CI run's folders and its /usr/bin/time -v report
 # (make run-table CI_BUILD=../clone/build CI_TIME=time.txt CI_LABEL="the .ci/run of ...")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Icarus benches of the calibration logic: the self-checking bench and the reset test."""
 
+import argparse
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ BENCHES = [
     ("tb_calib", ROOT / "rtl" / "tb_calib.sv", "failures"),
     ("tb_reset", ROOT / "rtl" / "tb_reset.sv", "reset_unknowns"),
 ]
+OP_AMPS = (2, 4)
 
 
 def stop(message):
@@ -21,10 +23,30 @@ def stop(message):
     sys.exit(1)
 
 
-def run_bench(top, bench, figure, folder):
+def parse_args(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ops", type=int, choices=OP_AMPS, default=2,
+                        help="op-amps the logic trims: 2 for the filter, 4 for the cascade (default 2)")
+    return parser.parse_args(argv)
+
+
+def build_command(top, bench, program, ops):
+    # every bench top takes the op-amp count as its parameter N
+    return ["iverilog", "-g2012", "-Wall", f"-P{top}.N={ops}", "-s", top, "-o", str(program),
+            *map(str, SOURCES), str(bench)]
+
+
+def read_figure(text, figure):
+    """The value of the single 'figure = N' line of a bench's output."""
+    found = re.findall(rf"(?m)^{figure} = (\d+)\s*$", text)
+    if len(found) != 1:
+        raise ValueError(f"no single '{figure} = N' line")
+    return int(found[0])
+
+
+def run_bench(top, bench, figure, folder, ops):
     program = folder / f"{top}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program), *map(str, SOURCES), str(bench)],
-                           capture_output=True, text=True)
+    build = subprocess.run(build_command(top, bench, program, ops), capture_output=True, text=True)
     if build.returncode != 0:
         stop(f"{top} does not build:\n{build.stdout}{build.stderr}")
 
@@ -34,25 +56,28 @@ def run_bench(top, bench, figure, folder):
     if result.returncode != 0:
         stop(f"{top} ended with exit code {result.returncode}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
 
-    found = re.findall(rf"(?m)^{figure} = (\d+)\s*$", result.stdout)
-    if len(found) != 1:
-        stop(f"{top} printed no single '{figure} = N' line:\n{result.stdout[-2000:]}")
+    try:
+        value = read_figure(result.stdout, figure)
+    except ValueError as error:
+        stop(f"{top} printed {error}:\n{result.stdout[-2000:]}")
     for line in result.stdout.splitlines():
         if line.startswith(("FAIL", "calibration never")):
             print(f"  {top}: {line}", file=sys.stderr)
-    return int(found[0])
+    return value
 
 
-def main():
+def main(argv=None):
+    args = parse_args(argv)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             stop(f"{tool} is not on the PATH")
 
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    default = ROOT / "build" / ("logic" if args.ops == 2 else f"logic{args.ops}")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default)
     folder.mkdir(parents=True, exist_ok=True)
 
     for top, bench, figure in BENCHES:
-        print(f"{figure} = {run_bench(top, bench, figure, folder)}")
+        print(f"{figure} = {run_bench(top, bench, figure, folder, args.ops)}")
 
 
 if __name__ == "__main__":

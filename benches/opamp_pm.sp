@@ -236,7 +236,7 @@ xw6v vout_6 0 cparasitic c=25f
 * trim reference converter, opened between its force and sense nodes
 venb enb 0 0
 xcore7 enbias enb vn7 vp7 run7 ib7a ib7b vdd 0 bias_core
-xtrim7 enbias vref vn7 sense7 o7 it7a it7b vdd 0 bias_trimref
+xtrim7 enbias vref vn7 sense7 o7 it7a it7b gate7 vdd 0 bias_trimref
 vt7 sense7 o7 dc 0 ac 1
 ii7 0 o7 dc 0 ac 0
 xl7a ib7a ib7a 0 0 sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u

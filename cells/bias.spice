@@ -46,7 +46,8 @@ XMON vn enb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.
 
 * vref/RT converter
 * sense and force are joined one level up, so a loop-gain bench can open the loop between them
-.subckt bias_trimref en vref nbias sense force itrim1 itrim2 vdd vss
+* gate is brought out for the cascade's bias, which adds two trim outputs
+.subckt bias_trimref en vref nbias sense force itrim1 itrim2 gate vdd vss
 
 * amplifier
 * tail of 1 uA (a fifth of the reference) and a weakly inverted pair leave 0.24 V on the tail
@@ -180,6 +181,26 @@ XMPB y b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .subckt bias en vref ibias1 ibias2 itrim1 itrim2 ok vdd vss
 XIEN en enb vdd vss bias_inv
 XCORE en enb vn vp run ibias1 ibias2 vdd vss bias_core
-XTRIM en vref vn rtop rtop itrim1 itrim2 vdd vss bias_trimref
+XTRIM en vref vn rtop rtop itrim1 itrim2 gate vdd vss bias_trimref
 XMON en enb vref vn run ok vdd vss bias_monitor
 .ends bias
+
+* bias of the fourth-order cascade, the same cell with four outputs of each kind
+* The two added trim outputs put two more mirror units on the converter's gate node, whose loop
+* the cascade's loop-gain bench measures.
+.subckt bias4 en vref ibias1 ibias2 ibias3 ibias4 itrim1 itrim2 itrim3 itrim4 ok vdd vss
+XIEN en enb vdd vss bias_inv
+XCORE en enb vn vp run ibias1 ibias2 vdd vss bias_core
+XTRIM en vref vn rtop rtop itrim1 itrim2 gate vdd vss bias_trimref
+XMON en enb vref vn run ok vdd vss bias_monitor
+
+* bias outputs 3 and 4, two units each as in the core
+XM7A ibias3 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM7B ibias3 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8A ibias4 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM8B ibias4 vp vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+
+* trim outputs 3 and 4
+XMO3 itrim3 gate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMO4 itrim4 gate vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+.ends bias4

@@ -26,3 +26,19 @@ $(CROSSINGS_OUT)/%.log: crossings-again | layout rtl
 	signoff sim crossings/filter.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(CROSSINGS_FLAGS) \
 		--out $(CROSSINGS_OUT)/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
 		|| echo "error: signoff sim exited $$?" >> $@
+
+# filter4's shortest benches at the five crossings and with vref at 0.55 and 0.7 V
+CROSSING4_CORNERS := $(CROSSINGS) tt_vref055 slow_vref055 fast_vref055 tt_vref07 slow_vref07 fast_vref07
+CROSSING4_BENCHES := opamp_pm4 filter4_noise clockgen_check4
+CROSSING4_LOGS := $(foreach b,$(CROSSING4_BENCHES),$(foreach c,$(CROSSING4_CORNERS),$(CROSSINGS_OUT)/filter4/$(b).$(c).log))
+
+.PHONY: crossings4
+
+crossings4: $(CROSSING4_LOGS)
+	@grep -H "^row \|error" $(CROSSING4_LOGS) || true
+
+$(CROSSINGS_OUT)/filter4/%.log: crossings-again | layout rtl
+	@mkdir -p $(CROSSINGS_OUT)/filter4
+	signoff sim crossings/filter4.toml $(basename $*) --corner $(subst .,,$(suffix $*)) $(CROSSINGS_FLAGS) \
+		--out $(CROSSINGS_OUT)/filter4/$(basename $*)/$(subst .,,$(suffix $*)) > $@ 2>&1 \
+		|| echo "error: signoff sim exited $$?" >> $@

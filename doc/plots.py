@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from filter import cascade as fourth  # noqa: E402
 from filter import coefficients  # noqa: E402
 from measure import sfdr  # noqa: E402
 from measure.tones import load_columns, load_waveform, sample  # noqa: E402
@@ -253,22 +254,51 @@ def residuals(spec, out, count=10000):
               f"rms {np.sqrt(np.mean(left**2)) * 1e3:.3f} mV")
 
 
-PLOTS = (response, calibration, spectrum, modes, corner_fclk)
+def cascade(spec, out, spec4=None):
+    """filter4's response against the second order's, ideal op-amps, with the tone gains of both benches at tt."""
+    frequency = np.logspace(4, np.log10(5e6), 400)
+    second = coefficients.coefficients_of(coefficients.units_in_netlist(ROOT / "cells" / "filter.spice"))
+    sections = fourth.sections_in_netlists(ROOT)
+    figure, axes = plt.subplots(figsize=(6, 3.8), dpi=100)
+    axes.semilogx(frequency, 20 * np.log10(abs(coefficients.response(*second, frequency))), color="C1",
+                  linewidth=1.0, label="second order, ideal")
+    axes.semilogx(frequency, 20 * np.log10(abs(fourth.cascade_of_units(sections, frequency))), color="C0",
+                  linewidth=1.0, label="filter4, ideal")
+    for folder, bench, color, label in ((spec, "filter_tones", "C1", "second order"),
+                                        (spec4, "filter4_tones", "C0", "filter4")):
+        if folder is None:
+            continue
+        gains = tone_gains(one_file(folder / bench / "tt", "**/post.log"))
+        axes.semilogx(list(gains), list(gains.values()), "o", color=color, markersize=5, markerfacecolor="none",
+                      linestyle="none", label=f"{label}, transistors, tt")
+    response_axes(axes)
+    axes.set_ylim(-70, 3)
+    axes.axvline(2.5e6, color="0.8", linestyle=":")
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(out / "cascade.png")
+
+
+PLOTS = (response, calibration, spectrum, modes, corner_fclk, cascade)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", nargs="?", help="spec folder of a signoff run, such as build/signoff/filter/spec")
     parser.add_argument("--out", default=str(ROOT / "doc"))
+    parser.add_argument("--filter4", help="spec folder of a signoff run of signoff/filter4.toml, for the cascade plot")
     parser.add_argument("--only", nargs="+", choices=[plot.__name__ for plot in PLOTS] + ["residuals"],
-                        help="make only these (modes and corner_fclk need no spec folder)")
+                        help="make only these (modes, corner_fclk and cascade need no spec folder)")
     args = parser.parse_args(argv)
     spec, out = Path(args.spec) if args.spec else None, Path(args.out)
     chosen = args.only or [plot.__name__ for plot in PLOTS] + ["residuals"]
-    if spec is None and set(chosen) - {"modes", "corner_fclk"}:
+    if spec is None and set(chosen) - {"modes", "corner_fclk", "cascade"}:
         fail("a spec folder is needed for response, calibration, spectrum and residuals")
     for plot in PLOTS:
-        if plot.__name__ in chosen:
+        if plot.__name__ == "cascade" and plot.__name__ in chosen:
+            plot(spec, out, Path(args.filter4) if args.filter4 else None)
+            print(f"wrote {out / 'cascade.png'}")
+        elif plot.__name__ in chosen:
             plot(spec, out)
             print(f"wrote {out / (plot.__name__ + '.png')}")
     if "residuals" in chosen:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Stock ORFS flow of the calibration logic, with its worst slacks, violations and typical power."""
 
+import argparse
 import json
 import os
 import re
@@ -10,7 +11,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
+
+# design config, DESIGN_NICKNAME and default build folder for each op-amp count
+DESIGNS = {
+    2: (ROOT / "flow" / "config.mk", "calib", "flow"),
+    4: (ROOT / "flow" / "config4.mk", "calib4", "flow4"),
+}
 
 
 def stop(message):
@@ -107,7 +113,16 @@ def read_power(text, liberty):
     return watts * 1e6
 
 
-def main():
+def parse_args(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--ops", type=int, choices=sorted(DESIGNS), default=2,
+                        help="op-amps the logic trims: 2 for the filter, 4 for the cascade (default 2)")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    config, nickname, folder = DESIGNS[parse_args(argv).ops]
+
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").exists():
         stop("FLOW_HOME does not hold the ORFS flow")
@@ -115,19 +130,19 @@ def main():
         stop("make is not on the PATH")
 
     # a fresh work folder each run, since make would otherwise keep stale results
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve() / "orfs"
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / folder).resolve() / "orfs"
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
     log = work / "flow.log"
 
     with log.open("w") as output:
-        result = subprocess.run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "finish"],
+        result = subprocess.run(["make", "-C", flow_home, f"DESIGN_CONFIG={config}", f"WORK_HOME={work}", "finish"],
                                 stdout=output, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         stop(f"the flow failed with exit code {result.returncode}; see {log}")
 
     # worst over both Liberty corners, with the SDC's derate
-    logs = work / "logs" / "ihp-sg13g2" / "calib" / "base"
+    logs = work / "logs" / "ihp-sg13g2" / nickname / "base"
     finish = read_metrics(logs / "6_report.json")
     routed = read_metrics(logs / "5_2_route.json")
 
@@ -143,7 +158,7 @@ def main():
     print(f"violations = {int(violations)}")
 
     # routed logic at the typical Liberty, 1.2 V, 25 C, and the SDC's 10 MHz clock
-    power = typical_power_uw(flow_home, work, work / "results" / "ihp-sg13g2" / "calib" / "base")
+    power = typical_power_uw(flow_home, work, work / "results" / "ihp-sg13g2" / nickname / "base")
     print(f"power_uw = {power:g}")
 
 

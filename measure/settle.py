@@ -11,8 +11,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure.tones import MeasureError, load_columns, run_file  # noqa: E402
 
-# wrdata columns with wr_singlescale: time, vout, vref, n1, n2
-COLUMNS = 5
+# wrdata columns with wr_singlescale: time, vout, vref, then the inverting input of each op-amp
+def columns_of(ops):
+    return 3 + ops
 
 
 def settle_time(instants, vout, vref, enable, expected_step, band=0.01, step_tolerance=0.1, tail=10):
@@ -61,10 +62,10 @@ def done_time(path, threshold):
     return t0 + (t1 - t0) * (threshold - v0) / (v1 - v0)
 
 
-def offsets(data_by_phase):
+def offsets(data_by_phase, ops=2):
     """Mean of inn - vref over the settled phase ends, for each op-amp (V)."""
     result = []
-    for column in (3, 4):
+    for column in range(3, 3 + ops):
         values = np.concatenate([data[:, column] - data[:, 2] for data in data_by_phase])
         result.append(float(values.mean()))
     return result
@@ -75,14 +76,14 @@ def phase2_ends(time, first_edge, period, before=2e-9):
     return first_edge - before + period * np.arange(int((time[-1] - first_edge) / period))
 
 
-def figures(data, enable, expected_step, first_edge, period, offset_window):
+def figures(data, enable, expected_step, first_edge, period, offset_window, ops=2):
     time = data[:, 0]
     ends_phase2 = phase2_ends(time, first_edge, period)
     ends_phase1 = ends_phase2 + period / 2
     ends_phase1 = ends_phase1[ends_phase1 <= time[-1]]
 
     def columns(instants):
-        return np.column_stack([instants] + [np.interp(instants, time, data[:, c]) for c in range(1, COLUMNS)])
+        return np.column_stack([instants] + [np.interp(instants, time, data[:, c]) for c in range(1, data.shape[1])])
 
     at_phase2 = columns(ends_phase2)
     settle = settle_time(ends_phase2, at_phase2[:, 1], at_phase2[:, 2], enable, expected_step)
@@ -90,8 +91,7 @@ def figures(data, enable, expected_step, first_edge, period, offset_window):
     settled = [columns(instants[instants >= window_start]) for instants in (ends_phase1, ends_phase2)]
     if min(len(rows) for rows in settled) < 5:
         raise MeasureError("fewer than five phase ends in the offset window")
-    vos1, vos2 = offsets(settled)
-    return settle, vos1, vos2
+    return settle, offsets(settled, ops)
 
 
 def phase2_samples(data, first_edge, period):
@@ -112,11 +112,12 @@ def main(argv=None):
     parser.add_argument("--rise", action="store_true",
                         help="also the 10 to 90%% rise of the output after done")
     parser.add_argument("--done", help="wrdata file of done (default: $SIGNOFF_DIR/done.txt)")
+    parser.add_argument("--ops", type=int, choices=(2, 4), default=2, help="op-amps whose inverting inputs follow vref")
     args = parser.parse_args(argv)
 
     try:
-        data = load_columns(run_file(args.waveform, "enable.txt"), COLUMNS)
-        settle, vos1, vos2 = figures(data, args.enable, args.step, args.first_edge, args.period, args.window)
+        data = load_columns(run_file(args.waveform, "enable.txt"), columns_of(args.ops))
+        settle, found = figures(data, args.enable, args.step, args.first_edge, args.period, args.window, args.ops)
         if args.rise:
             vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
             if not vdd > 0:
@@ -129,11 +130,11 @@ def main(argv=None):
     if args.rise:
         print(f"rise_us = {rise * 1e6:.4f}")
     print(f"settle_us = {settle * 1e6:.3f}")
-    print(f"vos1_mv = {vos1 * 1e3:.4f}")
-    print(f"vos2_mv = {vos2 * 1e3:.4f}")
+    for index, offset in enumerate(found, start=1):
+        print(f"vos{index}_mv = {offset * 1e3:.4f}")
     # each op-amp is judged on its own magnitude, so opposite errors cannot cancel
-    print(f"vos_mv = {abs(vos1) * 1e3:.4f}")
-    print(f"vos_mv = {abs(vos2) * 1e3:.4f}")
+    for offset in found:
+        print(f"vos_mv = {abs(offset) * 1e3:.4f}")
     return 0
 
 

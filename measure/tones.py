@@ -22,6 +22,10 @@ MODE_TONES = {
 }
 
 
+# tones of the fourth-order cascade's bench and their peak amplitudes at the input
+CASCADE_TONES = {50e3: 0.025, 400e3: 0.025, 450e3: 0.025, 500e3: 0.025, 550e3: 0.025, 600e3: 0.025, 2.5e6: 0.09}
+
+
 class MeasureError(Exception):
     pass
 
@@ -125,17 +129,21 @@ def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ):
     }
 
 
-def gains_and_corner(samples, rate, amplitude, tones, reference, window=(400e3, 600e3)):
-    """Gain of each tone (dB) and the -3 dB corner (Hz) of the tones inside window against the reference tone."""
+def gains_and_corner(samples, rate, amplitude, tones, reference, window=(400e3, 600e3), floor=1e-2):
+    """Gain of each tone (dB) and the -3 dB corner (Hz) of the tones inside window against the reference tone.
+
+    amplitude is one input amplitude for every tone, or a dict of them; a tone under floor times
+    its input amplitude is taken as absent."""
     if reference not in tones:
         raise MeasureError(f"the reference {reference:g} Hz is not among the tones")
+    inputs = amplitude if isinstance(amplitude, dict) else {tone: amplitude for tone in tones}
     amplitudes = tone_amplitudes(np.asarray(samples, dtype=float), rate, tones)
     gains_db = {}
     for tone in tones:
         # Distortion leaves up to 30 uV on the empty bins of the transistor run, so a tone 40 dB down is taken as absent.
-        if not amplitudes[tone] > 1e-2 * amplitude:
+        if not amplitudes[tone] > floor * inputs[tone]:
             raise MeasureError(f"the {tone:g} Hz tone is missing from the output")
-        gains_db[tone] = 20 * np.log10(amplitudes[tone] / amplitude)
+        gains_db[tone] = 20 * np.log10(amplitudes[tone] / inputs[tone])
     near_corner = {tone: gain for tone, gain in gains_db.items() if window[0] <= tone <= window[1]}
     if len(near_corner) < 3:
         raise MeasureError(f"{len(near_corner)} tones from {window[0] / 1e3:g} to {window[1] / 1e3:g} kHz, "
@@ -161,6 +169,32 @@ def mode_figures(time, vout, amplitude, first, period, count, mode, units):
     }
 
 
+def cascade_figures(time, vout, first, period, count, swing=None):
+    """Gain at 50 kHz, rejection of 2.5 MHz against it and corner of the fourth-order cascade.
+
+    swing holds vref and the op-amp outputs as columns after time; the largest excursion from vref
+    over the record is reported with them."""
+    samples = sample(time, vout, first, period, count)
+    # the 2.5 MHz output lies near 52 dB under its input, so the floor is 80 dB under it
+    gains_db, corner_hz = gains_and_corner(samples, 1.0 / period, CASCADE_TONES, tuple(CASCADE_TONES),
+                                           PASSBAND_HZ, floor=1e-4)
+    results = {
+        "gain_50k_db": gains_db[PASSBAND_HZ],
+        "rejection_db": gains_db[PASSBAND_HZ] - gains_db[STOPBAND_HZ],
+        "corner_khz": corner_hz / 1e3,
+        **{f"gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains_db.items() if tone != PASSBAND_HZ},
+    }
+    if swing is not None:
+        inside = (swing[:, 0] >= first) & (swing[:, 0] <= first + period * (count - 1))
+        if not np.any(inside) or swing.shape[1] < 3:
+            raise MeasureError("the swing record holds no output inside the tone record")
+        excursion = np.abs(swing[inside, 2:] - swing[inside, 1:2])
+        results["swing_v"] = float(excursion.max())
+        for index, peak in enumerate(excursion.max(axis=0), start=1):
+            results[f"swing_oa{index}_v"] = float(peak)
+    return results
+
+
 def report(compute):
     """Prints the figures that compute() returns as "name = value", or its error; the exit code."""
     try:
@@ -181,12 +215,18 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=100e-9, help="sampling period (s)")
     parser.add_argument("--count", type=int, default=200, help="number of samples")
     parser.add_argument("--mode", choices=sorted(MODE_TONES), help="corner mode of a bank bench")
+    parser.add_argument("--cascade", action="store_true",
+                        help="the fourth-order cascade's tones, with the op-amp swings of swing.txt")
+    parser.add_argument("--swing", help="wrdata file of vref and the op-amp outputs (default: $SIGNOFF_DIR/swing.txt)")
     parser.add_argument("--netlist", default=str(Path(__file__).resolve().parents[1] / "cells" / "filter.spice"),
                         help="filter netlist whose unit set gives the mode's ideal response")
     args = parser.parse_args(argv)
 
     def compute():
         time, vout = load_waveform(run_file(args.waveform, "vout.txt"))
+        if args.cascade:
+            swing = load_columns(run_file(args.swing, "swing.txt"))
+            return cascade_figures(time, vout, args.first, args.period, args.count, swing)
         if args.mode:
             try:
                 units = coefficients.units_in_netlist(args.netlist, args.mode)

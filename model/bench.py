@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Model bench: op-amp parameters at this corner, the model's figures, and the transistors' corner."""
 
+import argparse
 import json
 import os
 import sys
@@ -45,14 +46,36 @@ def parameter_file(settings, measured, folder):
     return path
 
 
+def measure(settings):
+    """The op-amp's parameters at this corner, measured and read back as the model reads them."""
+    folder = Path(settings["dir"])
+    (folder / "params").mkdir(parents=True, exist_ok=True)
+    measured = params.measure(Path(settings["header"]), Path(settings["netlist"]), folder / "params", ROOT)
+    return measured, model.load_parameters(parameter_file(settings, measured, folder))
+
+
+def opamp_figures(measured):
+    figures = {name: measured[name] for name in ("vn_100k_nv", "trim_step_mv", "opamp_supply_ua", "bias_supply_ua")}
+    for name in CONFIGS:
+        for key in ("ugf_mhz", "gb_mhz", "beta", "sr_v_us"):
+            figures[f"{key}_{name}"] = measured["configs"][name][key]
+    return figures
+
+
+def run_cascade(settings):
+    """The fourth-order cascade's model on the parameters of this corner, with no transistor run."""
+    measured, parameters = measure(settings)
+    sections = model.cascade_units()
+    return {**model.cascade_figures(parameters, sections), **model.a0_comparison(parameters, sections),
+            **opamp_figures(measured)}
+
+
 def run(settings):
     folder = Path(settings["dir"])
     header, netlist = Path(settings["header"]), Path(settings["netlist"])
 
     # block simulations of the op-amp
-    (folder / "params").mkdir(parents=True, exist_ok=True)
-    measured = params.measure(header, netlist, folder / "params", ROOT)
-    parameters = model.load_parameters(parameter_file(settings, measured, folder))
+    measured, parameters = measure(settings)
 
     # the model
     result = model.figures(parameters, tones_hz=transistors.TONES_HZ, amplitude=transistors.AMPLITUDE,
@@ -71,20 +94,19 @@ def run(settings):
         **{f"transistor_{name}": value for name, value in transistor.items() if name not in ("corner_khz", "ok_falls")},
         "ok_falls": transistor["ok_falls"],
         **result,
-        "vn_100k_nv": measured["vn_100k_nv"],
-        "trim_step_mv": measured["trim_step_mv"],
-        "opamp_supply_ua": measured["opamp_supply_ua"],
-        "bias_supply_ua": measured["bias_supply_ua"],
+        **opamp_figures(measured),
     }
-    for name in CONFIGS:
-        for key in ("ugf_mhz", "gb_mhz", "beta", "sr_v_us"):
-            figures[f"{key}_{name}"] = measured["configs"][name][key]
     return figures
 
 
-def main():
+def main(argv=()):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cascade", action="store_true",
+                        help="the fourth-order cascade's model instead of the second order and its transistor run")
+    args = parser.parse_args(argv)
     try:
-        figures = run(environment())
+        settings = environment()
+        figures = run_cascade(settings) if args.cascade else run(settings)
     except (BenchError, model.ModelError, params.ParameterError, transistors.ToneError,
             tones.MeasureError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -95,4 +117,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -12,6 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from filter import cascade as filter4  # noqa: E402
 from filter import coefficients  # noqa: E402
 from measure import sfdr as sfdr_measure  # noqa: E402
 from measure import tones  # noqa: E402
@@ -172,8 +173,12 @@ class Biquad:
         self.clock_hz = clock_hz
         self.phase_s = PHASE_S if phase_s is None else phase_s
 
-    def run(self, vin, noise=None):
-        """vout in phase 2 of each period for vin sampled at the end of phase 2 (both about vref)."""
+    def run(self, vin, noise=None, levels=None):
+        """vout in phase 2 of each period for vin sampled at the end of phase 2 (both about vref).
+
+        levels, if given, receives the outputs of OA1 and OA2 at the end of each phase, one row a
+        period with phase 2 first.
+        """
         c, error = self.c, self.error
         oa1, oa2 = self.oa1, self.oa2
         count = len(vin)
@@ -191,6 +196,7 @@ class Biquad:
         q_ca = q_cb = 0.0
         vn1 = vn2 = 0.0
         vout = np.empty(count)
+        held1, held2 = np.empty((count, 2)), np.empty((count, 2))
         for k in range(count):
             # phase 2: OA2 holds on CB and drives cfb, OA1 takes the cin and cfb charge
             node = q_cb + (total2_hold - c["cb"]) * vn2
@@ -198,7 +204,7 @@ class Biquad:
             v2 = settle(v2, final, self.phase_s, oa2.holding)
             vn2 = (node + c["cb"] * v2) / total2_hold
             q_cb = c["cb"] * (vn2 - v2)
-            vout[k] = v2
+            vout[k] = held2[k, 0] = v2
 
             node = q_ca + (total1_hold - c["ca"]) * vn1 + kicks["cin"][k] + kicks["cfb"][k]
             driven = (c["cin"] * (vin[k] + cubic(error["cin"], vin[k]))
@@ -207,7 +213,7 @@ class Biquad:
             v1 = settle(v1, final, self.phase_s, oa1.integrating)
             vn1 = (node + c["ca"] * v1 + driven) / total1_int
             q_ca = c["ca"] * (vn1 - v1)
-            sampled_v1 = v1
+            sampled_v1 = held1[k, 0] = v1
 
             # phase 1: OA1 holds on CA, OA2 takes the ccp charge with cdamp across CB
             node = q_ca + (total1_hold - c["ca"]) * vn1
@@ -215,6 +221,7 @@ class Biquad:
             v1 = settle(v1, final, self.phase_s, oa1.holding)
             vn1 = (node + c["ca"] * v1) / total1_hold
             q_ca = c["ca"] * (vn1 - v1)
+            held1[k, 1] = v1
 
             sampled = c["ccp"] * (sampled_v1 + cubic(error["ccp"], sampled_v1))
             node = q_cb + (total2_hold - c["cb"]) * vn2 - sampled + kicks["ccp"][k] + kicks["cdamp"][k]
@@ -223,6 +230,9 @@ class Biquad:
             v2 = settle(v2, final, self.phase_s, oa2.integrating)
             vn2 = (node + fb2 * v2 + cubic(damping, v2)) / total2_int
             q_cb = c["cb"] * (vn2 - v2)
+            held2[k, 1] = v2
+        if levels is not None:
+            levels["oa1"], levels["oa2"] = held1, held2
         return vout
 
     def source_sigma(self):
@@ -524,15 +534,387 @@ def figures(parameters, tones_hz=(100e3, 400e3, 500e3, 600e3), amplitude=0.03, r
     }
 
 
+# fourth-order cascade
+
+# opamp_pm measures every loop with 25 fF of wire on the output and OA2 with the 1 pF next stage
+OUTPUT_WIRE_F = 25e-15
+NEXT_STAGE_F = 1e-12
+STOPBAND_HZ = filter4.STOP_HZ
+CASCADE_AMPLITUDE = 0.03
+# single tones on a 5 kHz grid, 2000 samples a record, with the corner tones 10 kHz apart
+CASCADE_RESOLUTION_HZ = 5e3
+CASCADE_CORNER_STEP = 2
+# a missing tone is one 100 dB under its input, so that 2.5 MHz (52 dB down) still counts
+CASCADE_FLOOR = 1e-5
+# largest |model / product - 1| of an ideal cascade's tones, about 0.01 dB or 0.06 deg
+PRODUCT_TOLERANCE = 1e-3
+COMPARE_TONES_HZ = (PASSBAND_HZ, 400e3, 500e3, STOPBAND_HZ)
+IDEAL_GAIN = 1e12
+IDEAL_UGF_HZ = 1e15
+IDEAL_SLEW_V_S = 1e15
+LOOPS = ("oa1_int", "oa1_hold", "oa2_int", "oa2_hold")
+
+
+class Cascade:
+    """Sections in signal order, each one a Biquad.
+
+    A section samples its input at the end of phase 2, and the output before it moves in phase 1
+    and holds in phase 2, so the input sequence of a section is exactly the vout sequence of the
+    one before it.
+    """
+
+    def __init__(self, sections, names=None):
+        self.sections = list(sections)
+        if not self.sections:
+            raise ModelError("a cascade needs at least one section")
+        self.names = list(names or (f"section{k}" for k in range(1, len(self.sections) + 1)))
+        if len(self.names) != len(self.sections):
+            raise ModelError(f"{len(self.names)} names for {len(self.sections)} sections")
+        clocks = {section.clock_hz for section in self.sections}
+        if len(clocks) != 1:
+            raise ModelError("the sections of a cascade must share one clock")
+        self.clock_hz = clocks.pop()
+
+    def run(self, vin, noise=None, levels=None):
+        """Output of the last section; levels receives oa1, oa2, ... in signal order, as Biquad.run does."""
+        noise = noise or [None] * len(self.sections)
+        if len(noise) != len(self.sections):
+            raise ModelError(f"noise records for {len(noise)} of {len(self.sections)} sections")
+        signal = np.asarray(vin, dtype=float)
+        for index, (section, kicks) in enumerate(zip(self.sections, noise)):
+            found = {} if levels is not None else None
+            signal = section.run(signal, kicks, found)
+            if levels is not None:
+                levels[f"oa{2 * index + 1}"], levels[f"oa{2 * index + 2}"] = found["oa1"], found["oa2"]
+        return signal
+
+    def noise_record(self, count, rng):
+        return [section.noise_record(count, rng) for section in self.sections]
+
+    def noise(self, band_hz=BAND_HZ, count=4096, kick=1e-4):
+        """In-band output noise of every source of every section and in all (Vrms)."""
+        quiet = self.run(np.zeros(count))
+        result = {}
+        for index, (name, section) in enumerate(zip(self.names, self.sections)):
+            sigma = section.source_sigma()
+            for source in SOURCES:
+                size = kick * section.c.get(source, 1.0)
+                impulse = np.zeros(count)
+                impulse[0] = size
+                kicks = [None] * len(self.sections)
+                kicks[index] = {source: impulse}
+                spectrum = np.fft.rfft((self.run(np.zeros(count), kicks) - quiet) / size)
+                result[f"{name}_{source}"] = folded_noise(sigma[source], spectrum, self.clock_hz, band_hz)
+        result["total"] = math.sqrt(sum(value**2 for value in result.values()))
+        return result
+
+
+def cascade_units(netlists=None):
+    """Unit sets of the sections in signal order, from their netlists."""
+    try:
+        return filter4.sections_in_netlists(netlists)
+    except (OSError, ValueError) as error:
+        raise ModelError(str(error)) from None
+
+
+def output_load(units, name, next_stage_f=0.0, unit_f=UNIT_F):
+    """Capacitance on an op-amp's output in one loop (F).
+
+    It holds the feedback capacitor in series with the rest of the virtual ground, the branch the
+    output charges in that phase (ccp from OA1 in phase 2, cfb from OA2 in phase 2), the wire and
+    whatever the next stage hangs on the output.
+    """
+    feedback, total = loop_capacitance(units, name)
+    charged = {"oa1_int": units["ccp"], "oa1_hold": 0, "oa2_int": 0, "oa2_hold": units["cfb"]}[name]
+    return (feedback * (total - feedback) / total + charged) * unit_f + OUTPUT_WIRE_F + next_stage_f
+
+
+def loaded_ugf(config, factor, measured_factor, load_f, measured_load_f):
+    """Loop unity-gain frequency at another capacitive feedback factor and output load (Hz).
+
+    The loop is taken as beta GB / (s (1 + s / p2)) with the output pole p2 inversely proportional
+    to the load. We ascribe the whole shortfall of the measured ugf under beta GB to p2, and leave
+    out the op-amp's own output capacitance, so a change of load moves the ugf a little more than
+    it would on the transistors.
+    """
+    gb = config["gb_mhz"] * 1e6
+    ugf = config["ugf_mhz"] * 1e6
+    excess = (measured_factor * gb / ugf) ** 2 - 1
+    if excess <= 0:
+        return ugf * factor / measured_factor
+    pole = ugf / math.sqrt(excess) * measured_load_f / load_f
+    ratio = factor * gb / pole
+    return pole * math.sqrt((math.sqrt(1 + 4 * ratio**2) - 1) / 2)
+
+
+def section_phases(parameters, units, next_stage_f):
+    """Phase of each loop of one section, with next_stage_f the load on OA2 in phase 1 and phase 2."""
+    measured = coefficients.MODES["500k"]["units"]
+    found = {}
+    for name in LOOPS:
+        config = parameters["configs"][name]
+        feedback, total = loop_capacitance(units, name)
+        feedback_measured, total_measured = loop_capacitance(measured, name)
+        factor, measured_factor = feedback / total, feedback_measured / total_measured
+        load = output_load(units, name, next_stage_f.get(name, 0.0))
+        measured_load = output_load(measured, name, NEXT_STAGE_F if name.startswith("oa2") else 0.0)
+        ugf = loaded_ugf(config, factor, measured_factor, load, measured_load)
+        # beta scales as in biquad_from, so the finite gain acts on each section as on the second order
+        found[name] = Phase(ugf, config["beta"] * factor / measured_factor, config["sr_v_us"] * 1e6)
+    return found
+
+
+def section_from(parameters, units, next_stage_f, offsets=(0.0, 0.0), settling=True, charge=True):
+    """One section of the cascade with the measured op-amps.
+
+    Without settling its op-amps settle at once, and without charge its branches move no switch
+    charge, so that only the measured A0 and the feedback factors remain.
+    """
+    level = np.array(parameters["a0"]["vout"]) - parameters["vref"]
+    gain = np.array(parameters["a0"]["a0"])
+    phases = section_phases(parameters, units, next_stage_f)
+    if not settling:
+        phases = {name: Phase(IDEAL_UGF_HZ, phase.beta, IDEAL_SLEW_V_S) for name, phase in phases.items()}
+    amplifiers = [Amplifier(level, gain, phases[f"{name}_int"], phases[f"{name}_hold"],
+                            parameters["vn_100k_nv"] * 1e-9, offset)
+                  for name, offset in zip(("oa1", "oa2"), offsets)]
+    branches = ({name: parameters["branch_charge"][kind] for name, kind in BRANCH_KINDS.items()}
+                if charge else None)
+    return Biquad(*amplifiers, units=units, temperature_c=parameters["temp"], charge=branches)
+
+
+def next_stage_loads(sections):
+    """Load on each section's OA2 in phase 1 and phase 2 (F).
+
+    The high-Q section's input branch hangs on the low-Q output only in phase 2, when it samples
+    it, and the last section drives the 1 pF next stage in both phases.
+    """
+    loads = []
+    for index in range(len(sections)):
+        if index + 1 < len(sections):
+            loads.append({"oa2_int": 0.0, "oa2_hold": sections[index + 1]["cin"] * UNIT_F})
+        else:
+            loads.append({"oa2_int": NEXT_STAGE_F, "oa2_hold": NEXT_STAGE_F})
+    return loads
+
+
+def cascade_from(parameters, sections=None, offsets=None, settling=True, charge=True, names=filter4.ORDER):
+    """The cascade of the unit sets (the section netlists by default) with the measured op-amps."""
+    sections = tuple(sections or cascade_units())
+    offsets = offsets or [(0.0, 0.0)] * len(sections)
+    built = [section_from(parameters, units, load, pair, settling, charge)
+             for units, load, pair in zip(sections, next_stage_loads(sections), offsets)]
+    return Cascade(built, names)
+
+
+def ideal_section(units, gain=IDEAL_GAIN):
+    """A section with op-amps of constant gain that settle at once, no parasitic capacitance and no switch charge."""
+    level = np.array([-1.0, 1.0])
+
+    def phase(name):
+        feedback, total = loop_capacitance(units, name)
+        return Phase(IDEAL_UGF_HZ, feedback / total, IDEAL_SLEW_V_S)
+
+    amplifiers = [Amplifier(level, np.array([gain, gain]), phase(f"{name}_int"), phase(f"{name}_hold"))
+                  for name in ("oa1", "oa2")]
+    return Biquad(*amplifiers, units=units)
+
+
+def ideal_cascade(sections, gain=IDEAL_GAIN, names=filter4.ORDER):
+    return Cascade([ideal_section(units, gain) for units in sections], names)
+
+
+def tone_response(model, tone_hz, amplitude=CASCADE_AMPLITUDE, resolution_hz=CASCADE_RESOLUTION_HZ,
+                  settle_periods=180, levels=None):
+    """Complex gain of one tone: the output's phasor over the input's on the same samples.
+
+    levels, if given, receives the op-amp outputs of the record after the settling periods."""
+    count = round(model.clock_hz / resolution_hz)
+    cycles = tone_hz / resolution_hz
+    if abs(cycles - round(cycles)) > 1e-9 or not 0 < round(cycles) < count / 2:
+        raise ModelError(f"{tone_hz:g} Hz is not a bin of a {count}-sample record at {model.clock_hz:g} Hz")
+    index = np.arange(settle_periods + count)
+    vin = amplitude * np.sin(2 * np.pi * tone_hz / model.clock_hz * index)
+    out = model.run(vin, None, levels)[settle_periods:]
+    if levels is not None:
+        levels.update({name: values[settle_periods:] for name, values in levels.items()})
+    phasor = np.exp(-2j * np.pi * round(cycles) * np.arange(count) / count)
+    ratio = np.dot(out, phasor) / np.dot(vin[settle_periods:], phasor)
+    if not abs(ratio) > CASCADE_FLOOR:
+        raise ModelError(f"the {tone_hz:g} Hz tone is missing from the output")
+    return complex(ratio)
+
+
+def product_mismatch(model, sections, tones_hz=(PASSBAND_HZ, 500e3, STOPBAND_HZ)):
+    """|model / product - 1| of each tone, with the product of the sections' H(z) from their unit sets."""
+    expected = filter4.cascade_of_units(tuple(sections), np.array(tones_hz), model.clock_hz)
+    return {tone: abs(tone_response(model, tone) / want - 1) for tone, want in zip(tones_hz, expected)}
+
+
+def check_product(model, sections, tolerance=PRODUCT_TOLERANCE):
+    """Fails unless an ideal cascade's tones follow the product of the sections' H(z).
+
+    A section that samples in the wrong phase keeps every magnitude but turns each tone by w T,
+    so the phase is compared as well."""
+    mismatch = product_mismatch(model, sections)
+    wrong = {tone: error for tone, error in mismatch.items() if not error <= tolerance}
+    if wrong:
+        listed = ", ".join(f"{tone / 1e3:g} kHz by {error:.3g}" for tone, error in wrong.items())
+        raise ModelError(f"the cascade departs from the product of its sections' H(z): {listed}")
+    return mismatch
+
+
+def tone_corner(gain, reference_db, start_hz, clock_hz, resolution_hz=CASCADE_RESOLUTION_HZ):
+    """-3 dB point from three tones on the grid that bracket it, starting about start_hz."""
+    step = CASCADE_CORNER_STEP * resolution_hz
+    threshold = reference_db - 10 * math.log10(2)
+    middle = round(start_hz / step) * step
+    for _ in range(round(clock_hz / step)):
+        near = (middle - step, middle, middle + step)
+        if near[0] <= PASSBAND_HZ or near[-1] >= clock_hz / 2:
+            break
+        if gain(near[-1]) > threshold:
+            middle += step
+        elif gain(near[0]) <= threshold:
+            middle -= step
+        else:
+            break
+    if not gain(near[0]) > threshold >= gain(near[-1]):
+        raise ModelError(f"no -3 dB point between {PASSBAND_HZ / 1e3:g} kHz and half the clock")
+    try:
+        return float(tones.corner({tone: gain(tone) for tone in near}, reference_db))
+    except tones.MeasureError as error:
+        raise ModelError(str(error)) from None
+
+
+def cascade_response(model, sections, tones_hz=COMPARE_TONES_HZ):
+    """Corner against the 50 kHz gain, tone gains (dB) and rejection of 2.5 MHz against 50 kHz."""
+    gains = {}
+
+    def gain(tone):
+        if tone not in gains:
+            gains[tone] = 20 * math.log10(abs(tone_response(model, tone)))
+        return gains[tone]
+
+    for tone in tones_hz:
+        gain(tone)
+    reference = gain(PASSBAND_HZ)
+    try:
+        start = filter4.corner_hz(tuple(sections), model.clock_hz)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+    corner = tone_corner(gain, reference, start, model.clock_hz)
+    return {"corner_khz": corner / 1e3, "gains_db": {tone: gains[tone] for tone in tones_hz},
+            "rejection_db": reference - gain(STOPBAND_HZ)}
+
+
+def peak_levels(model, sections, amplitude=FULL_SCALE_PEAK):
+    """Largest excursion of every op-amp output from vref (V) over full-scale tones at each one's ideal peak."""
+    grid = np.arange(1, round(model.clock_hz / 2 / CASCADE_RESOLUTION_HZ)) * CASCADE_RESOLUTION_HZ
+    frequencies = {PASSBAND_HZ}
+    for transfer in filter4.outputs(tuple(sections), grid, model.clock_hz):
+        frequencies.add(max(PASSBAND_HZ, float(grid[np.argmax(np.abs(transfer))])))
+    peaks = {}
+    for tone in sorted(frequencies):
+        levels = {}
+        tone_response(model, tone, amplitude, levels=levels)
+        for name, values in levels.items():
+            peaks[name] = max(peaks.get(name, 0.0), float(np.abs(values).max()))
+    return peaks
+
+
+def section_q(section, count=400, kick=1e-4):
+    """Pole Q of one section, from a second-order fit to its impulse response.
+
+    Only a section whose op-amps settle at once has exactly two states, so the fit holds for
+    ideal_section and for section_from without settling.
+    """
+    impulse = np.zeros(count)
+    impulse[0] = kick
+    response = section.run(impulse) - section.run(np.zeros(count))
+    # h[n] = -a1 h[n-1] - a2 h[n-2] once the input has gone
+    rows = np.column_stack([response[2:-1], response[1:-2]])
+    (a1, a2), *_ = np.linalg.lstsq(rows, -response[3:], rcond=None)
+    poles = np.roots([1.0, a1, a2])
+    if abs(poles[0].imag) < 1e-12:
+        raise ModelError("the section's poles are real, so it has no Q of its own")
+    s = np.log(poles[0]) * section.clock_hz
+    return float(abs(s) / (2 * abs(s.real)))
+
+
+def a0_comparison(parameters, sections=None):
+    """The cascade with the measured A0 alone against the ideal one.
+
+    Both settle at once and move no switch charge. The A0 build keeps the model's feedback factors,
+    so its finite gain acts as it does in the full model.
+    """
+    sections = tuple(sections or cascade_units())
+    ideal = ideal_cascade(sections)
+    finite = cascade_from(parameters, sections, settling=False, charge=False)
+    result = {}
+    for label, model in (("ideal", ideal), ("a0", finite)):
+        response = cascade_response(model, sections)
+        result[f"{label}_corner_khz"] = response["corner_khz"]
+        for tone in (400e3, 500e3):
+            result[f"{label}_gain_{int(tone / 1e3)}k_db"] = response["gains_db"][tone]
+        result[f"{label}_rejection_db"] = response["rejection_db"]
+        for name, section in zip(model.names, model.sections):
+            result[f"{label}_q_{name}"] = section_q(section)
+    result["a0_corner_shift_pct"] = (result["a0_corner_khz"] / result["ideal_corner_khz"] - 1) * 100
+    for name in ideal.names:
+        result[f"a0_q_{name}_shift_pct"] = (result[f"a0_q_{name}"] / result[f"ideal_q_{name}"] - 1) * 100
+    return result
+
+
+def cascade_figures(parameters, sections=None, record=None, noise=True):
+    """Every figure of the cascade model from one parameter set, after checking its ideal build."""
+    sections = tuple(sections or cascade_units())
+    check_product(ideal_cascade(sections), sections)
+    model = cascade_from(parameters, sections)
+    response = cascade_response(model, sections)
+    result = {"corner_khz": response["corner_khz"]}
+    result.update({f"gain_{int(tone / 1e3)}k_db": gain for tone, gain in response["gains_db"].items()
+                   if tone != STOPBAND_HZ})
+    result["rejection_db"] = response["rejection_db"]
+    if noise:
+        total = model.noise()["total"]
+        result["noise_uvrms"] = total * 1e6
+        result["dr_db"] = 20 * math.log10(FULL_SCALE_PEAK / math.sqrt(2) / total)
+        count = record or record_length(model, total)
+    else:
+        count = record or 65536
+    spurs = sfdr(model, count=count, noise=noise)
+    result.update({"sfdr_db": spurs["sfdr_db"], "h2_dbc": float(spurs["h2_dbc"]), "h3_dbc": float(spurs["h3_dbc"]),
+                   "sfdr_tone_khz": spurs["tone_hz"] / 1e3, "sfdr_record": count})
+    if noise:
+        result["sfdr_floor_db"] = spurs["floor_db"]
+    peaks = peak_levels(model, sections)
+    result.update({f"peak_{name}_v": value for name, value in peaks.items()})
+    result["peak_v"] = max(peaks.values())
+    result["a0_db"] = float(20 * np.log10(model.sections[0].oa1.gain_at(0.0)))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("parameters", help="JSON parameter file written by the model bench")
     parser.add_argument("--record", type=int, help="samples of the SFDR record (default: enough for a 90 dB floor)")
     parser.add_argument("--mode", choices=list(coefficients.MODES),
                         help="only the corner and tone gains of this corner mode, with its unit set")
+    parser.add_argument("--cascade", action="store_true",
+                        help="the fourth-order cascade of the section netlists, and its measured A0 against ideal")
     args = parser.parse_args(argv)
+    if args.cascade and args.mode:
+        parser.error("--cascade and --mode exclude each other")
     try:
         parameters = load_parameters(args.parameters)
+        if args.cascade:
+            sections = cascade_units()
+            result = {**cascade_figures(parameters, sections, record=args.record),
+                      **a0_comparison(parameters, sections)}
+            for name, value in result.items():
+                print(f"{name} = {value:.4f}")
+            return 0
         if args.mode:
             units = mode_units(args.mode)
             ideal_hz = coefficients.corner_hz(*coefficients.coefficients_of(units))

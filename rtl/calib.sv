@@ -1,21 +1,31 @@
-// Start-up offset calibration of the two filter op-amps, and the corner select of the capacitor banks.
-// After reset leaves through two flip-flops on ck, the logic waits 30 cycles for the bias and op-amps,
-// then runs one successive-approximation search for both trim codes at once, MSB first. Each decision
-// is 2 cycles of auto-zero (zero high) and 14 cycles of open loop, and the sign read at the last edge
-// keeps or clears the trial bit. A last 2-cycle zero step empties the integrating capacitors, then run
-// rises and the bank lines take the mode on bw (01 for 250 kHz, 10 for 1 MHz, 00 and 11 for 500 kHz).
+// Start-up offset calibration of the N filter op-amps (2 in the second-order filter, 4 in the cascade),
+// and the corner select of the capacitor banks. After reset leaves through two flip-flops on ck, the logic
+// waits 30 cycles for the bias and op-amps, then runs one successive-approximation search for all N trim
+// codes at once, MSB first, each on its own sign. Each decision is 2 cycles of auto-zero (zero high) and
+// 14 cycles of open loop, and the sign read at the last edge keeps or clears the trial bit. A last 2-cycle
+// zero step empties the integrating capacitors, then run rises and the bank lines take the mode on bw
+// (01 for 250 kHz, 10 for 1 MHz, 00 and 11 for 500 kHz).
 
 `timescale 1ns / 1ps
 
-module calib (
+// The third and fourth op-amp ports exist in every build because a parameter cannot remove a port, and
+// the N = 2 build must keep the scalar names that its constraints use. With N = 2, sign3 and sign4 are
+// ignored and trim3 and trim4 are tied to mid-scale.
+module calib #(
+    parameter int N = 2
+) (
     input  logic       clk,
     input  logic       en,
     input  logic       ok,
     input  logic       sign1,
     input  logic       sign2,
+    input  logic       sign3,
+    input  logic       sign4,
     input  logic [1:0] bw,
     output logic [5:0] trim1,
     output logic [5:0] trim2,
+    output logic [5:0] trim3,
+    output logic [5:0] trim4,
     output logic       cal,
     output logic       zero,
     output logic       run,
@@ -31,6 +41,25 @@ module calib (
     localparam logic [5:0] MID_CODE = 6'd32;
 
     typedef enum logic [1:0] {WAIT, DECIDE, FINAL, RUN} state_t;
+
+    // Op-amp lanes
+    logic [N-1:0]      sign;
+    logic [N-1:0][5:0] code;
+
+    assign trim1 = code[0];
+    assign trim2 = code[1];
+
+    if (N == 4) begin : four
+        assign sign  = {sign4, sign3, sign2, sign1};
+        assign trim3 = code[2];
+        assign trim4 = code[3];
+    end else if (N == 2) begin : two
+        assign sign  = {sign2, sign1};
+        assign trim3 = MID_CODE;
+        assign trim4 = MID_CODE;
+    end else begin : unsupported
+        $error("calib supports N = 2 or 4 only");
+    end
 
     // Reset synchroniser
     // Both flip-flops clear at once while en or ok is low, so a short en glitch restarts the search.
@@ -69,8 +98,7 @@ module calib (
             state <= WAIT;
             count <= '0;
             trial <= 6'b100000;
-            trim1 <= MID_CODE;
-            trim2 <= MID_CODE;
+            code  <= {N{MID_CODE}};
             cal   <= 1'b0;
             zero  <= 1'b0;
             run   <= 1'b0;
@@ -96,8 +124,8 @@ module calib (
 
                     if (count == DECISION_CYCLES - 1) begin
                         // keep the trial bit where the output rose, set the next one
-                        trim1 <= (sign1 ? trim1 : trim1 & ~trial) | (trial >> 1);
-                        trim2 <= (sign2 ? trim2 : trim2 & ~trial) | (trial >> 1);
+                        for (int op = 0; op < N; op++)
+                            code[op] <= (sign[op] ? code[op] : code[op] & ~trial) | (trial >> 1);
                         trial <= trial >> 1;
                         count <= '0;
                         zero  <= 1'b1;

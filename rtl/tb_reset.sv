@@ -1,20 +1,22 @@
-// Reset test of calib: power-up with en already high and every register unknown
+// Reset test of calib: power-up with en already high and every register unknown (-P tb_reset.N=4 for the cascade)
 
 `timescale 1ns / 1ps
 
-module tb_reset;
+module tb_reset #(
+    parameter int N = 2
+);
 
     logic clk = 1'b0;
     logic en = 1'b1;
     logic ok = 1'bx;
-    logic sign1, sign2;
+    logic sign1, sign2, sign3, sign4;
     logic [1:0] bw = 2'bxx;
-    logic [5:0] trim1, trim2;
+    logic [5:0] trim1, trim2, trim3, trim4;
     logic cal, zero, run, done;
     logic sel250, sel1m, selnot500;
 
-    logic [18:0] outputs;
-    assign outputs = {trim1, trim2, cal, zero, run, done, sel250, sel1m, selnot500};
+    logic [30:0] outputs;
+    assign outputs = {trim1, trim2, trim3, trim4, cal, zero, run, done, sel250, sel1m, selnot500};
 
     int unknowns = 0;
     bit checking = 1'b0;
@@ -22,12 +24,14 @@ module tb_reset;
 
     always #50 clk = ~clk;
 
-    calib dut (.*);
+    calib #(.N(N)) dut (.*);
 
-    // small offsets of opposite sign, a half unit above each code
+    // small offsets of both signs, a half unit above each code
     always_comb begin
         sign1 = (2.3 - ($itor(trim1) - 32.0) - 0.5) > 0.0;
         sign2 = (-4.6 - ($itor(trim2) - 32.0) - 0.5) > 0.0;
+        sign3 = (7.1 - ($itor(trim3) - 32.0) - 0.5) > 0.0;
+        sign4 = (-0.8 - ($itor(trim4) - 32.0) - 0.5) > 0.0;
     end
 
     // every output bit that is unknown at either clock edge counts once

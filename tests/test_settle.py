@@ -26,22 +26,40 @@ def enable_run(start=14e-6, tau=0.5e-6, step=-0.1, vos1=0.3e-3, vos2=-0.6e-3, st
 def test_known_settling_time():
     # 1% of the step is reached 4.6 tau after the output starts to move
     data = enable_run(start=14e-6, tau=0.5e-6)
-    result, _, _ = settle.figures(data, 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    result, _ = settle.figures(data, 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
     assert result == pytest.approx(13e-6 + 4.61 * 0.5e-6, abs=0.11e-6)
 
 
 def test_slower_settling_is_longer():
-    fast, _, _ = settle.figures(enable_run(tau=0.3e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
-    slow, _, _ = settle.figures(enable_run(tau=0.6e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    fast, _ = settle.figures(enable_run(tau=0.3e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    slow, _ = settle.figures(enable_run(tau=0.6e-6), 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
     assert slow - fast == pytest.approx(4.61 * 0.3e-6, abs=0.11e-6)
 
 
 @pytest.mark.parametrize("vos1, vos2", [(0.3e-3, -1.5e-3), (-1.5e-3, 0.3e-3)])
 def test_offsets_in_both_orders(vos1, vos2):
     data = enable_run(vos1=vos1, vos2=vos2)
-    _, got1, got2 = settle.figures(data, 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
+    _, (got1, got2) = settle.figures(data, 1e-6, -0.1, 50e-9, 100e-9, 3e-6)
     assert got1 == pytest.approx(vos1, abs=20e-6)
     assert got2 == pytest.approx(vos2, abs=20e-6)
+
+
+@pytest.mark.parametrize("order", [(0.2e-3, -0.9e-3, 0.5e-3, -0.1e-3), (-0.1e-3, 0.5e-3, -0.9e-3, 0.2e-3)])
+def test_four_offsets_in_both_orders(order):
+    data = enable_run(step=0.1, vos1=order[0], vos2=order[1])
+    extra = [VREF + order[2] + 0 * data[:, 0], VREF + order[3] + 0 * data[:, 0]]
+    data = np.column_stack([data, *extra])
+    _, found = settle.figures(data, 1e-6, 0.1, 50e-9, 100e-9, 3e-6, ops=4)
+    assert found == pytest.approx(list(order), abs=20e-6)
+
+
+def test_four_op_amps_need_seven_columns(tmp_path):
+    path = tmp_path / "enable.txt"
+    np.savetxt(path, enable_run())
+    result = subprocess.run([sys.executable, str(ROOT / "measure" / "settle.py"), str(path), "--ops", "4"],
+                            capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "columns" in result.stderr
 
 
 def test_wrong_sign_step_fails():

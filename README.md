@@ -8,6 +8,9 @@ search trims both offsets below 1 mV at start-up, with no comparator. It runs fr
 -40 to 85 C, with a reference (vref, 0.55 to 0.7 V) and the clock supplied from outside. Full scale is
 0.5 V peak-to-peak around vref. The output is inverting (DC gain -1 about vref). A two-bit input bw
 moves the corner to 250 kHz or 1 MHz at the same clock, and bw tied low gives the 500 kHz filter.
+A second top, filter4, cascades two such sections with their own unit sets into a fourth-order
+Butterworth low-pass at 500 kHz, with about 52 dB of rejection at 2.5 MHz against 26 dB for the
+second order, four op-amps and one search that trims them all.
 
 ```
             vref
@@ -241,6 +244,45 @@ phase, and the corner came out 3.7% high at tt with 1.31 dB too little attenuati
 switches' resistance was the larger part. With the groups on switches of their own the corner is
 1020.6 kHz at tt. What remains comes from the base branches' switches, which the 500 kHz mode
 shares, and from the op-amps' settling (see Corner modes under Verification).
+
+### Fourth-order cascade
+
+filter4 is a second top (`cells/filter4.spice`) built from the same leaf cells: two Fleischer-Laker
+sections in cascade, four op-amps, one bias cell with four outputs of each kind (`bias4` in
+`cells/bias.spice`), one clock generator and one search that trims the four op-amps in parallel. It
+runs at 500 kHz only, so its sections carry no banks. Each section is the second order's core
+without the banks, with its own unit set, and `filter/sections.py` types both section files out
+from the sets in `filter/cascade.py`. The high-Q section samples the low-Q section's output at the
+end of phase 2, and that output moves in phase 1 and holds in phase 2, so the cascade's transfer is
+the product of the two sections' H(z).
+
+`filter/cascade.py` solves the two sections together in z. On the unit circle each section's
+|D|^2 is a quadratic in u = 1 - cos(wT), so the cascade's is a quartic, and the cascade is maximally
+flat when its terms in u, u^2 and u^3 vanish. With the -3 dB point at 500.0 kHz this gives K4 K5 =
+0.1306 and K6 = 0.7809 for the low-Q section (Q near 0.54 in the analog prototype) and 0.1105 and
+0.2736 for the high-Q one (near 1.31), with 52.4 dB of rejection at 2.5 MHz and 0.68 dB of droop at
+400 kHz. The low-Q section comes first, so the high-Q section's peaking meets a signal that is
+already rolled off. Each section has cin = cfb, so each inverts at DC and the cascade passes DC at
++1. The search keeps the sets whose ideal corner lies within 0.5% of 500 kHz, whose gain at 50 kHz
+lies within 0.05 dB, whose rejection at 2.5 MHz is at least 52 dB and whose op-amp outputs all stay
+within vref +- 0.3 V for a full-scale input at any frequency, and ranks them by units.
+
+| Section | K4 K5, K6 | cin = cfb | CA | ccp | CB | cdamp | Peak of its two outputs at full scale |
+|---|---|---|---|---|---|---|---|
+| low Q, first | 0.1306, 0.7809 | 2 | 13 | 11 | 13 | 10 | 0.227 V, 0.250 V |
+| high Q, second | 0.1105, 0.2736 | 2 | 10 | 6 | 11 | 3 | 0.168 V, 0.252 V |
+
+The pair's ideal corner is 500.48 kHz, with +0.004 dB at 50 kHz and 52.51 dB of rejection at
+2.5 MHz. The two sets of 81 units that the search ranks first put the corner at 498.77 kHz, and the
+op-amps' finite gain lowers every corner by about half a percent, so we took the 85-unit pair.
+The model with the measured A0 (57 dB at vref) instead of ideal op-amps gives a high-Q section's Q
+0.64% lower and a corner 0.53% lower, with 0.14 dB more loss at 500 kHz and the same rejection
+(`python3 model/filter.py PARAMS --cascade`, on the tt parameters of the datasheet).
+
+The calibration logic is the same module with its op-amp count as a parameter (`calib #(.N(4))`
+in `rtl/calib4.sv`), so the sequence and its timing are unchanged and done rises at the same edge.
+The bias cell's trim converter drives four mirror units on its gate node instead of two, which
+takes its loop's phase margin from 69.4 to 64.8 degrees at fast.
 
 ### Clock generator
 

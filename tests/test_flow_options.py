@@ -30,7 +30,7 @@ def test_nickname_matches_the_config(ops):
 def test_four_op_amps_have_their_own_design():
     config, nickname, folder = run.DESIGNS[run.parse_args(["--ops", "4"]).ops]
     assert (config_value(config, "DESIGN_NAME"), nickname, folder) == ("calib4", "calib4", "flow4")
-    sdc = (config.parent / config_value(config, "SDC_FILE").replace("$(FLOW_CONFIG_DIR)", "")).read_text()
+    sdc = (config.parent / config_value(config, "SDC_FILE").replace("$(FLOW_CONFIG4_DIR)", "")).read_text()
     assert re.search(r"get_ports \{sign1 sign2 sign3 sign4\}", sdc)
 
 

@@ -344,6 +344,138 @@ follows fclk.
 
    Corner of each mode against the clock, from its capacitor set with ideal op-amps.
 
+Fourth-order cascade (filter4)
+------------------------------
+
+filter4 is a fourth-order Butterworth low-pass with its -3 dB corner at 500 kHz, built from the same
+cells as the second order. Two sections follow each other, the low-Q section first, each with its
+own two op-amps, and one bias cell, one clock generator and one calibration search serve all four
+op-amps. Each section inverts, so filter4 passes DC at +1. It has no corner modes. The top is the
+filter4 subcircuit in cells/filter4.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - vin
+     - in
+     - signal input, full scale vref +- 0.25 V, sampled during phase 2 (clk low)
+   * - vout
+     - out
+     - filtered output, non-inverting, valid during phase 2, drives the next stage's 1 pF
+   * - vref, clk, en, done, vdd, vss
+     - 
+     - as for the second order
+
+The unit sets are solved together in z for a maximally flat cascade (filter/cascade.py). With
+ideal op-amps they give a corner of 500.48 kHz, 0.68 dB of droop at 400 kHz and 52.51 dB of
+rejection at 2.5 MHz. For a full-scale input at any frequency the op-amp outputs peak at 0.227,
+0.250, 0.168 and 0.252 V from vref, inside the 0.3 V that each section is scaled for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Section
+     - cin = cfb
+     - CA
+     - ccp
+     - CB
+     - cdamp
+   * - low Q, first
+     - 2
+     - 13
+     - 11
+     - 13
+     - 10
+   * - high Q, second
+     - 2
+     - 10
+     - 6
+     - 11
+     - 3
+
+The tones and the swing are from the core of both sections with mid-scale trim on nominal devices
+(filter4_tones), the offsets, settling and power from the whole of filter4 with the logic and two
+fixed-seed mismatch samples (filter4_enable), all with the op-amps extracted, from ``make cascade``
+on the revision that the README names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Rejection of 2.5 MHz against 50 kHz
+     - 51.71
+     - 50.85
+     - 52.05
+     - dB
+   * - -3 dB corner
+     - 499.11
+     - 501.46
+     - 498.95
+     - kHz
+   * - Gain at 50 kHz
+     - -0.044
+     - -0.049
+     - -0.040
+     - dB
+   * - Gain at 400 kHz
+     - -0.69
+     - -0.65
+     - -0.68
+     - dB
+   * - Offset after calibration, worst of four op-amps and two samples
+     - 0.263
+     - 0.251
+     - 0.288
+     - mV
+   * - Enable to output settled within 1%
+     - 15.65
+     - 16.45
+     - 15.65
+     - us
+   * - Power, transistors, two samples
+     - 1.57, 1.66
+     - 0.96, 1.05
+     - 2.37, 2.48
+     - mW
+   * - Phase margin, worst of 13 loops
+     - 70.7
+     - 72.7
+     - 64.8
+     - deg
+   * - Output noise to 500 kHz, frozen-phase .noise, phase 1 and 2
+     - 17.5, 14.2
+     - 15.0, 11.7
+     - 27.4, 24.3
+     - uVrms
+   * - SFDR, tone near 100 kHz at -6 dBFS, core
+     - 76.4
+     - 70.7
+     - 82.8
+     - dB
+   * - Corner of the model with the measured op-amp parameters
+     - 498.14
+     - 498.37
+     - 497.90
+     - kHz
+
+The power limit of 2.2 mW holds at 1.2 V and 27 C. The routed four-op-amp logic adds 27.0 uW at the
+kit's typical Liberty, so filter4 draws at most 1.69 mW there, about twice the second order's
+0.82 mW. The transistors give 0.5 to 1.7 dB less rejection than the capacitor set, least at slow,
+where the model with the measured op-amp parameters keeps 52.5 dB, because the model leaves out the
+switches' resistance.
+
+.. figure:: cascade.png
+
+   filter4's response against the second order's, each with ideal op-amps, and the tone gains of
+   filter_tones and filter4_tones at tt (extracted).
+
 Model
 -----
 

@@ -5,8 +5,7 @@ Before design work the plan was read against the requirements alone, by working 
 it by hand, and a second such reading added the cases R1 to R5. A third reading, of the first landing
 and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs.
 A fourth reading, of the drawn op-amp and model landing with held-out runs and of the plan beyond the
-specification, added the cases 20 to 30, of which 28 belongs to the fourth-order cascade and is not
-in this table yet. A fifth reading, of the bottom-plate landing and
+specification, added the cases 20 to 30, of which 28 belongs to the fourth-order cascade. A fifth reading, of the bottom-plate landing and
 of the plan for the cost of proof, added the cases 31 to 36. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
 quoted in the state column that say extracted are from the last CI run named in the README, with the
@@ -287,6 +286,20 @@ that the row names.
        cubic in the signal.
      - the model bench at every corner; tests of the model with zero, linear and quadratic charge
      - built: q(v) at tt, slow and fast in the model bench; model corner within 0.35 to 0.8% of the transistors; SFDR agreement open at fast (row 20)
+   * - 28
+     - A0 is 9 dB under its budget (57 dB at vref against the 66 dB budgeted). The model carries it
+       (-0.4% of corner in the second order), and in the fourth-order cascade it lowers the high-Q
+       section's Q by about 0.5%.
+     - minor
+     - The model shows the cascade's response with the measured A0 against its ideal before the
+       units are chosen, and the unit set is taken so that the ideal corner sits a little above
+       500 kHz (500.48 kHz) rather than under it.
+     - the a0_* figures of the model4 bench in make cascade (cascade/filter4.toml), and
+       filter4_corner on the transistors in CI
+     - met: with the measured A0 the high-Q section's Q falls 0.66% and the corner 0.55% at tt
+       (0.55 and 0.46% at slow, 0.70 and 0.59% at fast), with 0.14 dB more loss at 500 kHz; the
+       transistors give 499.11, 501.46 and 498.95 kHz, and the model with every measured parameter
+       lies within 0.19 to 0.62% of them
    * - 29
      - At ss transistors with bcs passives and -40 C, one of 10 mismatch samples gave 54.9 degrees
        (55.4 on nominal devices), under the limit.
@@ -342,8 +355,9 @@ that the row names.
      - major
      - In CI filter4 runs its tones on the core at three corners and its calibration with the logic
        at tt, and the rest is a make target whose results the README records.
-     - the filter4 configuration, when the cascade is built
-     - open: the cascade is not built yet
+     - signoff/filter4.toml in CI and cascade/filter4.toml (make cascade)
+     - built as planned; filter4's CI share is over its 35 core-minutes (see the ci-budget item on
+       the pending list and the run table in the README)
    * - 35
      - On the core, ok drives nothing, so a supply monitor that drops under ripple would pass
        unseen.

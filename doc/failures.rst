@@ -40,6 +40,15 @@ since both of their nodes sit at vref, which gives 31.1 and 29.1 dB at tt and fa
 ``signoff sim`` runs of filter_psrr. What remains of the loss comes from the 1 MHz groups' switches on
 n1 and n2, which are clocked and keep both devices.
 
+Fourth-order cascade
+--------------------
+
+The first filter4 tone run listed the two section files as cells of signoff/filter4.toml. signoff
+netlists a listed cell from its schematic with every cell inside it, so both sections came with the
+op-amp's schematic in place of its extraction, and the run stopped on an unknown bias4, which no
+listed cell named. The section files are now included by the decks as cells/filter.spice is, and
+bias4 is listed as a cell over cells/bias.spice, so the op-amps enter from their merged extraction.
+
 Op-amp
 ------
 

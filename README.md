@@ -149,6 +149,47 @@ a phase, so the corner hardly moves, and the figure that moves is the noise. Eac
 noise grows with the bandwidth of its loop, so the dynamic range falls by 2.9 dB. The fault still
 fails phase_margin in CI.
 
+### filter4
+
+filter4's rows are in `signoff/filter4.toml`, which CI runs whole, and in `cascade/filter4.toml`,
+which `make cascade` runs with them. The tones come from the core of both sections with the trim
+codes at mid-scale on nominal devices (filter4_tones), and the offsets, the settling and the power
+from the whole of filter4 with the co-simulated logic and two fixed-seed mismatch samples
+(filter4_enable). The op-amps are the merged extraction in every bench, as above. The figures
+below are from `make cascade` on 8a557cf, whose circuit, benches and settings are those of the CI
+run named in Cost of proof, except the clock rows, which come from `signoff sim` of clockgen_check4
+at each corner on the same revision. The SFDR, the model's figures and the slow and fast columns
+of the calibration rows come from `make cascade` alone, which ended with `SIGNOFF PASS` (18 rows,
+the goal filter4_model_agreement at 0.62% and the planted fault third_trim).
+
+| Row (own rows) | Limit | tt | slow | fast | Status |
+|---|---|---|---|---|---|
+| Rejection of 2.5 MHz against 50 kHz, core (dB) | at least 50 | 51.71 | 50.85 | 52.05 | met (52.51 with ideal op-amps) |
+| -3 dB corner from tones, core (kHz) | 475 to 525 | 499.11 | 501.46 | 498.95 | met |
+| Passband gain at 50 kHz, core (dB) | -0.3 to 0.3 | -0.044 | -0.049 | -0.040 | met |
+| Largest op-amp output excursion in the tone run, 240 mV peak input (V) | at most 0.3 | 0.096 | 0.095 | 0.099 | met |
+| Offset after calibration, two mismatch samples, four op-amps (mV) | at most 1 | 0.263 | 0.251 | 0.288 | met (slow and fast from make cascade) |
+| Enable to output settled within 1% (us) | at most 20 | 15.65 | 16.45 | 15.65 | met (slow and fast from make cascade) |
+| Power at 1.2 V, 27 C, whole filter4, transistors (mW) | at most 2.2 | 1.566, 1.664 | 0.964, 1.052 | 2.373, 2.485 | met at tt; slow and fast printed |
+| Phase margin, four op-amps in each phase and calibration, and the trim converter loop (deg) | at least 55 | 70.7 | 72.7 | 64.8 | met, extracted (worst of 13 loops) |
+| Advance of the advanced phases, filter4 loads (ns) | 1 to 2 | 1.41 to 1.42 | 1.81 | 1.19 to 1.20 | met |
+| Non-overlap of the two phases, filter4 loads (ns) | 1 to 3 | 1.70 | 1.83 | 1.63 | met |
+| Output noise to 500 kHz, frozen-phase .noise estimate, phase 1 and 2 (uVrms) | none | 17.5, 14.2 | 15.0, 11.7 | 27.4, 24.3 | printed |
+| Falls of ok after its first rise, core tone run | 0 | 0 | 0 | 0 | met |
+| SFDR, tone near 100 kHz at -6 dBFS, core with mid-scale trim (dB) | at least 60 | 76.4 | 70.7 | 82.8 | met (second harmonic -76.4, -75.2, -82.8 dBc; third -91.1, -70.7, -92.0 dBc; make cascade) |
+| SFDR of the cascade model at -6 dBFS (dB) | none | 84.3 | 83.2 | 85.6 | printed (make cascade) |
+| Model corner against the transistors' (%) | at most 3 (goal) | 0.19 | 0.62 | 0.21 | met (model 498.14, 498.37, 497.90 kHz; make cascade) |
+| Logic bench failures, reset unknowns, four op-amps | 0 | 0, 0 | | | met (Icarus) |
+| Flow of the four-op-amp logic: setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.129, 0 | | | met (ORFS, slow and fast Liberty) |
+
+The two power figures at each corner are the two mismatch samples, whose bias currents differ by
+about 6%. The routed four-op-amp logic adds 27.0 uW at the kit's typical Liberty, so filter4 draws
+at most 1.69 mW at tt in all. Its rejection lies 0.5 to 1.7 dB under its capacitor set's 52.51 dB,
+least at slow, while the model with the measured op-amp parameters gives 52.5 dB at every corner.
+The model has no switch resistance, and the 1 MHz mode of the second order, where the settling is
+shortest, shows the same kind of gap. The planted fault `tests/faults/third_trim.patch`, in which
+the search never sets the third op-amp's code, fails logic4_bench with 3806 failures.
+
 ## Getting started
 
 The project needs the tools of the `chip` machine image: ngspice 45, Icarus Verilog 13, Magic,
@@ -169,6 +210,7 @@ corner), `make layout` (the op-amp's GDS and its merged extraction), `make rules
 `make gbw` (op-amp gm1, GB and slew rate against the sizing script), `make trip` (one calibration
 decision against a forced residual at each corner), `make crossings`, `make reference` (the
 reference runs of Cost of proof), `make modes` (the corner modes' tone benches at slow and fast),
+`make cascade` (filter4's SFDR, model and calibration at slow and fast), `make crossings4`,
 `make run-table`, `make logic` and `make flow`.
 
 ## Design
@@ -275,9 +317,11 @@ within vref +- 0.3 V for a full-scale input at any frequency, and ranks them by 
 The pair's ideal corner is 500.48 kHz, with +0.004 dB at 50 kHz and 52.51 dB of rejection at
 2.5 MHz. The two sets of 81 units that the search ranks first put the corner at 498.77 kHz, and the
 op-amps' finite gain lowers every corner by about half a percent, so we took the 85-unit pair.
-The model with the measured A0 (57 dB at vref) instead of ideal op-amps gives a high-Q section's Q
-0.64% lower and a corner 0.53% lower, with 0.14 dB more loss at 500 kHz and the same rejection
-(`python3 model/filter.py PARAMS --cascade`, on the tt parameters of the datasheet).
+The model with the A0 that the model bench measures on the extracted op-amp (56.95 dB at vref at tt)
+instead of ideal op-amps gives the high-Q section a Q 0.66% lower and the cascade a corner 0.55%
+lower, with 0.14 dB more loss at 500 kHz and the same rejection (0.46 and 0.59% of corner at slow
+and fast; the a0_* figures of the model4 bench in `make cascade`, with no settling or switch
+charge in either case).
 
 The calibration logic is the same module with its op-amp count as a parameter (`calib #(.N(4))`
 in `rtl/calib4.sv`), so the sequence and its timing are unchanged and done rises at the same edge.
@@ -624,6 +668,9 @@ which a 100 kHz tone or ripple is bin 1 and the four tones of the model bench ar
 | filter_bw10 | core, trim at mid-scale, 1 MHz mode | reltol 1e-3, trtol 3, 10 ns step ceiling | 13.1 us | 100 samples from 3.048 us |
 | filter_bw01 | core, trim at mid-scale, 250 kHz mode | reltol 1e-3, trtol 3, 10 ns step ceiling | 27.2 us | 200 samples from 7.248 us |
 | filter_enable_bw10 | whole filter with the logic, 1 MHz mode, nominal devices | reltol 1e-3, xtrtol 5, 10 ns step ceiling | 18.1 us | phase ends after done, offsets over the last 3 us |
+| filter4_tones | filter4's core, trim at mid-scale | reltol 1e-3, trtol 3, 10 ns step ceiling | 28.1 us | 200 samples from 8.048 us |
+| filter4_enable | whole of filter4 with the logic, two mismatch samples | reltol 1e-3, xtrtol 5, 10 ns step ceiling | 24.1 us | phase ends, offsets over the last 3 us, power from 19 to 24 us |
+| filter4_sfdr (make cascade) | filter4's core, trim at mid-scale | reltol 1e-4, trtol 1, 10 ns step ceiling | 20 us | 100 samples from 10.048 us |
 
 Each setting was held at tt, slow and fast against the whole filter with the logic at reltol 1e-4,
 trtol 1 and a 2 ns step ceiling over the long record, the decks of `reference/filter.toml` (`make
@@ -632,6 +679,11 @@ it has one (0.5% of corner, 0.03 dB of gain, 0.3 dB of rejection, 0.2 us of sett
 the model's corner error) and 0.05 mV of offset, 1% of power and 1 dB of SFDR or supply rejection.
 The SFDR is also held within 1 dB of the same core deck at reltol 1e-5. A logic bench must find
 exactly the reference's trim codes and done time.
+
+filter4's benches take the second order's settings unchanged and have not been held against a
+reference (filter4-references on the pending list). Their records start later, because the high-Q
+section's pole has a time constant of 0.83 us against the second order's 0.45 us: the tone record
+about nine of them after the bias has started and the SFDR record about eleven.
 
 The corner modes' benches are held against the same core decks at reltol 1e-4 and trtol 1
 (bw10_ref and bw01_ref), not against the whole filter with the logic, whose calibration before a
@@ -840,6 +892,8 @@ corner, and the op-amp noise stretch of 15 nV/rtHz is met only at slow.
 | Reference runs of the whole filter with the logic at reltol 1e-4, and of the core at reltol 1e-5 | `make reference` | every bench of CI within its windows at tt, slow and fast; see Cost of proof |
 | The corner modes' tone benches at slow and fast | `make modes` | see Corner modes under Verification; the 1 MHz mode's stopband misses at slow and is on the pending list |
 | The corner modes' tone benches at the five crossings | `make crossings` (filter_bw10 and filter_bw01) | see Corner modes under Verification |
+| filter4's SFDR on the transistors, the cascade model's corner against the transistors', and filter4's calibration at slow and fast, with every row of signoff/filter4.toml | `make cascade` (cascade/filter4.toml, about 6 core-hours) | see filter4 under Results |
+| filter4's shortest benches (opamp_pm4, filter4_noise, clockgen_check4) at the five crossings and with vref at 0.55 and 0.7 V at tt, slow and fast | `make -j2 crossings4` (crossings/filter4.toml) | every figure within its bar; see the table below |
 | The model bench at tt with Cc at half area, and without, both on Magic's own extraction | `signoff sim signoff/filter.toml model --corner tt` on two copies | GB read 118.5 against 61.1 MHz, model noise 190 against 137 uVrms; see Results |
 
 The crossings were run once with `make -j2 crossings`, the op-amp as its merged extraction and the
@@ -870,6 +924,30 @@ with fast passives. The extraction costs about 4.5 degrees at every corner, and 
 about 5 degrees more, because a smaller Cc raises the crossover while the output pole stays low with
 slow transistors. With Rz at 3.6 um that loop keeps 64.1 degrees there (see Phase margin headroom).
 
+filter4's crossings ran once with `make -j2 crossings4` on 8a557cf, the op-amps as their merged
+extraction. The phase margin is the worst of its 13 loops, which at the crossings is OA4 in the
+calibration step with the 1 pF load, or the trim converter loop with vref at 0.55 V at fast. The
+noise is the frozen-phase .noise estimate to 500 kHz, phase 1 and phase 2.
+
+| Corner | opamp_pm4 (deg) | filter4_noise (uVrms) | Advance (ns) | Non-overlap (ns) |
+|---|---|---|---|---|
+| ss, bcs, -40 C | 65.5 | 15.1, 12.2 | 1.54 to 1.55 | 1.84 |
+| ss, bcs, 85 C | 65.7 | 23.6, 20.9 | 1.40 to 1.41 | 2.32 |
+| ff, wcs, -40 C | 73.7 | 15.4, 12.1 | 1.47 to 1.48 | 1.25 |
+| ff, wcs, 85 C | 70.2 | 25.6, 22.2 | 1.41 to 1.42 | 1.63 |
+| ff, wcs, 85 C, 1.14 V | 71.0 | 24.5, 21.2 | 1.46 to 1.47 | 1.84 |
+| tt, vref 0.55 V | 71.1 | 17.3, 14.1 | 1.41 to 1.42 | 1.70 |
+| slow, vref 0.55 V | 72.5 | 14.6, 11.5 | 1.80 to 1.81 | 1.84 |
+| fast, vref 0.55 V | 63.4 | 28.4, 25.1 | 1.19 to 1.20 | 1.62 |
+| tt, vref 0.7 V | 70.7 | 17.7, 14.3 | 1.41 to 1.42 | 1.70 |
+| slow, vref 0.7 V | 72.8 | 15.1, 11.8 | 1.81 | 1.83 |
+| fast, vref 0.7 V | 65.4 | 27.2, 24.0 | 1.20 to 1.21 | 1.63 |
+| Bar | at least 55 | none | 1 to 2 | 1 to 3 |
+
+The trim converter loop loses about 4.5 degrees at fast against the second order's bias cell
+(64.8 against 69.4), from the two added mirror units on its gate node. filter4's tone and
+calibration benches were not run at the crossings.
+
 The benches are plain ngspice decks in `benches/`, one per analysis, each named as the figure it
 prints. `filter_tones` and `filter_enable` run the whole filter with the logic co-simulated. The tone
 and settling measurements (`measure/`) have their own unit tests.
@@ -878,18 +956,19 @@ and settling measurements (`measure/`) have their own unit tests.
 
 | Folder | Holds |
 |---|---|
-| cells/ | one SPICE file a block, and filter.spice, the top level |
-| rtl/ | calib.sv, its d_cosim wrapper and its Icarus benches |
+| cells/ | one SPICE file a block, filter.spice, the top level, and filter4.spice with its two section files |
+| rtl/ | calib.sv, its four-op-amp top calib4.sv, their d_cosim wrappers and the Icarus benches |
 | sizing/ | the excess-bias sizing script and its device characterisation |
-| filter/ | the coefficient and capacitor-unit script, with the corner modes' unit sets |
+| filter/ | the coefficient and capacitor-unit scripts, with the corner modes' unit sets, the cascade's sections and the script that types out their netlists |
 | benches/ | one ngspice deck a bench, the logic co-simulation fixture and the logic bench |
 | measure/ | post-processing that benches run |
 | model/ | the Python model of the filter, the model bench and its decks |
-| flow/ | the ORFS configuration of the logic and its script |
+| flow/ | the ORFS configurations of the logic, for two and four op-amps, and its script |
 | layout/ | the Magic script of the op-amp, its extraction and finger merging, our rule measurement and the layout picture |
-| signoff/ | filter.toml and opamp.toml, the locked limits copies and the pending list |
-| crossings/ | the configuration of the crossings, run by hand |
+| signoff/ | filter.toml, filter4.toml and opamp.toml, the locked limits copies and the pending list |
+| crossings/ | the configurations of the crossings, for the filter and for filter4, run by hand |
 | modes/ | the configuration of the corner modes' tone benches at slow and fast, run by hand |
+| cascade/ | the configuration of filter4's runs outside CI (make cascade) |
 | reference/ | the reference runs of the whole filter at reltol 1e-4 and their configuration, run by hand |
 | tests/ | unit tests, tests/cases (inputs written here), tests/faults (planted-bug patches) |
 | doc/ | datasheet, design review, design failures and the plots |

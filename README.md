@@ -54,6 +54,10 @@ and fast columns from `make modes` on the same revision (see Corner modes). Mode
 the Python model with the parameters that the model bench measured on that netlist at the same
 corner. The run ended with `SIGNOFF OPEN` for the filter (the one item that misses is the goal
 model_sfdr_agreement, which is on the pending list), `SIGNOFF PASS` for the op-amp, and exit code 0.
+The `.ci/run` of 5526b34, which added filter4, gave the same figures for every row of this table
+that we compared with its `table.md` (all but the op-amp's layout rows, the supply monitor and the
+clock rows, which were not read again), a hold slack of 0.126 ns for the flow, and `SIGNOFF OPEN`
+for the filter, `SIGNOFF PASS` for filter4 and the op-amp, and exit code 0.
 
 | Row | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -92,7 +96,7 @@ model_sfdr_agreement, which is on the pending list), `SIGNOFF PASS` for the op-a
 | 1 MHz mode with the logic: offset after calibration, nominal devices (mV) | at most 1 (own row) | 0.291, 0.286 | | | met |
 | Phase margin in the 250 kHz and 1 MHz modes, worst of seven loops (deg) | at least 55 (own row) | 69.3 | 70.7 | 67.3 | met, extracted |
 | Logic bench failures, reset unknowns | 0 | 0, 0 | | | met (Icarus) |
-| Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.117, 0 | | | met (ORFS, slow and fast Liberty) |
+| Flow setup and hold slack (ns), violations | at least 0, 0 | 78.6, 0.126, 0 | | | met (ORFS, slow and fast Liberty; the module now carries the ports of a third and fourth op-amp, tied off when N is 2) |
 | Drawn op-amp: DRC errors, LVS | 0, match | 0, 109 devices and 13 ports | | | met (signoff/opamp.toml) |
 | Drawn op-amp: input noise at 100 kHz, Magic's own extraction (nV/rtHz) | at most 25 | 16.0 | 13.9 | 19.8 | met (signoff/opamp.toml) |
 
@@ -157,9 +161,10 @@ codes at mid-scale on nominal devices (filter4_tones), and the offsets, the sett
 from the whole of filter4 with the co-simulated logic and two fixed-seed mismatch samples
 (filter4_enable). The op-amps are the merged extraction in every bench, as above. The figures
 below are from `make cascade` on 8a557cf, whose circuit, benches and settings are those of the CI
-run named in Cost of proof, except the clock rows, which come from `signoff sim` of clockgen_check4
-at each corner on the same revision. The SFDR, the model's figures and the slow and fast columns
-of the calibration rows come from `make cascade` alone, which ended with `SIGNOFF PASS` (18 rows,
+run of 5526b34, which gave the same figures for every row of signoff/filter4.toml. The clock rows,
+added after `make cascade` had started, come from `signoff sim` of clockgen_check4 at each corner
+and from that CI run, which agree. The SFDR, the model's figures and the slow and fast columns
+of the calibration rows come from `make cascade` alone, which ended with `SIGNOFF PASS` (its 18 spec items,
 the goal filter4_model_agreement at 0.62% and the planted fault third_trim).
 
 | Row (own rows) | Limit | tt | slow | fast | Status |
@@ -188,7 +193,8 @@ at most 1.69 mW at tt in all. Its rejection lies 0.5 to 1.7 dB under its capacit
 least at slow, while the model with the measured op-amp parameters gives 52.5 dB at every corner.
 The model has no switch resistance, and the 1 MHz mode of the second order, where the settling is
 shortest, shows the same kind of gap. The planted fault `tests/faults/third_trim.patch`, in which
-the search never sets the third op-amp's code, fails logic4_bench with 3806 failures.
+the search never sets the third op-amp's code, fails logic4_bench (3806 failures on a scratch copy
+with the patch applied), and the CI run of 5526b34 caught it.
 
 ## Getting started
 
@@ -744,12 +750,12 @@ At trtol 7 a record from 5.048 us read within 0.7 dB of one from 6.048 us, and a
 8.048 us within 0.07 dB, so the SFDR moved with the tolerance and not with the record's start.
 
 The run table of this revision comes from the `.ci/run` named below, on a fresh clone with an empty
-HOME on the machine (8 cores), timed with `/usr/bin/time -v`. In the run of 4edea4e one short job
-of ours (opamp_pm AC runs of 10 mismatch samples, one core) was still running for its first few
-minutes; nothing else ran.
+HOME on the machine (8 cores), timed with `/usr/bin/time -v`, with nothing else running. In the
+earlier run of 4edea4e one short job of ours (opamp_pm AC runs of 10 mismatch samples, one core)
+was still running for its first few minutes.
 
 <!-- run table: written by doc/runtable.py -->
-Written by `doc/runtable.py` from the run folders of the .ci/run of 4edea4e. Timepoints a cycle are counted
+Written by `doc/runtable.py` from the run folders of the .ci/run of 5526b34. Timepoints a cycle are counted
 over the last 5 us of each run, where the filter is running; accepted timepoints are
 ngspice's own count (`rusage`), or the rows of the waveform where a deck printed none (marked *).
 
@@ -763,9 +769,11 @@ ngspice's own count (`rusage`), or the rows of the waveform where a deck printed
 | filter, filter_sfdr | 3 | 343,318 | 707 to 742 |
 | filter, filter_tones | 3 | 129,396 | 152 to 157 |
 | filter, model tones | 3 | 86,798 | 202 to 216 |
-| Whole-filter runs in all | 21 | 868,604 | |
+| filter4, filter4_enable | 2 | 46,019 | 159 to 163 |
+| filter4, filter4_tones | 3 | 172,751 | 198 to 211 |
+| Whole-filter runs in all | 26 | 1,087,374 | |
 
-CPU time of the whole `.ci/run` (user plus system): 252.8 core-minutes. Wall time: 39.5 minutes.
+CPU time of the whole `.ci/run` (user plus system): 422.0 core-minutes. Wall time: 77.6 minutes.
 <!-- end of run table -->
 
 The same script on the run folders of the `.ci/run` of a0d622e, before the split and timed the same
@@ -786,8 +794,23 @@ the rows of a waveform):
 | a0d622e, before the split | 307.4 | 52.6 |
 | 99c4ad8, the split | 196.2 | 30.5 |
 | fd2f859, corner modes with transmission gates on the virtual-ground side | 288.3 | 42.1 |
-| 4edea4e, this revision | 252.8 | 39.5 |
-| budget | 120, and 145 with the corner modes | 25 |
+| 4edea4e, the corner modes with NMOS bank switches on the virtual-ground side | 252.8 | 39.5 |
+| 5526b34, this revision, with filter4 | 422.0 | 77.6 |
+| budget | 120, 145 with the corner modes and 180 with filter4 | 25 |
+
+filter4 costs far more than its share of 35 core-minutes. Its five whole-filter runs (filter4_tones
+at three corners and filter4_enable with two samples at tt) took 119 core-minutes of analysis
+(86 and 33), since each run of two sections solves 2309 to 2746 equations and the tone run needs a
+28.1 us transient for its 20 us record. Its short benches (opamp_pm4 with 13 loops at three
+corners, the noise and clock benches, the four-op-amp logic, its flow and the planted fault) and
+the unit tests that came with it add most of the rest of the 169 core-minutes by which this run
+exceeds the one of 4edea4e. signoff runs the configurations one after another, so filter4's
+configuration adds about 30 minutes of wall time (1783 s of its spec check), set by its tone
+runs, to the 43 of the second order's (2583 s). On 2 cores the run would take about 211 minutes plus the build, the flow and the
+last long run, far over CI's 120. The ci-budget item on the pending list records this. The next
+steps are filter4_tones at tt alone in CI with slow and fast in `make cascade`, and the slow and
+fast runs of filter_sfdr and filter_psrr in a make target; both move rows out of CI and need a
+decision of their own.
 
 The corner modes cost more than their share of 25 core-minutes. Their own benches (filter_bw10 and
 filter_bw01 at tt, filter_enable_bw10 and six more opamp_pm runs) take about 30 core-minutes, and
@@ -815,11 +838,11 @@ calibration ends near 14.8 us and the 50 kHz tone needs a 20 us record, and filt
 22.1 us, because the one shorter run that was tried (xtrtol 7 and 20.1 us) moved a settling time by
 2.5 us.
 
-On a machine of 2 cores, where `.ci/run` and the Makefile run two jobs, CI would take about half
-the core-minutes (98 minutes) plus the build and the tests (about 2 minutes), the flow (about 3)
-and the last long run (a filter_sfdr run, about 18 minutes of one core), about 121 minutes
-against CI's limit of 120. That leaves no margin, and it is the most urgent part of the open
-budget: the SFDR runs and the model's parameter decks are the next places to look.
+At 99c4ad8, on a machine of 2 cores, where `.ci/run` and the Makefile run two jobs, CI would have
+taken about half the core-minutes (98 minutes) plus the build and the tests (about 2 minutes), the
+flow (about 3) and the last long run (a filter_sfdr run, about 18 minutes of one core), about 121
+minutes against CI's limit of 120. With the corner modes and filter4 that estimate is far over the
+limit (see above), so a 2-core CI machine would not pass this revision.
 
 ### Time step of the whole-filter runs
 

@@ -291,9 +291,10 @@ that the row names.
        (-0.4% of corner in the second order), and in the fourth-order cascade it lowers the high-Q
        section's Q by about 0.5%.
      - minor
-     - The model shows the cascade's response with the measured A0 against its ideal before the
-       units are chosen, and the unit set is taken so that the ideal corner sits a little above
-       500 kHz (500.48 kHz) rather than under it.
+     - The unit set was taken with its ideal corner a little above 500 kHz (500.48 kHz), since the
+       finite gain lowers the corner by about half a percent. The model then showed the cascade's
+       response with the measured A0 against its ideal, which confirmed the shift; it was not run
+       before the set was chosen.
      - the a0_* figures of the model4 bench in make cascade (cascade/filter4.toml), and
        filter4_corner on the transistors in CI
      - met: with the measured A0 the high-Q section's Q falls 0.66% and the corner 0.55% at tt

@@ -755,7 +755,7 @@ earlier run of 4edea4e one short job of ours (opamp_pm AC runs of 10 mismatch sa
 was still running for its first few minutes.
 
 <!-- run table: written by doc/runtable.py -->
-Written by `doc/runtable.py` from the run folders of the .ci/run of 5526b34. Timepoints a cycle are counted
+Written by `doc/runtable.py` from the run folders of the .ci/run of 3559987. Timepoints a cycle are counted
 over the last 5 us of each run, where the filter is running; accepted timepoints are
 ngspice's own count (`rusage`), or the rows of the waveform where a deck printed none (marked *).
 
@@ -773,7 +773,7 @@ ngspice's own count (`rusage`), or the rows of the waveform where a deck printed
 | filter4, filter4_tones | 3 | 172,751 | 198 to 211 |
 | Whole-filter runs in all | 26 | 1,087,374 | |
 
-CPU time of the whole `.ci/run` (user plus system): 422.0 core-minutes. Wall time: 77.6 minutes.
+CPU time of the whole `.ci/run` (user plus system): 358.6 core-minutes. Wall time: 62.4 minutes.
 <!-- end of run table -->
 
 The same script on the run folders of the `.ci/run` of a0d622e, before the split and timed the same
@@ -795,18 +795,21 @@ the rows of a waveform):
 | 99c4ad8, the split | 196.2 | 30.5 |
 | fd2f859, corner modes with transmission gates on the virtual-ground side | 288.3 | 42.1 |
 | 4edea4e, the corner modes with NMOS bank switches on the virtual-ground side | 252.8 | 39.5 |
-| 5526b34, this revision, with filter4 | 422.0 | 77.6 |
+| 5526b34, with filter4 | 422.0 | 77.6 |
+| 3559987, this revision (5526b34 with documents changed) | 358.6 | 62.4 |
 | budget | 120, 145 with the corner modes and 180 with filter4 | 25 |
 
+The two runs of the same circuit and benches gave the same figures and the same timepoints, and
+their CPU times differ by 15%, so one run's time is a rough measure on this machine.
 filter4 costs far more than its share of 35 core-minutes. Its five whole-filter runs (filter4_tones
 at three corners and filter4_enable with two samples at tt) took 119 core-minutes of analysis
 (86 and 33), since each run of two sections solves 2309 to 2746 equations and the tone run needs a
 28.1 us transient for its 20 us record. Its short benches (opamp_pm4 with 13 loops at three
 corners, the noise and clock benches, the four-op-amp logic, its flow and the planted fault) and
 the unit tests that came with it add most of the rest of the 169 core-minutes by which this run
-exceeds the one of 4edea4e. signoff runs the configurations one after another, so filter4's
-configuration adds about 30 minutes of wall time (1783 s of its spec check), set by its tone
-runs, to the 43 of the second order's (2583 s). On 2 cores the run would take about 211 minutes plus the build, the flow and the
+exceeds the one of 4edea4e (5526b34). signoff runs the configurations one after another, so filter4's
+configuration adds 22 to 30 minutes of wall time (1306 and 1783 s of its spec check in the two
+runs), set by its tone runs, to the 37 to 43 of the second order's (2208 and 2583 s). On 2 cores the run would take about 180 to 211 minutes (half the core-minutes of either run) plus the build, the flow and the
 last long run, far over CI's 120. The ci-budget item on the pending list records this. The next
 steps are filter4_tones at tt alone in CI with slow and fast in `make cascade`, and the slow and
 fast runs of filter_sfdr and filter_psrr in a make target; both move rows out of CI and need a

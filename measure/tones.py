@@ -117,9 +117,9 @@ def corner(gains_db, reference_db):
     return inside[0]
 
 
-def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ):
+def figures(time, vout, amplitude, first, period, count, tones=TONES_HZ, floor=1e-2):
     samples = sample(time, vout, first, period, count)
-    gains_db, corner_hz = gains_and_corner(samples, 1.0 / period, amplitude, tones, PASSBAND_HZ)
+    gains_db, corner_hz = gains_and_corner(samples, 1.0 / period, amplitude, tones, PASSBAND_HZ, floor=floor)
     reference = gains_db[PASSBAND_HZ]
     return {
         "gain_50k_db": reference,
@@ -174,16 +174,8 @@ def cascade_figures(time, vout, first, period, count, swing=None):
 
     swing holds vref and the op-amp outputs as columns after time; the largest excursion from vref
     over the record is reported with them."""
-    samples = sample(time, vout, first, period, count)
-    # the 2.5 MHz output lies near 52 dB under its input, so the floor is 80 dB under it
-    gains_db, corner_hz = gains_and_corner(samples, 1.0 / period, CASCADE_TONES, tuple(CASCADE_TONES),
-                                           PASSBAND_HZ, floor=1e-4)
-    results = {
-        "gain_50k_db": gains_db[PASSBAND_HZ],
-        "rejection_db": gains_db[PASSBAND_HZ] - gains_db[STOPBAND_HZ],
-        "corner_khz": corner_hz / 1e3,
-        **{f"gain_{int(tone / 1e3)}k_db": gain for tone, gain in gains_db.items() if tone != PASSBAND_HZ},
-    }
+    # the 2.5 MHz output lies near 52 dB under its input, so a tone counts down to 80 dB under its input
+    results = figures(time, vout, CASCADE_TONES, first, period, count, tuple(CASCADE_TONES), floor=1e-4)
     if swing is not None:
         inside = (swing[:, 0] >= first) & (swing[:, 0] <= first + period * (count - 1))
         if not np.any(inside) or swing.shape[1] < 3:

@@ -71,7 +71,8 @@ Pins
      - 10 MHz clock, 50% duty; clk high is phase 1
    * - en
      - in
-     - enable; a rising en, a supply ramp with en high or an en glitch starts a calibration
+     - enable; a rising en, a supply ramp with en high or an en glitch starts a calibration, whose
+       trim codes are found at the condition of the enable and held until the next one (Calibration)
    * - bw0, bw1
      - in
      - corner mode, static: 00 and 11 give 500 kHz, 01 gives 250 kHz and 10 gives 1 MHz; taken while
@@ -627,6 +628,12 @@ offsets after calibration on transistors (filter_enable, two mismatch samples a 
 op-amps) are up to 0.13 mV above the model's residual, because the model leaves out the spread of the
 DAC's steps and the switch charge that differs between the decision and the running filter. All stay
 under the 1 mV limit.
+
+The codes are found at the temperature and supply of the enable and then held while the filter runs,
+so the offset follows the temperature and the supply from there on. A code held from one end of the
+temperature range to the other can leave an offset above 1 mV, so a system that needs 1 mV after a
+large change of temperature cycles en to run the search again. filter4's search finds and holds the
+codes of its four op-amps in the same way.
 
 .. figure:: calibration.png
 

@@ -6,7 +6,8 @@ it by hand, and a second such reading added the cases R1 to R5. A third reading,
 and of the plan for layout and model, added the cases 11 to 18. Case 19 was found by the model bench's own runs.
 A fourth reading, of the drawn op-amp and model landing with held-out runs and of the plan beyond the
 specification, added the cases 20 to 30, of which 28 belongs to the fourth-order cascade. A fifth reading, of the bottom-plate landing and
-of the plan for the cost of proof, added the cases 31 to 36. The table keeps each case that held,
+of the plan for the cost of proof, added the cases 31 to 36, and a DC run with trim codes held across
+temperature and supply, outside the project's benches, added case 37. The table keeps each case that held,
 the fix that went into the design, the test or run that covers it and where it stands now. Figures
 quoted in the state column that say extracted are from the last CI run named in the README, with the
 drawn op-amp extracted; the others are from the schematic runs of the first landing or from the runs
@@ -378,3 +379,10 @@ that the row names.
      - opamp_trim and opamp_offset at vref 0.55 V in the crossings configuration
      - met in the runs of the crossings configuration recorded in the README (coverage 1.14 at fast
        with the fixed seeds); not run again here
+   * - 37
+     - Trim codes held after the enable can leave more than 1 mV across the temperature range, and
+       the datasheet did not say so.
+     - minor
+     - The datasheet says so, and that cycling en trims again.
+     - doc/datasheet.rst, Calibration
+     - documents only; no run

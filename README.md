@@ -71,7 +71,7 @@ for the filter, `SIGNOFF PASS` for filter4 and the op-amp, and exit code 0.
 | Op-amp offset sigma before trim, 30 samples (mV) | none | 0.703 | 0.666 | 0.753 | printed |
 | Trim reach from mid code, weaker side (mV) | at least 0 | 4.99 | 5.18 | 4.94 | met |
 | Trim coverage, reach over five sigma, worst corner | at least 1 | | | 1.31 | met |
-| Offset after calibration, two mismatch samples, both op-amps (mV) | at most 1 | 0.225 | 0.282 | 0.287 | met |
+| Offset after calibration at the condition of the enable, two mismatch samples, both op-amps (mV) | at most 1 | 0.225 | 0.282 | 0.287 | met |
 | Enable to output settled within 1% (us) | at most 20 | 15.45 | 15.25 | 15.25 | met |
 | Bias start-up to within 5% (us), supply ramp and en toggle | at most 2 | 0, 0.09 | 0, 0.12 | 0, 0.12 | met |
 | Supply at which ok rises with vref at 0.7 V, 30 samples (V) | at most 1.14 (own row) | 1.104 to 1.128 | 1.103 to 1.127 | 1.106 to 1.130 | met |

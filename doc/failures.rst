@@ -185,13 +185,25 @@ Benches
 
 In the first CI run on the merged extraction, filter_tones did not finish within its 25 minute
 time-out at any corner and filter_enable missed its 12 minutes in five of six runs, with every core
-busy. The time-outs are now 45 and 30 minutes, set from the 24 to 25 minutes and 10 to 13 minutes of
-the next run.
+busy. The time-outs were then set from the 24 to 25 minutes and 10 to 13 minutes of the next run.
 
 In the same run both planted circuit faults ended in an error instead of a failing phase margin,
 because the merged netlist made from a faulty layout no longer matches the schematic and signoff
 refuses it. The fault patches now also drop the ``extracted`` key, so the faulty layout is simulated
 as Magic extracts it, and both fail phase_margin.
+
+A ``.ci/run`` of 39aec09 on a slower machine of the same kind ran filter_tones and filter_sfdr at
+every corner, filter_bw01 at tt and the model bench at slow into their 30-minute time-outs, so
+locked rows gave no value. filter_tones at tt, which had taken 11.5 minutes with every core busy on
+the machine where 39aec09 was made, ran past 30 minutes there, and filter_enable took 821 s at tt
+and filter_bw10 1006 s, against 439 s and 545 s in the ``.ci/run`` of 2533934. The time-outs sat a
+little above one machine's runs. Each whole-filter bench's time-out is now at least four times its
+longest run in the ``.ci/run`` of 2533934 or, where longer, on the slower machine: filter_sfdr 100
+minutes (1469 s), filter_tones and filter_bw01 70 (977 s and 999 s), filter_bw10 70 (1006 s), the
+model bench 65 (925 s), filter_enable 55 (821 s), filter_psrr 35 (510 s) and filter_enable_bw10 25
+(310 s); filter4's 90 minutes are over four times its 1094 s and 663 s. The number of timepoints,
+which is the same on every machine, is the budget of CI, and its gap is the ci-budget item on the
+pending list.
 
 With gear integration the monitor_threshold bench stopped with "timestep too small" in 2 of 30
 samples at slow, at the moment the flag flips. It runs with trapezoidal integration, which had no

@@ -797,10 +797,19 @@ the rows of a waveform):
 | 4edea4e, the corner modes with NMOS bank switches on the virtual-ground side | 252.8 | 39.5 |
 | 5526b34, with filter4 | 422.0 | 77.6 |
 | 3559987, this revision (5526b34 with documents changed) | 358.6 | 62.4 |
+| 2533934 (3559987 with documents changed; the same timepoints) | 368.3 | 61.3 |
 | budget | 120, 145 with the corner modes and 180 with filter4 | 25 |
 
-The two runs of the same circuit and benches gave the same figures and the same timepoints, and
-their CPU times differ by 15%, so one run's time is a rough measure on this machine.
+Since run times differ by more than 2.6 times between machines of this kind (a `.ci/run` of 39aec09
+on a slower one, doc/failures.rst), the budget is now a count of timepoints, which repeats on any
+machine: at most 550,000 accepted in all the transient runs of one `.ci/run`, at most 50,000 in one
+run, and no run rejecting more than a quarter as many as it accepts. The runs above hold 1,087,374;
+seven runs hold more than 50,000 (filter_sfdr, filter4_tones, filter_bw01) and every run rejects 26
+to 41%. The ci-budget item on the pending list records the gap. Each whole-filter bench's time-out
+is at least four times its longest run measured (doc/failures.rst, Benches).
+
+The runs of 5526b34 and 3559987, of the same circuit and benches, gave the same figures and the same
+timepoints, and their CPU times differ by 15%, so one run's time is a rough measure on this machine.
 filter4 costs far more than its share of 35 core-minutes. Its five whole-filter runs (filter4_tones
 at three corners and filter4_enable with two samples at tt) took 119 core-minutes of analysis
 (86 and 33), since each run of two sections solves 2309 to 2746 equations and the tone run needs a

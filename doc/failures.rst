@@ -198,12 +198,13 @@ locked rows gave no value. filter_tones at tt, which had taken 11.5 minutes with
 the machine where 39aec09 was made, ran past 30 minutes there, and filter_enable took 821 s at tt
 and filter_bw10 1006 s, against 439 s and 545 s in the ``.ci/run`` of 2533934. The time-outs sat a
 little above one machine's runs. Each whole-filter bench's time-out is now at least four times its
-longest run in the ``.ci/run`` of 2533934 or, where longer, on the slower machine: filter_sfdr 100
-minutes (1469 s), filter_tones and filter_bw01 70 (977 s and 999 s), filter_bw10 70 (1006 s), the
-model bench 65 (925 s), filter_enable 55 (821 s), filter_psrr 35 (510 s) and filter_enable_bw10 25
-(310 s); filter4's 90 minutes are over four times its 1094 s and 663 s. The number of timepoints,
-which is the same on every machine, is the budget of CI, and its gap is the ci-budget item on the
-pending list.
+longest run in the ``.ci/run`` of 2533934 or of e334b7a (the same timepoints, with runs up to 26%
+longer on the same machine) or, where longer, on the slower machine, rounded up with some margin:
+filter_sfdr 120 minutes (1645 s), filter4_tones 100 (1382 s), filter4_enable 90 (751 s), filter_bw01
+80 (1058 s), filter_tones 75 (1012 s), filter_bw10 70 (1006 s), the model bench 70 (948 s),
+filter_enable 55 (821 s), filter_psrr 40 (557 s) and filter_enable_bw10 25 (328 s). The number of
+timepoints, which is the same on every machine, is the budget of CI, and its gap is the ci-budget
+item on the pending list.
 
 With gear integration the monitor_threshold bench stopped with "timestep too small" in 2 of 30
 samples at slow, at the moment the flag flips. It runs with trapezoidal integration, which had no

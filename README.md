@@ -799,6 +799,7 @@ the rows of a waveform):
 | 3559987, this revision (5526b34 with documents changed) | 358.6 | 62.4 |
 | 2533934 (3559987 with documents changed; the same timepoints) | 368.3 | 61.3 |
 | e334b7a (2533934 with time-outs changed; the same timepoints) | 395.7 | 69.2 |
+| 8ed6f06 (e334b7a with time-outs raised again; the same timepoints) | 378.8 | 65.7 |
 | budget | 120, 145 with the corner modes and 180 with filter4 | 25 |
 
 Since run times differ by more than 2.6 times between machines of this kind (a `.ci/run` of 39aec09
